@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only
+the requirements and the plan. Each row below is a fault they showed with a
+failing case, the fix now in the design, and the test or run that covers it.
+A second reading of the plan added the cases D1 to D6. Where a covering row is
+not met yet, or its bench does not exist yet, the row says so and the item is
+on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Retention arithmetic a thousand times pessimistic asked for a 70 to
+       130 fF storage capacitor, multi-cycle writes and 50 to 90 um2 cells.
+     - major
+     - Storage cap_cmim of about 5 fF (1.8 by 1.8 um), sized by read disturb,
+       and one-cycle writes.
+     - retention rows at fast_hot; checkerboard, which writes every word in
+       one cycle.
+   * - R2
+     - With RWLB held until SE, unselected '1' cells and replica devices clamp
+       RBL and RREF, and the '1' signal shrinks to the write shortfall.
+     - critical
+     - A read pulse of one length in both modes, ended by the timing bitline;
+       low-power mode only delays SE.
+     - sense_margin with a '1' in an all-ones word; read bench.
+   * - R3
+     - Tails turned on with floating lines pull RREF 0.1 to 0.2 V below
+       every RBL through the 16 input gates.
+     - critical
+     - The control block turns the tails on first, releases the precharge one
+       delay stage later, and starts the read pulse with the release.
+     - read bench and checkerboard at tt; the planted fault
+       tails_after_release.
+   * - R4
+     - RREF follows the word's data through the 16 input capacitances by up to
+       110 mV.
+     - major
+     - A 22 by 22 um cap_cmim on RREF, the replica scaled to match, and the
+       signal taken for all-ones and all-zeros words.
+     - sense_margin, which reads both extremes.
+   * - R5
+     - One precharge cannot restore RREF, two to three RBLs' worth of
+       capacitance, between reads.
+     - major
+     - RREF has its own precharge, 40 instances of the bitline precharge, the
+       ratio of their capacitances.
+     - checkerboard back-to-back reads; read bench low-power then fast.
+   * - R6
+     - Fewer precharge legs do not reduce the restore charge, so a two-cycle
+       low-power read draws 31 to 37% of fast mode's current.
+     - major
+     - The low-power read takes three cycles, and the figure counts the
+       restore and the bias.
+     - read bench lp_current_pct.
+   * - R7
+     - Reads of unchanging data leave DOUT with no edge to time.
+     - major
+     - The read bench alternates ones and zeros so DOUT flips every read, times
+       both polarities, bounds each measure to its own read, and fails on a
+       missing edge.
+     - read bench.
+   * - R8
+     - A lost bit with a negative signal passes a sigma-of-share row.
+     - critical
+     - Shares take the signal in the stored data's direction; a wrong latch
+       decision or a signal that is not positive prints no number.
+     - sense_margin and retention; the measurement tests keep the negative
+       case.
+   * - R9
+     - A (VDD - VGS)/R bias moves the tail current 0.64 to 1.47 times across
+       corners and pushes gm/ID outside 10 to 20 S/A.
+     - major
+     - A self-biased VGS-over-R reference with start-up, and a tail ratio of
+       four.
+     - bias_startup row; the gm/ID program's corner table.
+   * - R10
+     - Multi-cycle writes, whole-macro mismatch runs and held clocks put CI at
+       185 to 240 CPU minutes.
+     - major
+     - One-cycle writes; the offset search runs one amplifier alone; holds
+       stop the clock and let the step grow.
+     - the CPU time of each bench in the README. Not met yet: the whole macro
+       costs about 4 s of CPU for each simulated ns, four times the plan's
+       estimate.
+   * - R11
+     - RWLB held until the output latch costs 1.1 pJ more per read and put SE
+       at two times.
+     - minor
+     - The short read pulse, and one SE time for access and energy.
+     - read bench energy_fast_pj.
+   * - R12
+     - Channel tunnelling during reads of its own row drains a stored '1' by
+       0.46 V over 4,000 reads on a bare node.
+     - major
+     - A 5 fF storage node and the short read pulse. Simulation of the cell
+       gives 0.07 aC a read, far below the plan's estimate.
+     - not built: the read-disturb bench and the model's retention under
+       continuous reads are pending.
+   * - D1
+     - ADDR, REN, WEN, LP and DIN cannot be held for a whole operation when
+       operations run back to back.
+     - critical
+     - The control block registers ADDR, REN, WEN and LP, and each write
+       driver registers DIN, on the rising CLK edge. Every deck changes its
+       inputs 0.3 ns after the edge.
+     - checkerboard, read, sense_margin and retention decks.
+   * - D2
+     - The second and third edges of a low-power read could restart it.
+     - critical
+     - REN is high for the first edge only. An edge with REN and WEN low is
+       gated off in the control block and touches neither the running
+       operation nor the registers.
+     - checkerboard and read decks, which run low-power reads with a
+       continuous 5 ns clock.
+   * - D3
+     - The sigma of the share hides one weak cell.
+     - major
+     - The signal is the worst of the 16 columns of the word. The rule that a
+       sample prints no share when its worse signal is under six offset sigmas
+       needs the sigma from the offset runs, which one sample cannot see.
+     - still open and listed.
+   * - D4
+     - Access and model benches use the schematic array.
+     - major
+     - Not built: the array layout, its configuration of kind analog and the
+       extracted array in the read and model benches come with the layout.
+     - still open and listed.
+   * - D5
+     - Mismatch benches with one column of periphery miss the loads that
+       reduce the signal at SE.
+     - major
+     - The signal runs use the whole macro, with all 16 input pairs on RREF
+       and every column's data in the word.
+     - sense_margin and retention.
+   * - D6
+     - Unselected timing devices clamp RTBL above the inverter's trip point.
+     - critical
+     - RTBL is discharged by one timing device whose source is a replica
+       read wordline that the row decoder drives low for the read pulse only,
+       and the control block latches the trip until the read ends.
+     - read bench and checkerboard at tt. The trip margin with mismatch at
+       fast_hot is not run yet and is listed.
+
+Minor points taken into the plan without a row: the preamp headroom is
+checked at fast_hot and slow_cold (block deck of the sense amplifier), the
+offset trim search runs at the common mode the macro has at SE, and the write
+level is checked at the hot crossing of 1.32 V with VPP 3.0 V (not run yet).

@@ -1,0 +1,209 @@
+* mesogc control
+
+* static gates
+.subckt ctl_inv A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends ctl_inv
+
+.subckt ctl_buf A Y VDD VSS
+XP1 N A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* drives a line across 16 columns
+XP2 Y N VDD VDD sg13_lv_pmos w=6u l=0.13u
+XN2 Y N VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends ctl_buf
+
+* timing bitline detector, trips near 0.75 V so the pulse ends early
+.subckt ctl_trip A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends ctl_trip
+
+* strong inverter for the read pulse line
+.subckt ctl_invx4 A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=6u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends ctl_invx4
+
+.subckt ctl_nand2 A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A M VSS sg13_lv_nmos w=0.8u l=0.13u
+XNB M B VSS VSS sg13_lv_nmos w=0.8u l=0.13u
+.ends ctl_nand2
+
+.subckt ctl_nand3 A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A M1 VSS sg13_lv_nmos w=1u l=0.13u
+XNB M1 B M2 VSS sg13_lv_nmos w=1u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends ctl_nand3
+
+.subckt ctl_nor2 A B Y VDD VSS
+XPA M A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPB Y B M VDD sg13_lv_pmos w=2u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends ctl_nor2
+
+.subckt ctl_and2 A B Y VDD VSS
+X1 A B N VDD VSS ctl_nand2
+X2 N Y VDD VSS ctl_inv
+.ends ctl_and2
+
+.subckt ctl_and3 A B C Y VDD VSS
+X1 A B C N VDD VSS ctl_nand3
+X2 N Y VDD VSS ctl_inv
+.ends ctl_and3
+
+.subckt ctl_or2 A B Y VDD VSS
+X1 A B N VDD VSS ctl_nor2
+X2 N Y VDD VSS ctl_inv
+.ends ctl_or2
+
+* delay stage: slow rise, fast fall
+* The weak long devices set the rising delay, so the chain recovers within a
+* few gate delays after its input falls and a back-to-back operation starts clean.
+.subckt ctl_dly A Y VDD VSS
+XP1 N A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 N A VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP2 Y N VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+XN2 Y N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends ctl_dly
+
+* transparent-low latch, inverted output
+.subckt ctl_latchl D CK QB VDD VSS
+XI0 CK CKB VDD VSS ctl_inv
+XTN1 D CKB M VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP1 D CK M VDD sg13_lv_pmos w=0.5u l=0.13u
+XI1 M QB VDD VSS ctl_inv
+XI2 QB F VDD VSS ctl_inv
+XTN2 F CK M VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP2 F CKB M VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends ctl_latchl
+
+* rising-edge flip-flop
+.subckt ctl_dff D CK Q VDD VSS
+XI0 CK CKB VDD VSS ctl_inv
+XI1 CKB CKI VDD VSS ctl_inv
+XTN1 D CKB M VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP1 D CKI M VDD sg13_lv_pmos w=0.5u l=0.13u
+XIM M MB VDD VSS ctl_inv
+XIMF MB MF VDD VSS ctl_inv
+XTN2 MF CKI M VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP2 MF CKB M VDD sg13_lv_pmos w=0.3u l=0.13u
+XTN3 MB CKI S VSS sg13_lv_nmos w=0.5u l=0.13u
+XTP3 MB CKB S VDD sg13_lv_pmos w=0.5u l=0.13u
+XIS S Q VDD VSS ctl_inv
+XISF Q SF VDD VSS ctl_inv
+XTN4 SF CKB S VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP4 SF CKI S VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends ctl_dff
+
+.subckt control CLK REN WEN LP A0 A1 A2 A3 RTBL AQ0 AQ1 AQ2 AQ3 RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK VDD VSS
+
+* gate the clock on REN or WEN
+* An edge with REN and WEN low neither starts an operation nor touches the
+* latched inputs, so the later edges of a low-power read leave it running.
+XEN REN WEN ENB VDD VSS ctl_nor2
+XENL ENB CLK EN VDD VSS ctl_latchl
+XCKN CLK EN CKGB VDD VSS ctl_nand2
+XCKG CKGB CKG VDD VSS ctl_inv
+
+* gate the write clock on WEN without REN
+XRENB REN RENB VDD VSS ctl_inv
+XWEN WEN RENB WENB VDD VSS ctl_nand2
+XWENL WENB CLK WENL VDD VSS ctl_latchl
+XWCKN CLK WENL WCKB VDD VSS ctl_nand2
+XWCKI WCKB WCKI VDD VSS ctl_inv
+XWCK WCKI WCLK VDD VSS ctl_buf
+
+* input registers
+XFA0 A0 CKG AQ0 VDD VSS ctl_dff
+XFA1 A1 CKG AQ1 VDD VSS ctl_dff
+XFA2 A2 CKG AQ2 VDD VSS ctl_dff
+XFA3 A3 CKG AQ3 VDD VSS ctl_dff
+XFR REN CKG RQ VDD VSS ctl_dff
+XFW WEN CKG WQ VDD VSS ctl_dff
+XFL LP CKG LQ VDD VSS ctl_dff
+XLPB LQ LQB VDD VSS ctl_inv
+XLPQ LQ LPQ VDD VSS ctl_buf
+
+* start pulse on the gated clock edge
+XST1 CKG SD VDD VSS ctl_dly
+XST2 SD S3 VDD VSS ctl_inv
+XSTA CKG S3 START VDD VSS ctl_and2
+
+* busy latch, set by the start pulse and cleared when the operation is done
+XBS START BUSY BUSYB VDD VSS ctl_nor2
+XBR DONE BUSYB BUSY VDD VSS ctl_nor2
+
+* read and write phases
+XWQB RQ RQB VDD VSS ctl_inv
+XRD BUSY RQ RD VDD VSS ctl_and2
+XWR BUSY WQ RQB WR VDD VSS ctl_and3
+
+* tails first, then release the precharge together with the read pulse
+XTE RD TAILEN VDD VSS ctl_buf
+XTFA RD LQB TFN VDD VSS ctl_nand2
+XTFB TFN TFB VDD VSS ctl_inv
+XTF TFB TAILF VDD VSS ctl_buf
+XD1 RD D1 VDD VSS ctl_dly
+XPO RD D1 POFF VDD VSS ctl_and2
+XPB POFF PREB VDD VSS ctl_buf
+XPFN POFF LQ PFN VDD VSS ctl_nor2
+XPFI PFN PFI VDD VSS ctl_inv
+XPF PFI PREBF VDD VSS ctl_buf
+
+* read pulse, ended by the timing bitline
+* The trip is latched until the read ends, because the selected timing device
+* recharges RTBL from its own wordline once that returns high.
+XT1 RTBL RTLOW VDD VSS ctl_trip
+XRDB RD RDB VDD VSS ctl_inv
+XTRQ RDB TRIPB TRIP VDD VSS ctl_nor2
+XTRQB RTLOW TRIP TRIPB VDD VSS ctl_nor2
+XRPN RD D1 TRIPB RPN VDD VSS ctl_nand3
+XRP RPN RP VDD VSS ctl_invx4
+
+* sense enable, one delay for each mode
+XSF1 D1 F1 VDD VSS ctl_dly
+XSF2 F1 F2 VDD VSS ctl_dly
+XSL1 F2 L1 VDD VSS ctl_dly
+XSL2 L1 L2 VDD VSS ctl_dly
+XSL3 L2 L3 VDD VSS ctl_dly
+XSL4 L3 L4 VDD VSS ctl_dly
+XSL5 L4 L5 VDD VSS ctl_dly
+XSL6 L5 L6 VDD VSS ctl_dly
+XSL7 L6 L7 VDD VSS ctl_dly
+XSL8 L7 L8 VDD VSS ctl_dly
+XSMF F2 LQB SMF VDD VSS ctl_nand2
+XSML L8 LQ SML VDD VSS ctl_nand2
+XSMX SMF SML SDLY VDD VSS ctl_nand2
+XSEN RD SDLY SEN VDD VSS ctl_nand2
+XSEI SEN SEI VDD VSS ctl_inv
+XSE SEI SE VDD VSS ctl_buf
+
+* done: the output latch has taken the data, or the write pulse has ended
+XRE1 SE RE1 VDD VSS ctl_dly
+XRDN RD RE1 RDNB VDD VSS ctl_nand2
+XW1 WR W1 VDD VSS ctl_dly
+XW2 W1 W2 VDD VSS ctl_dly
+XW3 W2 W3 VDD VSS ctl_dly
+XW4 W3 W4 VDD VSS ctl_dly
+XW5 W4 W5 VDD VSS ctl_dly
+XW6 W5 W6 VDD VSS ctl_dly
+XW7 W6 W7 VDD VSS ctl_dly
+XW8 W7 W8 VDD VSS ctl_dly
+XW9 W8 WEND VDD VSS ctl_dly
+XWEB WEND WENDB VDD VSS ctl_inv
+XWPN WR WENDB WPN VDD VSS ctl_nand2
+XWPI WPN WPI VDD VSS ctl_inv
+XWP WPI WP VDD VSS ctl_buf
+XWD1 WEND WD1 VDD VSS ctl_dly
+XWD2 WD1 WD2 VDD VSS ctl_dly
+XWDN WR WD2 WDNB VDD VSS ctl_nand2
+XDONE RDNB WDNB DONE VDD VSS ctl_nand2
+.ends control

@@ -1,0 +1,12 @@
+* Read-bitline precharge
+
+.subckt precharge BL PREB PREBF VDDS
+
+* Leg 0, both modes
+XP0 BL PREB VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
+
+* Fast-mode legs
+XP1 BL PREBF VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
+XP2 BL PREBF VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
+
+.ends precharge

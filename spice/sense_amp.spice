@@ -1,0 +1,74 @@
+* Column sense amplifier
+
+.subckt sense_amp RBL RREF VBN TAILEN TAILF LPQ SE DOUT VDDS VDD VSS
+
+* Compare RBL with RREF
+* gmid preamp: id_fast=20u id_lp=5u gmid_fast=12 -> w=3.4u l=0.6u
+XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.4u l=0.6u
+XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.4u l=0.6u
+
+* Load each side with R plus 3R, bypass 3R in fast mode
+XRBL1 VDDS bl1 VSS rppd w=0.5u l=19u b=0
+XRBL2 bl1 bl2 VSS rppd w=0.5u l=19u b=0
+XRBL3 bl2 bl3 VSS rppd w=0.5u l=19u b=0
+XRBL4 bl3 out_bl VSS rppd w=0.5u l=19u b=0
+XMBYBL bl3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
+XRREF1 VDDS ref1 VSS rppd w=0.5u l=19u b=0
+XRREF2 ref1 ref2 VSS rppd w=0.5u l=19u b=0
+XRREF3 ref2 ref3 VSS rppd w=0.5u l=19u b=0
+XRREF4 ref3 out_ref VSS rppd w=0.5u l=19u b=0
+XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
+
+* Switch the four tail legs
+* A leg turning on at its source draws channel charge from VBN, and the MOS
+* capacitor on its enable line returns that charge. XMCANCEL0 is larger because
+* in low-power mode it also offsets the tail swing coupled through the idle legs.
+XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=4u l=1u ng=2
+XMSW0 leg0 TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=2.35u l=1u
+XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=4u l=1u ng=2
+XMSW1 leg1 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
+XMLEG2 tail VBN leg2 VSS sg13_lv_nmos w=4u l=1u ng=2
+XMSW2 leg2 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCANCEL2 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
+XMLEG3 tail VBN leg3 VSS sg13_lv_nmos w=4u l=1u ng=2
+XMSW3 leg3 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMCANCEL3 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
+
+* Fire the latch on SE, reset it while SE is low
+XMCLK latch_tail SE VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMLIN1 int1 out_bl latch_tail VSS sg13_lv_nmos w=2u l=0.3u
+XMLIN2 int2 out_ref latch_tail VSS sg13_lv_nmos w=2u l=0.3u
+XMLN1 setn resetn int1 VSS sg13_lv_nmos w=1.5u l=0.3u
+XMLN2 resetn setn int2 VSS sg13_lv_nmos w=1.5u l=0.3u
+XMLP1 setn resetn VDDS VDDS sg13_lv_pmos w=1u l=0.2u
+XMLP2 resetn setn VDDS VDDS sg13_lv_pmos w=1u l=0.2u
+XMRS1 setn SE VDDS VDDS sg13_lv_pmos w=0.3u l=0.13u
+XMRS2 resetn SE VDDS VDDS sg13_lv_pmos w=0.3u l=0.13u
+XMRS3 int1 SE VDDS VDDS sg13_lv_pmos w=0.3u l=0.13u
+XMRS4 int2 SE VDDS VDDS sg13_lv_pmos w=0.3u l=0.13u
+
+* Buffer the latch outputs
+* The set-reset gates load their inputs differently in each state. Without these
+* inverters the latch showed a 25 mV offset toward the stored bit.
+XMSETP set setn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMSETN set setn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMRESETP reset resetn VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMRESETN reset resetn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Hold the decision until the next read
+XMQP1 q_stack reset VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMQP2 q qn q_stack VDD sg13_lv_pmos w=0.6u l=0.13u
+XMQN1 q reset VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMQN2 q qn VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMQNP1 qn_stack set VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMQNP2 qn q qn_stack VDD sg13_lv_pmos w=0.6u l=0.13u
+XMQNN1 qn set VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMQNN2 qn q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* Drive DOUT
+XMDP DOUT qn VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMDN DOUT qn VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+.ends sense_amp

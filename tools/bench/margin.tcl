@@ -1,0 +1,245 @@
+#!/usr/bin/env tclsh
+# Sense margin and retention testbench
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools bench stimulus.tcl]
+source [file join $root tools bench search.tcl]
+source [file join $root tools meas readlog.tcl]
+source [file join $root tools meas share.tcl]
+
+set period 5.0
+set ones_row 15
+set zeros_row 14
+
+# Run ngspice on a deck in the run folder; fail on any error
+proc ngspice {deck} {
+    set log [file rootname $deck].log
+    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+        error "ngspice failed on [file tail $deck]: see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|.*fatal|.*[Tt]imestep too small).*$} $text line]} {
+        error "ngspice reported '$line' in $log"
+    }
+    return [readlog $log]
+}
+
+proc write_deck {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc header {title} {
+    return [list "* $title" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+}
+
+# Tail bias node levels from an operating point of the bias and its loads
+# The macro benches skip their own operating point, so they start the bias here
+# instead of waiting out its start-up.
+proc bias_levels {dir} {
+    set deck [file join $dir bias_op.sp]
+    set lines [header "bias operating point"]
+    lappend lines "VDDS vdds 0 {vdd}" "XBIAS vbn vdds 0 bias" ".op" ".control" "run"
+    foreach node {vbn xbias.pgate xbias.ref xbias.vgs xbias.start} {
+        lappend lines "let op_[string map {. _} $node] = v($node)" "print op_[string map {. _} $node]"
+    }
+    lappend lines ".endc" ".end"
+    write_deck $deck $lines
+    set figures [ngspice $deck]
+    set levels {}
+    foreach node {vbn xbias.pgate xbias.ref xbias.vgs xbias.start} {
+        lappend levels $node [figure $figures op_[string map {. _} $node]]
+    }
+    return $levels
+}
+
+proc word {level} { return [lrepeat 16 $level] }
+
+# Decide one offset trial: 1 when the latch reads a stored '1'
+# RBL and RREF leave the precharge level 0.5 ns after the tails turn on and
+# settle at the common mode the macro has at SE, the trim apart, with SE at the
+# macro's delay after the lines start to move.
+proc trial {dir lp vcm trim} {
+    set deck [file join $dir offset_[expr {$lp ? "lp" : "fast"}].sp]
+    set se [expr {$lp ? 4.0 : 2.1}]
+    set lines [header "offset trial"]
+    lappend lines \
+        "VDDS vdds 0 {vdd}" \
+        "XBIAS vbn vdds 0 bias" \
+        "VRBL rbl_s 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm - $trim / 2}])" \
+        "VRREF rref_s 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm + $trim / 2}])" \
+        "RRBL rbl_s rbl 200" "CRBL rbl 0 30f" "RRREF rref_s rref 20" "CRREF rref 0 600f" \
+        "VTAIL tail_s 0 pwl(0 0 1n 0 1.1n {vdd})" "RTAIL tail_s tailen 200" \
+        "VTAILF tailf_s 0 pwl(0 0 1n 0 1.1n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
+        "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
+        "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200" \
+        "XSA rbl rref vbn tailen tailf lpq se dout vdds vdds 0 sense_amp" \
+        "CDOUT dout 0 20f" \
+        ".ic v(xsa.q)=0 v(xsa.qn)={vdd}" \
+        ".tran 20p [expr {$se + 1.5}]n" \
+        ".meas tran decision find v(dout) at=[expr {$se + 1.4}]n" \
+        ".end"
+    write_deck $deck $lines
+    set level [figure [ngspice $deck] decision]
+    return [expr {$level > $::env(SIGNOFF_VDD) / 2.0}]
+}
+
+# Worst signal over the word at SE, in the stored data's direction
+proc word_signal {figures read data} {
+    set worst ""
+    for {set col 0} {$col < 16} {incr col} {
+        set rbl [figure $figures rbl_${read}_$col]
+        set rref [figure $figures rref_$read]
+        set signal [expr {$data ? $rref - $rbl : $rbl - $rref}]
+        if {$worst eq "" || $signal < $worst} { set worst $signal }
+    }
+    return $worst
+}
+
+# The DOUT level furthest from the stored data
+proc word_dout {figures read data} {
+    set worst ""
+    for {set col 0} {$col < 16} {incr col} {
+        set level [figure $figures dout_${read}_$col]
+        if {$worst eq "" || ($data ? $level < $worst : $level > $worst)} { set worst $level }
+    }
+    return $worst
+}
+
+# Measures of one read: lines at SE, DOUT before the next edge
+proc read_measures {name start stop} {
+    set lines {}
+    set when "when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop}n"
+    lappend lines ".meas tran rref_$name find v(xmac.rref) $when"
+    for {set col 0} {$col < 16} {incr col} {
+        lappend lines ".meas tran rbl_${name}_$col find v(xmac.rbl$col) $when"
+        lappend lines ".meas tran dout_${name}_$col find v(dout$col) at=[expr {$stop - 0.2}]n"
+    }
+    return $lines
+}
+
+# Macro run: operations, holds between them, and the reads to measure
+# Each entry of plan is {hold_ns kind row data lp name}: the clock edge comes
+# hold_ns after the last one, and reads with a name are measured.
+proc macro_run {dir bias plan stop} {
+    set time 0.0
+    set ops {}
+    set measures {}
+    set reads {}
+    foreach step $plan {
+        lassign $step hold kind row data lp name
+        set time [expr {$time + $hold}]
+        set din [expr {$kind eq "write" ? [word [expr {$data ? "vdd" : "0"}]] : {}}]
+        lappend ops [list $time $kind $row $din $lp]
+        if {$name ne ""} {
+            set cycles [expr {$lp ? 3 : 1}]
+            lappend measures {*}[read_measures $name $time [expr {$time + $cycles * $::period}]]
+            lappend reads $name $data
+        }
+    }
+    set deck [file join $dir macro.sp]
+    set lines [header "macro reads"]
+    lappend lines ".include [file join $::root spice mesogc.spice]"
+    lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
+    lappend lines ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
+    foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
+    lappend lines {*}$measures
+    # Let the step grow through the holds; the edges set their own breakpoints
+    lappend lines ".tran 50p ${stop}n 0 [expr {$stop > 1000 ? 200 : 0.05}]n" ".end"
+    write_deck $deck $lines
+    set figures [ngspice $deck]
+    set result {}
+    foreach {name data} $reads {
+        dict set result sig$data\_$name [word_signal $figures $name $data]
+        dict set result dout$data\_$name [word_dout $figures $name $data]
+        dict set result vcm_$name [expr {[figure $figures rref_$name] + [dict get $result sig$data\_$name] * ($data ? -0.5 : 0.5)}]
+    }
+    return $result
+}
+
+# Offsets at the macro's common mode in each mode
+proc offsets {dir vcm_fast vcm_lp} {
+    set result {}
+    foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
+        dict set result os_$mode [bisect [list trial $dir $lp $vcm] -0.06 0.06 9]
+    }
+    return $result
+}
+
+proc figures_lines {values} {
+    set lines {}
+    dict for {name value} $values { lappend lines [format "%s = %.6g" $name $value] }
+    return $lines
+}
+
+proc main {kind} {
+    set dir $::env(SIGNOFF_DIR)
+    set vdd $::env(SIGNOFF_VDD)
+    set bias [bias_levels $dir]
+    set p $::period
+    switch $kind {
+        sense_margin {
+            # Fresh data: write the ones and zeros words, then read each in both modes
+            set plan [list \
+                [list $p write $::ones_row 1 0 ""] \
+                [list $p write $::zeros_row 0 0 ""] \
+                [list $p read $::ones_row 1 0 fast] \
+                [list $p read $::zeros_row 0 0 fast0] \
+                [list $p read $::ones_row 1 1 lp] \
+                [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
+                [list $p read $::zeros_row 0 1 lp0] \
+                [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""]]
+            set reads [macro_run $dir $bias $plan [expr {13 * $p}]]
+            foreach {tag zero_tag} {fast fast0 lp lp0} {
+                dict set reads sig0_$tag [dict get $reads sig0_$zero_tag]
+                dict set reads dout0_$tag [dict get $reads dout0_$zero_tag]
+            }
+            set specs {offset_share_fast:fast:fast offset_share_lp:lp:lp}
+            set vcm_fast [expr {([dict get $reads vcm_fast] + [dict get $reads vcm_fast0]) / 2}]
+            set vcm_lp [expr {([dict get $reads vcm_lp] + [dict get $reads vcm_lp0]) / 2}]
+        }
+        retention {
+            # Hold each value against the opposite WBL level, then read
+            # The second write of each pair sets WBL to the opposite level for the hold.
+            set hold 20000.0
+            set long 80000.0
+            set plan [list \
+                [list $p write $::ones_row 1 0 ""] \
+                [list $p write 13 0 0 ""] \
+                [list $hold read $::ones_row 1 0 hold_fast] \
+                [list $p read $::ones_row 1 1 hold_lp] \
+                [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
+                [list $long read $::ones_row 1 0 long_fast] \
+                [list $p write $::zeros_row 0 0 ""] \
+                [list $p write 12 1 0 ""] \
+                [list $hold read $::zeros_row 0 0 zhold_fast] \
+                [list $p read $::zeros_row 0 1 zhold_lp] \
+                [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
+                [list $long read $::zeros_row 0 0 zlong_fast]]
+            set stop [expr {2 * ($hold + $long) + 16 * $p}]
+            set reads [macro_run $dir $bias $plan $stop]
+            foreach tag {hold_fast hold_lp long_fast} {
+                dict set reads sig0_$tag [dict get $reads sig0_z$tag]
+                dict set reads dout0_$tag [dict get $reads dout0_z$tag]
+            }
+            set specs {hold_share_fast:fast:hold_fast hold_share_lp:lp:hold_lp long_hold_share_fast:fast:long_fast}
+            set vcm_fast [expr {([dict get $reads vcm_hold_fast] + [dict get $reads vcm_zhold_fast]) / 2}]
+            set vcm_lp [expr {([dict get $reads vcm_hold_lp] + [dict get $reads vcm_zhold_lp]) / 2}]
+        }
+        default { error "unknown bench $kind" }
+    }
+    set values [dict merge [offsets $dir $vcm_fast $vcm_lp] $reads]
+    set lines [figures_lines $values]
+    lappend lines {*}[share_figures $values $specs $vdd]
+    puts [join $lines \n]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "margin.tcl"} {
+    if {[catch {main [lindex $argv 0]} message]} {
+        puts stderr "margin.tcl: $message"
+        exit 1
+    }
+}

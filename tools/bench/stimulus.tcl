@@ -1,0 +1,107 @@
+# Macro input stimulus for the testbenches
+
+# One operation a clock edge: {time kind row din lp}
+#   time   edge time in ns, the clock crossing 50%
+#   kind   write, read or nop
+#   row    word address (ignored for nop)
+#   din    16 DIN levels as SPICE expressions, or {} to keep the last
+#   lp     1 for a low-power read
+# Every input settles 0.3 ns after the edge before its own, so the deck holds
+# it exactly as long as a real controller would, and no longer.
+namespace eval stimulus {
+    variable hold 0.3
+    variable ramp 0.1
+    variable source_ohms 200
+}
+
+# Type out one input as a PWL source behind its source resistance
+proc stimulus::source {name node initial changes} {
+    variable ramp
+    variable source_ohms
+    set points "0 {$initial}"
+    set level $initial
+    foreach {time next} $changes {
+        if {$next eq $level} { continue }
+        append points [format " %.3fn {%s} %.3fn {%s}" $time $level [expr {$time + $ramp}] $next]
+        set level $next
+    }
+    return [list "V$name ${node}_s 0 pwl($points)" "R$name ${node}_s $node $source_ohms"]
+}
+
+# Type out the clock: a 2.5 ns high pulse at every edge, 100 ps transitions
+proc stimulus::clock {edges} {
+    variable ramp
+    variable source_ohms
+    set points "0 0"
+    foreach time $edges {
+        set rise [expr {$time - $ramp / 2}]
+        set fall [expr {$time + 2.5 - $ramp / 2}]
+        append points [format " %.3fn 0 %.3fn {vdd} %.3fn {vdd} %.3fn 0" \
+            $rise [expr {$rise + $ramp}] $fall [expr {$fall + $ramp}]]
+    }
+    return [list "VCLK clk_s 0 pwl($points)" "RCLK clk_s clk $source_ohms"]
+}
+
+# Type out every input of the macro for a list of operations
+proc stimulus::inputs {ops} {
+    variable hold
+    set levels [dict create ren 0 wen 0 lp 0 a0 0 a1 0 a2 0 a3 0]
+    for {set col 0} {$col < 16} {incr col} { dict set levels din$col 0 }
+    set changes [dict create]
+    set initial ""
+    set settle 0
+    set edges {}
+    foreach op $ops {
+        lassign $op time kind row din lp
+        lappend edges $time
+        switch $kind {
+            write { dict set levels wen vdd; dict set levels ren 0 }
+            read  { dict set levels ren vdd; dict set levels wen 0
+                    dict set levels lp [expr {$lp ? "vdd" : "0"}] }
+            nop   { dict set levels ren 0; dict set levels wen 0 }
+            default { error "unknown operation $kind" }
+        }
+        if {$kind ne "nop"} {
+            for {set bit 0} {$bit < 4} {incr bit} {
+                dict set levels a$bit [expr {($row >> $bit) & 1 ? "vdd" : "0"}]
+            }
+        }
+        if {[llength $din] == 16} {
+            for {set col 0} {$col < 16} {incr col} { dict set levels din$col [lindex $din $col] }
+        } elseif {[llength $din] != 0} {
+            error "din needs 16 levels, not [llength $din]"
+        }
+        if {$initial eq ""} {
+            set initial $levels
+        } else {
+            dict for {node level} $levels { dict lappend changes $node $settle $level }
+        }
+        set settle [expr {$time + $hold}]
+    }
+    set lines [clock $edges]
+    dict for {node level} $initial {
+        set name [string toupper $node]
+        set list [expr {[dict exists $changes $node] ? [dict get $changes $node] : {}}]
+        lappend lines {*}[source $name $node $level $list]
+    }
+    return $lines
+}
+
+# The macro instance with its DOUT loads
+proc stimulus::macro {} {
+    set ports "vdd vdds vpp 0 clk a0 a1 a2 a3 ren wen lp"
+    for {set col 0} {$col < 16} {incr col} { append ports " din$col" }
+    for {set col 0} {$col < 16} {incr col} { append ports " dout$col" }
+    set lines [list "XMAC $ports mesogc"]
+    for {set col 0} {$col < 16} {incr col} { lappend lines "CDOUT$col dout$col 0 20f" }
+    return $lines
+}
+
+# Ramped supplies, the core first, then the wordline supply
+proc stimulus::supplies {} {
+    return {
+        "VDD vdd 0 pwl(0 0 1n {vdd})"
+        "VDDS vdds 0 pwl(0 0 1n {vdd})"
+        "VPP vpp 0 pwl(0 0 1n 0 2n {vpp})"
+    }
+}

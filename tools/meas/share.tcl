@@ -1,0 +1,56 @@
+#!/usr/bin/env tclsh
+# Sense offset over read-bitline signal
+
+source [file join [file dirname [info script]] readlog.tcl]
+
+# Offset over the worse signal, both in the direction of the stored data
+# The offset is the RREF-minus-RBL input at which the latch flips, so it works
+# against a stored '1' as it is and against a stored '0' with its sign turned.
+# A read that resolved wrong or a signal that is not positive gives no share.
+proc share {offset signal1 signal0 dout1 dout0 vdd} {
+    if {$dout1 <= $vdd / 2.0 || $dout0 >= $vdd / 2.0} {
+        return ""
+    }
+    if {$signal1 <= 0 || $signal0 <= 0} {
+        return ""
+    }
+    if {$signal1 <= $signal0} {
+        return [expr {$offset / $signal1}]
+    }
+    return [expr {-$offset / $signal0}]
+}
+
+# Figures named as FIGURE:OFFSET_TAG:SIGNAL_TAG
+proc share_figures {figures specs vdd} {
+    set lines {}
+    foreach spec $specs {
+        set parts [split $spec :]
+        if {[llength $parts] != 3} {
+            error "bad figure spec $spec, want FIGURE:OFFSET_TAG:SIGNAL_TAG"
+        }
+        lassign $parts name offset_tag signal_tag
+        set value [share [figure $figures os_$offset_tag] \
+            [figure $figures sig1_$signal_tag] [figure $figures sig0_$signal_tag] \
+            [figure $figures dout1_$signal_tag] [figure $figures dout0_$signal_tag] $vdd]
+        if {$value eq ""} {
+            lappend lines "$name: no number, the read resolved wrong or its signal is not positive"
+        } else {
+            lappend lines [format "%s = %.6g" $name $value]
+        }
+    }
+    return $lines
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "share.tcl"} {
+    if {[catch {
+        if {[llength $argv] == 0} { error "usage: share.tcl FIGURE:OFFSET_TAG:SIGNAL_TAG ..." }
+        if {![info exists env(SIGNOFF_VDD)]} { error "SIGNOFF_VDD is not set" }
+        set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+        set log [expr {[info exists env(SHARE_LOG)] ? $env(SHARE_LOG) : [file join $dir run.log]}]
+        set lines [share_figures [readlog $log] $argv $env(SIGNOFF_VDD)]
+    } message]} {
+        puts stderr "share.tcl: $message"
+        exit 1
+    }
+    puts [join $lines \n]
+}

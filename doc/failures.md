@@ -1,0 +1,74 @@
+# Design failures
+
+Each entry is a failure met while the first cut was built, with its cause and
+the fix now in the design. The decks named are under benches/blocks/ unless
+the entry says otherwise.
+
+## Control block
+
+**Read pulse, write pulse, write clock and LPQ came out inverted.** Seen in the
+first run of control_tt at tt: RP sat high at power-up and the selected RWLB
+fell before any edge. Cause: each of these signals was a two-inverter buffer
+after a NAND, so the buffer passed on the NAND's inverted sense. Fix: an
+inverter between each NAND and its buffer, and LPQ taken from the true output
+of its register.
+
+**The busy latch never set.** Seen in control_tt: the start pulse reached
+0.06 V. Cause: a pulse made from three minimum inverters was about 45 ps wide,
+shorter than the NOR latch needs to flip. Fix: the pulse width is set by one
+delay stage.
+
+**Delay stages of 2 ns.** Seen in control_tt: a read took 4.2 ns from CLK to
+the precharge restore. Cause: the slow devices of each stage were 1 um long
+and loaded with a MOS capacitor. Fix: 0.3 um slow devices without the load,
+about 0.27 ns a stage at tt, and one stage fewer before the precharge release.
+
+**The read pulse started again within one read.** Seen in control_tt: RWLB
+fell a second time 1.8 ns after the first pulse ended. Cause: once the replica
+wordline returns high, the selected timing device conducts backwards and lifts
+RTBL above the inverter's trip point, which restarted the pulse. Fix: the trip
+is held in a NOR latch that is cleared only when the read ends.
+
+## Array and periphery
+
+**RREF fell at 0.78 of a bitline's rate, not half.** Seen in column_tt at tt.
+Cause: the reference-device count came from the capacitance ratio alone, but a
+real cell sinks only 0.60 of what a device with its gate at VDD sinks, because
+its stored level sits below VDD and couples down on the RWLB edge. Fix: the
+array script scales the count by that measured ratio, 12 devices a row, and
+the rate ratio is 0.50 at tt, slow_cold and fast_hot.
+
+**The timing bitline reached mid-supply in 0.1 ns.** Seen in column_tt. Cause:
+two timing devices on a bare line. Fix: one device and a 1.9 by 1.9 um
+cap_cmim, about 9.7 fF on RTBL.
+
+**The level shifter's pull-down was only 2.8 times the PMOS hold current at
+sf_cold.** Seen in wl_shifter_sf_cold. Cause: cross-coupled HV PMOS at the
+minimum length of 0.4 um. Fix: 0.5 um, for a ratio of 3.4.
+
+## Preamp sizing
+
+**No input-pair size meets 10 to 20 S/A in both modes at every corner with
+the five swept lengths.** Seen in the gm/ID program's first run: the best
+length, 1 um, missed the band by 0.06 S/A. Cause: a tail ratio of four moves
+gm/ID by about 1.6 between the modes, which leaves almost no room inside the
+band across the corners. Fix: the sweep adds 0.6 and 0.7 um, and 0.6 um with
+3.66 um width meets the band by 0.05 S/A. This margin is thin; see the
+pending list.
+
+## Benches
+
+**The operating point of the whole macro did not converge.** Seen in the first
+checkerboard run and in an operating-point deck of the macro at tt: gmin
+stepping and then source stepping failed, and the run had not finished after
+ten minutes. Cause: the many latches and the self-biased reference give the
+solver several solutions to choose from. Fix: every macro deck ramps its
+supplies from zero, so the operating point is trivial, and sets the array,
+the busy latch and the bias reference by initial conditions.
+
+**Initial conditions on the storage nodes did not hold with `uic`.** Seen in a
+debug run of the read bench: every storage node started at 0 V. Cause: the
+kit's cap_cmim has a series resistor to an inner node, which `uic` starts at
+zero and which then holds the storage node there. Fix: the decks compute the
+operating point (trivial with the supplies at zero), which honours the initial
+conditions through the resistor.
