@@ -3,7 +3,7 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := signoff/mesogc.toml
-GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/mesogc.spice benches/checkerboard.sp
+GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/mesogc.spice benches/checkerboard.sp benches/read.sp
 
 include mk/gmid.mk
 
@@ -17,6 +17,7 @@ netlists:
 	$(TCLSH) spice/row_decoder.tcl
 	$(TCLSH) spice/mesogc.tcl
 	$(TCLSH) benches/checkerboard.tcl
+	$(TCLSH) benches/read.tcl
 
 # Run the main job: the checkerboard at the typical corner
 sim: netlists

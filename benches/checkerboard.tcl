@@ -62,7 +62,8 @@ for {set row 0} {$row < $rows} {incr row} {
     }
     puts $out $line
 }
-puts $out ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
+puts $out "\n* control idle, bias reference started"
+puts $out [join [stimulus::start] \n]
 
 puts $out "\n* sample each word just before the next read's edge"
 for {set row 0} {$row < $rows} {incr row} {

@@ -48,10 +48,8 @@ for {set row 0} {$row < 16} {incr row} {
     for {set col 0} {$col < 16} {incr col} { append line " v(xmac.xarr.sn_${row}_${col})={0.73*vdd}" }
     puts $out $line
 }
-puts $out ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
-puts $out "\n* start the bias reference near its typical operating point, because its"
-puts $out "* own start-up from zero takes longer than the first read waits"
-puts $out ".ic v(xmac.vbn)=0.356 v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"
+puts $out "\n* control idle, bias reference started"
+puts $out [join [stimulus::start] \n]
 
 puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}

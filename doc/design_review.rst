@@ -38,8 +38,7 @@ on the pending list.
      - critical
      - The control block turns the tails on first, releases the precharge one
        delay stage later, and starts the read pulse with the release.
-     - read bench and checkerboard at tt; the planted fault
-       tails_after_release.
+     - read bench and checkerboard at tt.
    * - R4
      - RREF follows the word's data through the 16 input capacitances by up to
        110 mV.

@@ -3,9 +3,13 @@
 .subckt sense_amp RBL RREF VBN TAILEN TAILF LPQ SE DOUT VDDS VDD VSS
 
 * Compare RBL with RREF
-* gmid preamp: id_fast=20u id_lp=5u gmid_fast=12 -> w=3.4u l=0.6u
-XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.4u l=0.6u
-XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.4u l=0.6u
+* The pair is sized by tools/gmid/preamp.tcl from the line below: 20 uA fast
+* and 5 uA low-power tail (ratio four), gm/ID 12 S/A at tt fast; the width keeps
+* both bias points inside 10 to 20 S/A at every corner, and L=0.6u lowers the
+* offset against the 0.13u minimum.
+* gmid preamp: id_fast=20u id_lp=5u gmid_fast=12 -> w=3.66u l=0.6u
+XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.66u l=0.6u   ; gm/ID program's width
+XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.66u l=0.6u  ; matched to XMINP
 
 * Load each side with R plus 3R, bypass 3R in fast mode
 XRBL1 VDDS bl1 VSS rppd w=0.5u l=19u b=0

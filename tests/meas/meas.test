@@ -45,6 +45,14 @@ test errors-bad-inverse {an inverse other than 0 or 1 fails} -body {
     errors_of meas_checkerboard_clean.log 2
 } -returnCodes error -match glob -result {inverse must be*}
 
+test errors-real-inverse {an inverse given as a real, as the sign-off passes it, counts as the integer} -body {
+    list [errors_of meas_checkerboard_clean.log 0.0] [errors_of meas_checkerboard_clean.log 1.0]
+} -result {0 256}
+
+test errors-garbled-inverse {an inverse that is not a number fails} -body {
+    errors_of meas_checkerboard_clean.log zero
+} -returnCodes error -match glob -result {inverse must be*}
+
 proc share_of {name} {
     join [share_figures [readlog [file join $::cases $name]] {offset_share_fast:fast:fast} 1.2] \n
 }

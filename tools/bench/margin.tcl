@@ -109,6 +109,26 @@ proc word_dout {figures read data} {
     return $worst
 }
 
+# Fill every row that the plan does not write with ones
+# Unselected ones return charge to a falling RBL through their read devices, so
+# they shrink the '1' signal. They start at 0.73 VDD because ramping RWLB lifts
+# each floating storage node by about 0.22 VDD.
+proc column_fill {plan} {
+    set written {}
+    foreach step $plan {
+        lassign $step hold kind row
+        if {$kind eq "write"} { lappend written $row }
+    }
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row in $written} { continue }
+        set line ".ic"
+        for {set col 0} {$col < 16} {incr col} { append line " v(xmac.xarr.sn_${row}_${col})={0.73*vdd}" }
+        lappend lines $line
+    }
+    return $lines
+}
+
 # Measures of one read: lines at SE, DOUT before the next edge
 proc read_measures {name start stop} {
     set lines {}
@@ -145,6 +165,7 @@ proc macro_run {dir bias plan stop} {
     lappend lines ".include [file join $::root spice mesogc.spice]"
     lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
     lappend lines ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
+    lappend lines {*}[column_fill $plan]
     foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
     lappend lines {*}$measures
     # Let the step grow through the holds; the edges set their own breakpoints

@@ -105,3 +105,13 @@ proc stimulus::supplies {} {
         "VPP vpp 0 pwl(0 0 1n 0 2n {vpp})"
     }
 }
+
+# Start the control idle and the bias reference near its typical operating point
+# The reference's own start-up from zero takes a few hundred ns, longer than
+# the first read waits, and is judged by the startup bench instead.
+proc stimulus::start {} {
+    return {
+        ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
+        ".ic v(xmac.vbn)=0.356 v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"
+    }
+}

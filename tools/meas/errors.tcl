@@ -5,9 +5,11 @@ source [file join [file dirname [info script]] readlog.tcl]
 
 # Count the bits that read back wrong; a bit never compared counts as an error
 proc checkerboard_errors {figures rows cols inverse vdd} {
-    if {$inverse ni {0 1}} {
+    # The sign-off passes parameters as reals (0.0, 1.0)
+    if {![string is double -strict $inverse] || ($inverse != 0 && $inverse != 1)} {
         error "inverse must be 0 or 1, not $inverse"
     }
+    set inverse [expr {int($inverse)}]
     set errors 0
     for {set row 0} {$row < $rows} {incr row} {
         for {set col 0} {$col < $cols} {incr col} {

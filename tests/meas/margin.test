@@ -1,0 +1,89 @@
+# Word signal, output level and column fill of the margin benches
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools bench margin.tcl]
+
+# Build the figures of one read: RREF and each column's RBL and DOUT
+proc read_figures {name rref rbls douts} {
+    set figures [dict create rref_$name $rref]
+    for {set col 0} {$col < 16} {incr col} {
+        dict set figures rbl_${name}_$col [lindex $rbls $col]
+        dict set figures dout_${name}_$col [lindex $douts $col]
+    }
+    return $figures
+}
+
+# A word whose columns all sit at one level, with some columns changed
+proc word_with {level changes} {
+    set word [lrepeat 16 $level]
+    foreach {col value} $changes { lset word $col $value }
+    return $word
+}
+
+test margin-signal-one {a stored '1' takes RREF minus RBL, worst column 30 mV} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {3 0.97 12 0.95}] [word_with 1.2 {}]]
+    format %.4f [word_signal $figures r 1]
+} -result 0.0300
+
+test margin-signal-one-swapped {the same columns in the other order give the same worst} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {3 0.95 12 0.97}] [word_with 1.2 {}]]
+    format %.4f [word_signal $figures r 1]
+} -result 0.0300
+
+test margin-signal-zero {a stored '0' takes RBL minus RREF, worst column 20 mV} -body {
+    set figures [read_figures r 1.0 [word_with 1.07 {0 1.02 15 1.05}] [word_with 0.0 {}]]
+    format %.4f [word_signal $figures r 0]
+} -result 0.0200
+
+test margin-signal-zero-swapped {the same columns in the other order give the same worst} -body {
+    set figures [read_figures r 1.0 [word_with 1.07 {0 1.05 15 1.02}] [word_with 0.0 {}]]
+    format %.4f [word_signal $figures r 0]
+} -result 0.0200
+
+test margin-signal-negative {a '0' column below RREF gives a negative signal} -body {
+    set figures [read_figures r 1.0 [word_with 1.07 {7 0.99}] [word_with 0.0 {}]]
+    format %.4f [word_signal $figures r 0]
+} -result -0.0100
+
+test margin-signal-missing {a missing column fails} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {}] [word_with 1.2 {}]]
+    dict unset figures rbl_r_9
+    word_signal $figures r 1
+} -returnCodes error -result {figure rbl_r_9 is missing}
+
+test margin-signal-garbled {a garbled RREF fails} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {}] [word_with 1.2 {}]]
+    dict set figures rref_r 1.0.2
+    word_signal $figures r 1
+} -returnCodes error -match glob -result {figure rref_r is not a number*}
+
+test margin-dout-one {a stored '1' takes the lowest DOUT} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {}] [word_with 1.2 {2 0.9 9 1.1}]]
+    word_dout $figures r 1
+} -result 0.9
+
+test margin-dout-one-swapped {the lowest DOUT in the other order} -body {
+    set figures [read_figures r 1.0 [word_with 0.92 {}] [word_with 1.2 {2 1.1 9 0.9}]]
+    word_dout $figures r 1
+} -result 0.9
+
+test margin-dout-zero {a stored '0' takes the highest DOUT} -body {
+    set figures [read_figures r 1.0 [word_with 1.07 {}] [word_with 0.0 {4 0.3 11 0.1}]]
+    word_dout $figures r 0
+} -result 0.3
+
+test margin-dout-zero-swapped {the highest DOUT in the other order} -body {
+    set figures [read_figures r 1.0 [word_with 1.07 {}] [word_with 0.0 {4 0.1 11 0.3}]]
+    word_dout $figures r 0
+} -result 0.3
+
+test margin-fill {every row the plan does not write is filled with ones} -body {
+    set plan {{5 write 15 1 0 ""} {5 write 14 0 0 ""} {5 read 15 1 0 fast}}
+    set lines [column_fill $plan]
+    list [llength $lines] [regexp {sn_1[45]_} [join $lines]] \
+        [llength [regexp -all -inline {v\(xmac\.xarr\.sn_3_[0-9]+\)=\{0\.73\*vdd\}} [join $lines]]]
+} -result {14 0 16}
+
