@@ -87,9 +87,9 @@ on the pending list.
      - major
      - One-cycle writes; the offset search runs one amplifier alone; holds
        stop the clock and let the step grow.
-     - the CPU time of each bench in the README. Not met yet: the whole macro
-       costs about 4 s of CPU for each simulated ns, four times the plan's
-       estimate.
+     - the CPU time of each bench in the README. Not met yet and listed: the
+       whole macro costs about 2.6 s of CPU for each simulated ns, and the
+       whole sign-off run about 520 CPU minutes.
    * - R11
      - RWLB held until the output latch costs 1.1 pJ more per read and put SE
        at two times.

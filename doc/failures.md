@@ -46,6 +46,29 @@ cap_cmim, about 9.7 fF on RTBL.
 sf_cold.** Seen in wl_shifter_sf_cold. Cause: cross-coupled HV PMOS at the
 minimum length of 0.4 um. Fix: 0.5 um, for a ratio of 3.4.
 
+## Assembled macro
+
+**The read pulse ran long in the assembled macro.** Seen in the first read
+bench run at tt: a '1' bitline fell 0.34 V against a budget of 0.25 V. Cause:
+the loop from RTBL through the control block and the row driver back to RWLB
+took about 0.6 ns, and one timing device discharged RTBL slowly. Fix: a skewed
+trip inverter on RTBL (ctl_trip, about 0.75 V at tt), a NAND3 and a x4 inverter
+from the trip to RP, and two timing devices on RTBL.
+
+**The first reads of the checkerboard failed.** Seen in the first checkerboard
+run at tt: rows 0 to 2 read wrong, 32 bits in each pattern, while the writes
+had set every storage node right. Cause: VBN was still at 0.06 V at 30 ns
+because the bias reference takes a few hundred ns to leave its zero-current
+state after a 1 ns supply ramp, and the decks started it from zero. Fix: the
+macro decks start the reference near its operating point by initial
+conditions, as the read bench already did, and the startup bench judges the
+start-up from zero on its own.
+
+**The sign-off's parameter values broke the error count.** Seen in the same
+run: the error script refused inverse = 0.0. Cause: the sign-off passes
+parameters as reals and the script compared strings. Fix: the script compares
+numbers, and a test gives it 0.0 and 1.0.
+
 ## Preamp sizing
 
 **No input-pair size meets 10 to 20 S/A in both modes at every corner with
