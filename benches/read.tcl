@@ -42,12 +42,7 @@ puts $out [join [stimulus::macro] \n]
 puts $out "\n* every other cell holds a one"
 puts $out "* Ramping RWLB lifts each floating storage node by about 0.22 VDD, so the"
 puts $out "* ones start at 0.73 VDD to sit near a written level once the supplies are up."
-for {set row 0} {$row < 16} {incr row} {
-    if {$row == $ones || $row == $zeros} { continue }
-    set line ".ic"
-    for {set col 0} {$col < 16} {incr col} { append line " v(xmac.xarr.sn_${row}_${col})={0.73*vdd}" }
-    puts $out $line
-}
+puts $out [join [stimulus::ones [list $ones $zeros]] \n]
 puts $out "\n* control idle, bias reference started"
 puts $out [join [stimulus::start] \n]
 

@@ -111,22 +111,14 @@ proc word_dout {figures read data} {
 
 # Fill every row that the plan does not write with ones
 # Unselected ones return charge to a falling RBL through their read devices, so
-# they shrink the '1' signal. They start at 0.73 VDD because ramping RWLB lifts
-# each floating storage node by about 0.22 VDD.
+# they shrink the '1' signal.
 proc column_fill {plan} {
     set written {}
     foreach step $plan {
         lassign $step hold kind row
         if {$kind eq "write"} { lappend written $row }
     }
-    set lines {}
-    for {set row 0} {$row < 16} {incr row} {
-        if {$row in $written} { continue }
-        set line ".ic"
-        for {set col 0} {$col < 16} {incr col} { append line " v(xmac.xarr.sn_${row}_${col})={0.73*vdd}" }
-        lappend lines $line
-    }
-    return $lines
+    return [stimulus::ones $written]
 }
 
 # Measures of one read: lines at SE, DOUT before the next edge

@@ -115,3 +115,17 @@ proc stimulus::start {} {
         ".ic v(xmac.vbn)=0.356 v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"
     }
 }
+
+# Store a one in every row but the given ones
+# Ramping RWLB lifts each floating storage node by about 0.22 VDD, so the ones
+# start at 0.73 VDD to sit near a written level once the supplies are up.
+proc stimulus::ones {skip} {
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row in $skip} { continue }
+        set line ".ic"
+        for {set col 0} {$col < 16} {incr col} { append line " v(xmac.xarr.sn_${row}_${col})={0.73*vdd}" }
+        lappend lines $line
+    }
+    return $lines
+}
