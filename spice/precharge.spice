@@ -3,10 +3,10 @@
 .subckt precharge BL PREB PREBF VDDS
 
 * Leg 0, both modes
-XP0 BL PREB VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
+XP0 BL PREB VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u   ; minimum, the only leg in low-power mode
 
 * Fast-mode legs
-XP1 BL PREBF VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
+XP1 BL PREBF VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u  ; three legs in fast mode
 XP2 BL PREBF VDDS VDDS sg13_lv_pmos w=0.15u l=0.13u
 
 .ends precharge

@@ -16,7 +16,7 @@ XRBL1 VDDS bl1 VSS rppd w=0.5u l=19u b=0
 XRBL2 bl1 bl2 VSS rppd w=0.5u l=19u b=0
 XRBL3 bl2 bl3 VSS rppd w=0.5u l=19u b=0
 XRBL4 bl3 out_bl VSS rppd w=0.5u l=19u b=0
-XMBYBL bl3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
+XMBYBL bl3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u   ; shorts the upper three segments in fast mode
 XRREF1 VDDS ref1 VSS rppd w=0.5u l=19u b=0
 XRREF2 ref1 ref2 VSS rppd w=0.5u l=19u b=0
 XRREF3 ref2 ref3 VSS rppd w=0.5u l=19u b=0
@@ -27,7 +27,7 @@ XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
 * A leg turning on at its source draws channel charge from VBN, and the MOS
 * capacitor on its enable line returns that charge. XMCANCEL0 is larger because
 * in low-power mode it also offsets the tail swing coupled through the idle legs.
-XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=4u l=1u ng=2
+XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=4u l=1u ng=2   ; 10 uA a leg, four legs in fast mode
 XMSW0 leg0 TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=2.35u l=1u
 XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=4u l=1u ng=2
