@@ -123,10 +123,13 @@ on the pending list.
    * - D3
      - The sigma of the share hides one weak cell.
      - major
-     - The signal is the worst of the 16 columns of the word. The rule that a
-       sample prints no share when its worse signal is under six offset sigmas
-       needs the sigma from the offset runs, which one sample cannot see.
-     - still open and listed.
+     - The signal is the worst of the 16 columns of the word, and a sample
+       prints no share when that signal is under six offset sigmas. One
+       sample cannot see the other seeds' offsets, so each sample searches the
+       offsets of 16 amplifiers that share the bias and control lines, and
+       takes their sigma.
+     - sense_margin and retention; the measurement tests keep a weak '1' and
+       a weak '0' cell with little offset of their own.
    * - D4
      - Access and model benches use the schematic array.
      - major

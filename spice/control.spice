@@ -74,6 +74,18 @@ XP2 Y N VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 XN2 Y N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ctl_dly
 
+* hold delay of an input, four weak inverters
+.subckt ctl_hold A Y VDD VSS
+XN1 N1 A VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP1 N1 A VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+XN2 N2 N1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP2 N2 N1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+XN3 N3 N2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP3 N3 N2 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+XN4 Y N3 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP4 Y N3 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+.ends ctl_hold
+
 * transparent-low latch, inverted output
 .subckt ctl_latchl D CK QB VDD VSS
 XI0 CK CKB VDD VSS ctl_inv
@@ -122,13 +134,22 @@ XWCKI WCKB WCKI VDD VSS ctl_inv
 XWCK WCKI WCLK VDD VSS ctl_buf
 
 * input registers
-XFA0 A0 CKG AQ0 VDD VSS ctl_dff
-XFA1 A1 CKG AQ1 VDD VSS ctl_dff
-XFA2 A2 CKG AQ2 VDD VSS ctl_dff
-XFA3 A3 CKG AQ3 VDD VSS ctl_dff
-XFR REN CKG RQ VDD VSS ctl_dff
-XFW WEN CKG WQ VDD VSS ctl_dff
-XFL LP CKG LQ VDD VSS ctl_dff
+* The gated clock closes these registers about 0.3 ns after CLK at slow_cold,
+* when the inputs may already change, so each input passes a hold delay.
+XHA0 A0 AH0 VDD VSS ctl_hold
+XHA1 A1 AH1 VDD VSS ctl_hold
+XHA2 A2 AH2 VDD VSS ctl_hold
+XHA3 A3 AH3 VDD VSS ctl_hold
+XHR REN RENH VDD VSS ctl_hold
+XHW WEN WENH VDD VSS ctl_hold
+XHL LP LPH VDD VSS ctl_hold
+XFA0 AH0 CKG AQ0 VDD VSS ctl_dff
+XFA1 AH1 CKG AQ1 VDD VSS ctl_dff
+XFA2 AH2 CKG AQ2 VDD VSS ctl_dff
+XFA3 AH3 CKG AQ3 VDD VSS ctl_dff
+XFR RENH CKG RQ VDD VSS ctl_dff
+XFW WENH CKG WQ VDD VSS ctl_dff
+XFL LPH CKG LQ VDD VSS ctl_dff
 XLPB LQ LQB VDD VSS ctl_inv
 XLPQ LQ LPQ VDD VSS ctl_buf
 
@@ -189,15 +210,13 @@ XSE SEI SE VDD VSS ctl_buf
 * done: the output latch has taken the data, or the write pulse has ended
 XRE1 SE RE1 VDD VSS ctl_dly
 XRDN RD RE1 RDNB VDD VSS ctl_nand2
+* The write pulse is five stages, so that the pulse, the wordline's fall and
+* DONE fit one 5 ns cycle at slow_cold; a storage node charges in about 0.5 ns.
 XW1 WR W1 VDD VSS ctl_dly
 XW2 W1 W2 VDD VSS ctl_dly
 XW3 W2 W3 VDD VSS ctl_dly
 XW4 W3 W4 VDD VSS ctl_dly
-XW5 W4 W5 VDD VSS ctl_dly
-XW6 W5 W6 VDD VSS ctl_dly
-XW7 W6 W7 VDD VSS ctl_dly
-XW8 W7 W8 VDD VSS ctl_dly
-XW9 W8 WEND VDD VSS ctl_dly
+XW5 W4 WEND VDD VSS ctl_dly
 XWEB WEND WENDB VDD VSS ctl_inv
 XWPN WR WENDB WPN VDD VSS ctl_nand2
 XWPI WPN WPI VDD VSS ctl_inv

@@ -73,6 +73,22 @@ test share-wrong-latch {a read that resolved wrong prints no number} -body {
     share_of meas_share_wrong_latch.log
 } -match glob -result {offset_share_fast: no number*}
 
+test share-weak-one {a weak '1' cell under six offset sigmas prints no number, whatever its own offset} -body {
+    share_of meas_share_weak_one.log
+} -match glob -result {offset_share_fast: no number*}
+
+test share-weak-zero {a weak '0' cell under six offset sigmas prints no number} -body {
+    share_of meas_share_weak_zero.log
+} -match glob -result {offset_share_fast: no number*}
+
+test share-six-sigma {a worse signal just over six sigmas gives its share} -body {
+    share_of meas_share_six_sigma.log
+} -result {offset_share_fast = 0.2}
+
+test share-no-sigma {a missing offset sigma fails} -body {
+    share_of meas_share_no_sigma.log
+} -returnCodes error -result {figure sigma_fast is missing}
+
 test share-missing {a missing offset fails} -body {
     share_of meas_share_missing.log
 } -returnCodes error -match glob -result {figure os_fast is missing}

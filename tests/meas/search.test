@@ -33,3 +33,37 @@ test search-garbled {a decision that is not 0 or 1 fails} -body {
 test search-empty {an empty range fails} -body {
     bisect {threshold 0} 0.06 -0.06 10
 } -returnCodes error -match glob -result {search range is empty*}
+
+# Several latches decided in one run, each with its own threshold
+proc thresholds {limits inputs} {
+    lmap limit $limits input $inputs { expr {$input > $limit} }
+}
+proc short_by_one {limits inputs} {
+    lrange [thresholds $limits $inputs] 1 end
+}
+
+test search-all {three latches are each found with their sign, in their order} -body {
+    set found [bisect_all {thresholds {0.0123 -0.0071 0.03}} 3 -0.06 0.06 10]
+    lmap value $found expected {0.0123 -0.0071 0.03} { expr {abs($value - $expected) < 0.0002} }
+} -result {1 1 1}
+
+test search-all-swapped {the same latches in the other order come back in that order} -body {
+    set found [bisect_all {thresholds {0.03 -0.0071 0.0123}} 3 -0.06 0.06 10]
+    format %.3f [lindex $found 0]
+} -result 0.030
+
+test search-all-outside {one latch outside the range fails and is named} -body {
+    bisect_all {thresholds {0.01 0.08 0.0}} 3 -0.06 0.06 10
+} -returnCodes error -match glob -result {no flip * for latch 1 *}
+
+test search-all-short {a run that returns too few decisions fails} -body {
+    bisect_all {short_by_one {0.01 0.02}} 2 -0.06 0.06 10
+} -returnCodes error -result {1 decisions for 2 latches}
+
+test search-sigma {the sample sigma of 1 to 4 is 1.291} -body {
+    format %.3f [sigma {1 2 3 4}]
+} -result 1.291
+
+test search-sigma-one {a sigma of one value fails} -body {
+    sigma {0.005}
+} -returnCodes error -match glob -result {a sigma needs*}

@@ -58,33 +58,44 @@ proc bias_levels {dir} {
 
 proc word {level} { return [lrepeat 16 $level] }
 
-# Decide one offset trial: 1 when the latch reads a stored '1'
+# Decide one offset trial for each of the 16 amplifiers: 1 where the latch reads a stored '1'
 # RBL and RREF leave the precharge level 0.5 ns after the tails turn on and
-# settle at the common mode the macro has at SE, the trim apart, with SE at the
-# macro's delay after the lines start to move.
-proc trial {dir lp vcm trim} {
+# settle at the common mode the macro has at SE, each amplifier's trim apart,
+# with SE at the macro's delay after the lines start to move. The 16
+# amplifiers share the bias and the control lines, as in the macro, and their
+# spread gives the offset sigma of this sample.
+proc trial {dir lp vcm trims} {
     set deck [file join $dir offset_[expr {$lp ? "lp" : "fast"}].sp]
     set se [expr {$lp ? 4.0 : 2.1}]
     set lines [header "offset trial"]
     lappend lines \
         "VDDS vdds 0 {vdd}" \
         "XBIAS vbn vdds 0 bias" \
-        "VRBL rbl_s 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm - $trim / 2}])" \
-        "VRREF rref_s 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm + $trim / 2}])" \
-        "RRBL rbl_s rbl 200" "CRBL rbl 0 30f" "RRREF rref_s rref 20" "CRREF rref 0 600f" \
         "VTAIL tail_s 0 pwl(0 0 1n 0 1.1n {vdd})" "RTAIL tail_s tailen 200" \
         "VTAILF tailf_s 0 pwl(0 0 1n 0 1.1n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
         "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
-        "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200" \
-        "XSA rbl rref vbn tailen tailf lpq se dout vdds vdds 0 sense_amp" \
-        "CDOUT dout 0 20f" \
-        ".ic v(xsa.q)=0 v(xsa.qn)={vdd}" \
-        ".tran 20p [expr {$se + 1.5}]n" \
-        ".meas tran decision find v(dout) at=[expr {$se + 1.4}]n" \
-        ".end"
+        "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200"
+    set amp 0
+    foreach trim $trims {
+        lappend lines \
+            "VRBL$amp rbl_s$amp 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm - $trim / 2}])" \
+            "VRREF$amp rref_s$amp 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm + $trim / 2}])" \
+            "RRBL$amp rbl_s$amp rbl$amp 200" "CRBL$amp rbl$amp 0 30f" \
+            "RRREF$amp rref_s$amp rref$amp 20" "CRREF$amp rref$amp 0 600f" \
+            "XSA$amp rbl$amp rref$amp vbn tailen tailf lpq se dout$amp vdds vdds 0 sense_amp" \
+            "CDOUT$amp dout$amp 0 20f" \
+            ".ic v(xsa$amp.q)=0 v(xsa$amp.qn)={vdd}" \
+            ".meas tran decision$amp find v(dout$amp) at=[expr {$se + 1.4}]n"
+        incr amp
+    }
+    lappend lines ".tran 20p [expr {$se + 1.5}]n" ".end"
     write_deck $deck $lines
-    set level [figure [ngspice $deck] decision]
-    return [expr {$level > $::env(SIGNOFF_VDD) / 2.0}]
+    set figures [ngspice $deck]
+    set result {}
+    for {set amp 0} {$amp < [llength $trims]} {incr amp} {
+        lappend result [expr {[figure $figures decision$amp] > $::env(SIGNOFF_VDD) / 2.0}]
+    }
+    return $result
 }
 
 # Worst signal over the word at SE, in the stored data's direction
@@ -148,7 +159,8 @@ proc macro_run {dir bias plan stop} {
         lappend ops [list $time $kind $row $din $lp]
         if {$name ne ""} {
             set cycles [expr {$lp ? 3 : 1}]
-            lappend measures {*}[read_measures $name $time [expr {$time + $cycles * $::period}]]
+            set end [expr {min($time + $cycles * $::period, $stop)}]
+            lappend measures {*}[read_measures $name $time $end]
             lappend reads $name $data
         }
     }
@@ -173,11 +185,13 @@ proc macro_run {dir bias plan stop} {
     return $result
 }
 
-# Offsets at the macro's common mode in each mode
+# Offsets at the macro's common mode in each mode: amplifier 0's, and the sigma of all 16
 proc offsets {dir vcm_fast vcm_lp} {
     set result {}
     foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
-        dict set result os_$mode [bisect [list trial $dir $lp $vcm] -0.06 0.06 9]
+        set found [bisect_all [list trial $dir $lp $vcm] 16 -0.06 0.06 8]
+        dict set result os_$mode [lindex $found 0]
+        dict set result sigma_$mode [sigma $found]
     }
     return $result
 }
@@ -203,9 +217,9 @@ proc main {kind} {
                 [list $p read $::zeros_row 0 0 fast0] \
                 [list $p read $::ones_row 1 1 lp] \
                 [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
-                [list $p read $::zeros_row 0 1 lp0] \
-                [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""]]
-            set reads [macro_run $dir $bias $plan [expr {13 * $p}]]
+                [list $p read $::zeros_row 0 1 lp0]]
+            # The run ends once the last read's data is out, 9 ns after its edge
+            set reads [macro_run $dir $bias $plan [expr {8 * $p + 9.0}]]
             foreach {tag zero_tag} {fast fast0 lp lp0} {
                 dict set reads sig0_$tag [dict get $reads sig0_$zero_tag]
                 dict set reads dout0_$tag [dict get $reads dout0_$zero_tag]

@@ -6,12 +6,17 @@ source [file join [file dirname [info script]] readlog.tcl]
 # Offset over the worse signal, both in the direction of the stored data
 # The offset is the RREF-minus-RBL input at which the latch flips, so it works
 # against a stored '1' as it is and against a stored '0' with its sign turned.
-# A read that resolved wrong or a signal that is not positive gives no share.
-proc share {offset signal1 signal0 dout1 dout0 vdd} {
+# A read that resolved wrong, a signal that is not positive, or a worse signal
+# under six offset sigmas gives no share. The last catches a weak cell whose
+# own latch happens to have little offset.
+proc share {offset sigma signal1 signal0 dout1 dout0 vdd} {
     if {$dout1 <= $vdd / 2.0 || $dout0 >= $vdd / 2.0} {
         return ""
     }
     if {$signal1 <= 0 || $signal0 <= 0} {
+        return ""
+    }
+    if {min($signal1, $signal0) < 6.0 * $sigma} {
         return ""
     }
     if {$signal1 <= $signal0} {
@@ -29,11 +34,11 @@ proc share_figures {figures specs vdd} {
             error "bad figure spec $spec, want FIGURE:OFFSET_TAG:SIGNAL_TAG"
         }
         lassign $parts name offset_tag signal_tag
-        set value [share [figure $figures os_$offset_tag] \
+        set value [share [figure $figures os_$offset_tag] [figure $figures sigma_$offset_tag] \
             [figure $figures sig1_$signal_tag] [figure $figures sig0_$signal_tag] \
             [figure $figures dout1_$signal_tag] [figure $figures dout0_$signal_tag] $vdd]
         if {$value eq ""} {
-            lappend lines "$name: no number, the read resolved wrong or its signal is not positive"
+            lappend lines "$name: no number, the read resolved wrong or its signal is under six offset sigmas"
         } else {
             lappend lines [format "%s = %.6g" $name $value]
         }

@@ -69,6 +69,17 @@ run: the error script refused inverse = 0.0. Cause: the sign-off passes
 parameters as reals and the script compared strings. Fix: the script compares
 numbers, and a test gives it 0.0 and 1.0.
 
+**The checkerboard failed at slow_cold, 192 bits in each pattern.** Seen in
+the first sign-off run of the checkerboard at every corner: tt, fast_hot,
+sf_cold and fs_hot read back without error, but at slow_cold row 0 held all
+ones and every later row held the data meant for the row before. Cause: a
+hold race. WCLK reached the write drivers' registers 0.5 ns after CLK at
+slow_cold, while the decks change DIN 0.3 ns after the edge, so each register
+took the next word. The address and command registers closed about 0.3 ns
+after CLK, only 0.06 ns before their inputs moved. Fix: a hold delay of four
+weak inverters in front of every input register, in the write driver and in
+the control block.
+
 ## Preamp sizing
 
 **No input-pair size meets 10 to 20 S/A in both modes at every corner with
