@@ -109,8 +109,10 @@ on the pending list.
        operations run back to back.
      - critical
      - The control block registers ADDR, REN, WEN and LP, and each write
-       driver registers DIN, on the rising CLK edge. Every deck changes its
-       inputs 0.3 ns after the edge.
+       driver registers DIN, on the rising CLK edge. Each register's input
+       passes a hold delay, because the clocks reach the registers up to
+       0.5 ns after CLK at slow_cold. Every deck changes its inputs 0.3 ns
+       after the edge.
      - checkerboard, read, sense_margin and retention decks.
    * - D2
      - The second and third edges of a low-power read could restart it.

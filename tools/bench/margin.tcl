@@ -36,21 +36,25 @@ proc header {title} {
     return [list "* $title" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
 }
 
-# Tail bias node levels from an operating point of the bias and its loads
-# The macro benches skip their own operating point, so they start the bias here
-# instead of waiting out its start-up.
+# Tail bias node levels, settled in a transient of the bias and its loads
+# The macro benches skip their own start-up, so they start the bias here
+# instead. An operating point can land in the reference's zero-current state,
+# so the bias starts near its typical levels and settles for 2 us.
 proc bias_levels {dir} {
-    set deck [file join $dir bias_op.sp]
-    set lines [header "bias operating point"]
-    lappend lines "VDDS vdds 0 {vdd}" "XBIAS vbn vdds 0 bias" ".op" ".control" "run"
-    foreach node {vbn xbias.pgate xbias.ref xbias.vgs xbias.start} {
-        lappend lines "let op_[string map {. _} $node] = v($node)" "print op_[string map {. _} $node]"
+    set deck [file join $dir bias_settle.sp]
+    set nodes {vbn xbias.pgate xbias.ref xbias.vgs xbias.start}
+    set lines [header "bias settling"]
+    lappend lines "VDDS vdds 0 {vdd}" "XBIAS vbn vdds 0 bias" \
+        ".ic v(vbn)=0.356 v(xbias.pgate)=0.757 v(xbias.ref)=0.544 v(xbias.vgs)=0.283" \
+        ".tran 10n 2u"
+    foreach node $nodes {
+        lappend lines ".meas tran op_[string map {. _} $node] find v($node) at=2u"
     }
-    lappend lines ".endc" ".end"
+    lappend lines ".end"
     write_deck $deck $lines
     set figures [ngspice $deck]
     set levels {}
-    foreach node {vbn xbias.pgate xbias.ref xbias.vgs xbias.start} {
+    foreach node $nodes {
         lappend levels $node [figure $figures op_[string map {. _} $node]]
     }
     return $levels
@@ -64,13 +68,14 @@ proc word {level} { return [lrepeat 16 $level] }
 # with SE at the macro's delay after the lines start to move. The 16
 # amplifiers share the bias and the control lines, as in the macro, and their
 # spread gives the offset sigma of this sample.
-proc trial {dir lp vcm trims} {
+proc trial {dir lp vcm bias trims} {
     set deck [file join $dir offset_[expr {$lp ? "lp" : "fast"}].sp]
     set se [expr {$lp ? 4.0 : 2.1}]
     set lines [header "offset trial"]
     lappend lines \
         "VDDS vdds 0 {vdd}" \
         "XBIAS vbn vdds 0 bias" \
+        ".ic [join [lmap {node level} $bias {string cat "v($node)=$level"}]]" \
         "VTAIL tail_s 0 pwl(0 0 1n 0 1.1n {vdd})" "RTAIL tail_s tailen 200" \
         "VTAILF tailf_s 0 pwl(0 0 1n 0 1.1n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
         "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
@@ -186,10 +191,10 @@ proc macro_run {dir bias plan stop} {
 }
 
 # Offsets at the macro's common mode in each mode: amplifier 0's, and the sigma of all 16
-proc offsets {dir vcm_fast vcm_lp} {
+proc offsets {dir vcm_fast vcm_lp bias} {
     set result {}
     foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
-        set found [bisect_all [list trial $dir $lp $vcm] 16 -0.06 0.06 8]
+        set found [bisect_all [list trial $dir $lp $vcm $bias] 16 -0.06 0.06 8]
         dict set result os_$mode [lindex $found 0]
         dict set result sigma_$mode [sigma $found]
     }
@@ -258,7 +263,7 @@ proc main {kind} {
         }
         default { error "unknown bench $kind" }
     }
-    set values [dict merge [offsets $dir $vcm_fast $vcm_lp] $reads]
+    set values [dict merge [offsets $dir $vcm_fast $vcm_lp $bias] $reads]
     set lines [figures_lines $values]
     lappend lines {*}[share_figures $values $specs $vdd]
     puts [join $lines \n]

@@ -87,8 +87,9 @@ alone.
 A fast read and a write take one cycle of 5 ns. A low-power read takes three,
 and REN is high for its first edge only. An edge with REN and WEN low is gated
 off in the control block, so it leaves the running operation and the registers
-alone. The decks change every input 0.3 ns after the rising edge, with 0.1 ns
-edges through 200 ohm. The set-up and hold times of the input registers have
+alone. Each input register has a hold delay in front of it, and the decks
+change every input 0.3 ns after the rising edge, with 0.1 ns edges through
+200 ohm. The set-up and hold times of the input registers have
 not been measured yet, and are on the pending list.
 
 ## Layout of the project

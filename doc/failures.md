@@ -80,6 +80,15 @@ after CLK, only 0.06 ns before their inputs moved. Fix: a hold delay of four
 weak inverters in front of every input register, in the write driver and in
 the control block.
 
+**The margin benches read random data at slow_cold.** Seen in the first
+sense_margin samples at slow_cold: the signals at SE were 90 mV and more, but
+each column's DOUT kept its power-up state through every read. Cause: the
+bench took the bias levels from an operating point of the bias alone, which at
+slow_cold settled in the reference's zero-current state, so VBN started at
+0.12 V and the tails carried almost no current. Fix: the bias levels come from
+a 2 us transient that starts near the typical levels, and both the macro run
+and the offset trials start from them.
+
 ## Preamp sizing
 
 **No input-pair size meets 10 to 20 S/A in both modes at every corner with
