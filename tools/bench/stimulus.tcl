@@ -15,10 +15,13 @@ namespace eval stimulus {
 }
 
 # Type out one input as a PWL source behind its source resistance
+# Each input rises with the core supply over the first ns, so every node is at
+# zero for the operating point. An input high over an unpowered macro made the
+# operating point fail with mismatch, and the initial conditions were lost.
 proc stimulus::source {name node initial changes} {
     variable ramp
     variable source_ohms
-    set points "0 {$initial}"
+    set points "0 0 1n {$initial}"
     set level $initial
     foreach {time next} $changes {
         if {$next eq $level} { continue }
