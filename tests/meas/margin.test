@@ -87,3 +87,7 @@ test margin-fill {every row the plan does not write is filled with ones} -body {
         [llength [regexp -all -inline {v\(xmac\.xarr\.sn_3_[0-9]+\)=\{0\.73\*vdd\}} [join $lines]]]
 } -result {14 0 16}
 
+
+test margin-capacitor-nodes {each storage node's capacitor inner node gets the same level} -body {
+    capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
+} -result {{.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.xc_3_12.1)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5 v(xmac.xarr.xc_4_0.1)=0.5} {.ic v(xmac.vbn)=0.4}}

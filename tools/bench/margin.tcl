@@ -137,6 +137,16 @@ proc column_fill {plan} {
     return [stimulus::ones $written]
 }
 
+# Add the inner node of each storage capacitor to its initial conditions
+# The kit's cap_cmim has a series resistor to an inner node, which uic would
+# start at zero and which would then pull the storage node down.
+proc capacitor_nodes {lines} {
+    return [lmap line $lines {
+        regsub -all {v\(xmac\.xarr\.sn_([0-9]+)_([0-9]+)\)=(\S+)} $line \
+            {v(xmac.xarr.sn_\1_\2)=\3 v(xmac.xarr.xc_\1_\2.1)=\3}
+    }]
+}
+
 # Measures of one read: lines at SE, DOUT before the next edge
 proc read_measures {name start stop} {
     set lines {}
@@ -174,11 +184,15 @@ proc macro_run {dir bias plan stop} {
     lappend lines ".include [file join $::root spice mesogc.spice]"
     lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
     lappend lines ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
-    lappend lines {*}[column_fill $plan]
+    lappend lines {*}[capacitor_nodes [column_fill $plan]]
     foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
+    lappend lines ".ic v(xmac.xbias.xcvbn.1)=[dict get $bias vbn]"
     lappend lines {*}$measures
     # Let the step grow through the holds; the edges set their own breakpoints
-    lappend lines ".tran 50p ${stop}n 0 [expr {$stop > 1000 ? 200 : 0.05}]n" ".end"
+    # The run skips the operating point, which failed at slow_cold with
+    # mismatch and then dropped the initial conditions. Every node starts at
+    # zero with the supplies, and the charged nodes start at their levels.
+    lappend lines ".tran 50p ${stop}n 0 [expr {$stop > 1000 ? 200 : 0.05}]n uic" ".end"
     write_deck $deck $lines
     set figures [ngspice $deck]
     set result {}
