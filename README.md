@@ -106,20 +106,21 @@ not been measured yet, and are on the pending list.
 
 ## Bench cost
 
-The macro has about 3,150 devices and costs about 2.6 s of CPU for each
-simulated ns at reltol 1e-3 with Gear integration. Each ngspice run uses one
-thread. The CPU minutes below were read from ngspice's elapsed time in the runs
-named above.
+The macro has about 3,300 devices and costs about 2.5 s of CPU for each
+simulated ns at reltol 1e-3 with Gear integration, and more with the kit's
+mismatch models. Each ngspice run uses one thread. The CPU minutes below were
+read from ngspice's elapsed time in `signoff sim` runs of this design on
+2026-12-25, on a machine of 8 cores that ran up to ten simulations at once.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 7.1 min | 10 (5 corners, 2 patterns) | 71 |
-| checkerboard, low-power | 10.4 min | 10 | 104 |
+| checkerboard, fast | 7 to 8 min | 10 (5 corners, 2 patterns) | about 75 |
+| checkerboard, low-power | 10 to 12 min | 10 | about 110 |
 | read | 2.7 to 3.1 min | 5 | 15 |
 | startup | about 10 s | 10 | 2 |
-| sense_margin | 2.2 min a sample | 80 (40 samples, 2 corners) | 176 |
-| retention | 3.0 min a sample | 40 | 120 |
-| planted fault (function_typical) | as the checkerboard | 4 | 35 |
+| sense_margin | about 3 min a sample | 80 (40 samples, 2 corners) | about 240 |
+| retention | about 4.5 min a sample | 40 | about 180 |
+| planted fault (function_typical) | as the checkerboard | 4 | about 40 |
 
-The whole run therefore takes about 520 CPU minutes, far over the 150 planned,
-and the overrun is on the pending list.
+The whole run therefore takes about 670 CPU minutes, far over the 150
+planned, and the overrun is on the pending list.
