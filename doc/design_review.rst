@@ -142,8 +142,9 @@ on the pending list.
      - Mismatch benches with one column of periphery miss the loads that
        reduce the signal at SE.
      - major
-     - The signal runs use the whole macro, with all 16 input pairs on RREF
-       and every column's data in the word.
+     - The signal runs use the whole macro, with all 16 input pairs on RREF,
+       every column's data in the word, and every other row of the column
+       holding a one.
      - sense_margin and retention.
    * - D6
      - Unselected timing devices clamp RTBL above the inverter's trip point.

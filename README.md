@@ -5,7 +5,7 @@ of 16 bits, for the flow-counter buffer of a switch chip. Each bit is a
 two-transistor cell: an sg13_hv write device charges a small cap_cmim storage
 node, and the node is the gate of an sg13_lv read device on the read bitline.
 A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
-(LP high), which draws a quarter of the sense current.
+(LP high), which runs the sense amplifiers on a quarter of the tail current.
 
 ```
               ADDR[3:0]  REN WEN LP  CLK

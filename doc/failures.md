@@ -71,23 +71,30 @@ numbers, and a test gives it 0.0 and 1.0.
 
 **The checkerboard failed at slow_cold, 192 bits in each pattern.** Seen in
 the first sign-off run of the checkerboard at every corner: tt, fast_hot,
-sf_cold and fs_hot read back without error, but at slow_cold row 0 held all
-ones and every later row held the data meant for the row before. Cause: a
-hold race. WCLK reached the write drivers' registers 0.5 ns after CLK at
-slow_cold, while the decks change DIN 0.3 ns after the edge, so each register
-took the next word. The address and command registers closed about 0.3 ns
-after CLK, only 0.06 ns before their inputs moved. Fix: a hold delay of four
-weak inverters in front of every input register, in the write driver and in
-the control block.
+sf_cold and fs_hot read back without error, but at slow_cold every row held
+the wrong word. Two causes were found in a debug run of the first writes.
+First, a hold race: WCLK reached the write drivers' registers 0.5 ns after CLK
+at slow_cold, while the decks change DIN 0.3 ns after the edge, so a register
+could take the next word; the address and command registers closed only
+0.06 ns before their inputs moved. Second, the write pulse of nine delay
+stages kept WWL high for 3.8 ns at slow_cold, so DONE came after the next edge
+and the next write got a pulse of 0.3 ns that never raised its wordline. Fix:
+a hold delay of four weak inverters in front of every input register, in the
+write driver and in the control block, and a write pulse of five stages.
+Every row of the first four is then written right at slow_cold, and the
+checkerboard reads back without error there.
 
 **The margin benches read random data at slow_cold.** Seen in the first
-sense_margin samples at slow_cold: the signals at SE were 90 mV and more, but
-each column's DOUT kept its power-up state through every read. Cause: the
-bench took the bias levels from an operating point of the bias alone, which at
-slow_cold settled in the reference's zero-current state, so VBN started at
-0.12 V and the tails carried almost no current. Fix: the bias levels come from
-a 2 us transient that starts near the typical levels, and both the macro run
-and the offset trials start from them.
+sense_margin samples at slow_cold: the signals at SE were 75 mV and more, but
+each column's DOUT kept its power-up state through every read. Cause: with the
+kit's mismatch models at slow_cold the operating point of the macro failed in
+gmin and source stepping, and ngspice went on from a transient operating point
+that drops the initial conditions. VBN started at 0.13 V and the tails carried
+almost no current. Fix: the margin benches' macro runs skip the operating
+point (uic) and also set the inner node of each storage capacitor, the bias
+levels come from a 2 us transient of the bias instead of an operating point,
+and every deck input rises with the core supply. A sample's macro run also
+fell from 470 s to 96 s of CPU.
 
 ## Preamp sizing
 
