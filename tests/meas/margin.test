@@ -88,6 +88,14 @@ test margin-fill {every row the plan does not write is filled with ones} -body {
 } -result {14 0 16}
 
 
+test margin-step-short {a short run caps the step at 0.05 ns and keeps the default trtol} -body {
+    step_control 49.0
+} -result {{.tran 50p 49.0n 0 0.05n uic}}
+
+test margin-step-long {a run with holds lets the step grow to 200 ns with trtol=1} -body {
+    step_control 200080.0
+} -result {{.option trtol=1} {.tran 50p 200080.0n 0 200n uic}}
+
 test margin-capacitor-nodes {each storage node's capacitor inner node gets the same level} -body {
     capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
 } -result {{.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.xc_3_12.1)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5 v(xmac.xarr.xc_4_0.1)=0.5} {.ic v(xmac.vbn)=0.4}}

@@ -159,6 +159,19 @@ proc read_measures {name start stop} {
     return $lines
 }
 
+# Time step of a macro run of stop ns
+# A short run caps the step at 0.05 ns. A run with holds lets the step grow to
+# 200 ns through them, and the edges set their own breakpoints; it then needs
+# the tighter truncation-error factor trtol=1 (default 7): with the default,
+# 3 of 40 fast_hot retention samples took steps in the supply ramp or a read
+# from which Newton did not converge (timestep too small).
+proc step_control {stop} {
+    if {$stop > 1000} {
+        return [list ".option trtol=1" ".tran 50p ${stop}n 0 200n uic"]
+    }
+    return [list ".tran 50p ${stop}n 0 0.05n uic"]
+}
+
 # Macro run: operations, holds between them, and the reads to measure
 # Each entry of plan is {hold_ns kind row data lp name}: the clock edge comes
 # hold_ns after the last one, and reads with a name are measured.
@@ -188,11 +201,10 @@ proc macro_run {dir bias plan stop} {
     foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
     lappend lines ".ic v(xmac.xbias.xcvbn.1)=[dict get $bias vbn]"
     lappend lines {*}$measures
-    # Let the step grow through the holds; the edges set their own breakpoints
     # The run skips the operating point, which failed at slow_cold with
     # mismatch and then dropped the initial conditions. Every node starts at
     # zero with the supplies, and the charged nodes start at their levels.
-    lappend lines ".tran 50p ${stop}n 0 [expr {$stop > 1000 ? 200 : 0.05}]n uic" ".end"
+    lappend lines {*}[step_control $stop] ".end"
     write_deck $deck $lines
     set figures [ngspice $deck]
     set result {}

@@ -30,26 +30,35 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 Every figure below is from the schematic: the leaf blocks as transistors,
 with estimated wire loads, in ngspice with the kit's models. No block is drawn
-yet, so none is extracted, and the model is not built. Each run named is
-`signoff sim signoff/mesogc.toml BENCH`, at every corner unless a corner is
-given, made on 2026-12-25.
+yet, so none is extracted, and the model is not built. The figures come from
+the whole CI run (`.ci/run`, which calls `signoff run signoff/mesogc.toml`) on
+a clean clone of the commit "Record the two causes of the slow_cold
+checkerboard failure…", made on 2026-12-25, except the retention rows: that
+run lost 3 of their 40 samples to a simulator failure (doc/failures.md), and
+their figures come from `signoff sim signoff/mesogc.toml retention --corner
+fast_hot --samples 40` after the fix, on the same day. The whole CI run has
+not been repeated since that fix.
 
-| Row | Limit | Figure | Corner | Run |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits in all four patterns | tt | checkerboard --corner tt |
-| access_fast | 4.0 ns | 1.47 ns | slow_cold | read |
-| access_lp | 10 ns | 4.28 ns | slow_cold | read |
-| lp_current | 30% | 19.0% | slow_cold | read |
-| read_energy | 4 pJ | 6.46 pJ, unmet | tt | read |
-| bias_startup | 1000 ns | 385 ns | fs_hot, 0.1 us ramp | startup |
-| signal at SE, '1' in all-ones word | 42 mV (six sigmas of 7 mV) | 78 mV fast, 152 mV low-power | tt, nominal | sense_margin --corner tt --samples 0 |
-| signal at SE, '0' in all-zeros word | 42 mV | 67 mV fast, 131 mV low-power | tt, nominal | sense_margin --corner tt --samples 0 |
-| signal after 20 us hold, worse value | 42 mV | 96 mV fast, 85 mV low-power | fast_hot, nominal | retention --corner fast_hot --samples 0 |
-| signal after 100 us hold, worse value | 42 mV | 98 mV fast | fast_hot, nominal | retention --corner fast_hot --samples 0 |
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| function_typical | 0 bits | 0 bits in all four patterns | tt |
+| checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
+| access_fast | 4.0 ns | 1.46 ns (0.90 ns at fast_hot) | slow_cold |
+| access_fast_stretch | 3.0 ns | 1.46 ns | slow_cold |
+| access_lp | 10 ns | 4.28 ns | slow_cold |
+| lp_current | 30% | 19.2% | slow_cold |
+| read_energy | 4 pJ | 6.47 pJ, unmet and pending | tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples) | slow_cold and fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.059 (40 samples) | slow_cold and fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.106 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.062 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | 0.109 (40 samples) | fast_hot |
+| bias_startup | 1000 ns | 385 ns | fs_hot, 0.1 us supply ramp |
 
-The rows over corners and mismatch samples are judged by `signoff run`, and
-what it still finds unmet or not built is listed in signoff/pending with the
-reason.
+The signal rows print no figure for a sample whose worse signal over the
+word is under six offset sigmas of its own 16 sense amplifiers, so a weak cell
+fails its row rather than hiding in the sigma. What `signoff run` still finds
+unmet or not built is listed in signoff/pending with the reason.
 
 ## Running it
 
@@ -106,21 +115,22 @@ not been measured yet, and are on the pending list.
 
 ## Bench cost
 
-The macro has about 3,300 devices and costs about 2.5 s of CPU for each
-simulated ns at reltol 1e-3 with Gear integration, and more with the kit's
-mismatch models. Each ngspice run uses one thread. The CPU minutes below were
-read from ngspice's elapsed time in `signoff sim` runs of this design on
-2026-12-25, on a machine of 8 cores that ran up to ten simulations at once.
+The macro has about 3,300 devices. Each ngspice run uses one thread. The
+figures below are the elapsed times that ngspice printed in the whole CI run
+named under Results, on a machine of 8 cores running 8 simulations at once,
+where one run is slower than alone; the retention samples are from the rerun
+after the fix, which added trtol=1 to that bench.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 7 to 8 min | 10 (5 corners, 2 patterns) | about 75 |
-| checkerboard, low-power | 10 to 12 min | 10 | about 110 |
-| read | 2.7 to 3.1 min | 5 | 15 |
-| startup | about 10 s | 10 | 2 |
-| sense_margin | about 3 min a sample | 80 (40 samples, 2 corners) | about 240 |
-| retention | about 4.5 min a sample | 40 | about 180 |
-| planted fault (function_typical) | as the checkerboard | 4 | about 40 |
+| checkerboard, fast | 13 to 14.5 min | 10 (5 corners, 2 patterns) | about 140 |
+| checkerboard, low-power | 19 to 22 min | 10 | about 200 |
+| read | 4.5 to 5.6 min | 5 | 25 |
+| startup | seconds | 10 | under 2 |
+| sense_margin | 3 to 4.5 min a sample | 80 (40 samples, 2 corners) | about 290 |
+| retention | 10 to 13 min a sample | 40 | about 460 |
+| planted fault (function_typical at tt) | as the checkerboard | 4 | about 60 |
 
-The whole run therefore takes about 670 CPU minutes, far over the 150
-planned, and the overrun is on the pending list.
+The whole run takes about 1,170 CPU minutes, about 3 hours on 8 cores, far
+over the 150 planned, and every run of the checkerboard is over the 6 minutes
+planned for one run. Both overruns are on the pending list.

@@ -96,6 +96,20 @@ levels come from a 2 us transient of the bias instead of an operating point,
 and every deck input rises with the core supply. A sample's macro run also
 fell from 470 s to 96 s of CPU.
 
+**Three retention samples stopped with "timestep too small".** Seen in the
+first whole CI run on a clean clone (the commit that records the slow_cold
+checkerboard failure, 2026-12-25): 37 of the 40 fast_hot samples of the
+retention bench gave their figures, but samples 4 and 36 stopped 0.44 to
+0.50 ns into the supply ramp and sample 11 at 20.018 us, in the low-power read
+after the first hold, and the rows had no value. The sense_margin bench, which
+starts the same way but caps the step at 0.05 ns, ran all 80 samples. Cause:
+the retention run lets the step grow to 200 ns through its holds, and with
+ngspice's default truncation-error factor (trtol 7) it took steps in the ramp
+and in the read from which Newton did not converge at any smaller step. A cap
+of 0.2 ns on the step did not help; trtol=1 did. Fix: the runs with holds use
+trtol=1. The three samples and a passing one then ran to the end, each about
+40% dearer, and the passing one's signals moved by 3 mV or less.
+
 ## Preamp sizing
 
 **No input-pair size meets 10 to 20 S/A in both modes at every corner with
