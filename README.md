@@ -48,8 +48,8 @@ not been repeated since that fix.
 | access_lp | 10 ns | 4.28 ns | slow_cold |
 | lp_current | 30% | 19.2% | slow_cold |
 | read_energy | 4 pJ | 6.47 pJ, unmet and pending | tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples) | slow_cold and fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.059 (40 samples) | slow_cold and fast_hot |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples; 0.089 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.059 (40 samples; 0.033 at slow_cold) | fast_hot |
 | retention_fast, after 20 us | 0.1666 | 0.106 (40 samples) | fast_hot |
 | retention_lp, after 20 us | 0.1666 | 0.062 (40 samples) | fast_hot |
 | retention_stretch, after 100 us | 0.1666 | 0.109 (40 samples) | fast_hot |

@@ -105,9 +105,10 @@ after the first hold, and the rows had no value. The sense_margin bench, which
 starts the same way but caps the step at 0.05 ns, ran all 80 samples. Cause:
 the retention run lets the step grow to 200 ns through its holds, and with
 ngspice's default truncation-error factor (trtol 7) it took steps in the ramp
-and in the read from which Newton did not converge at any smaller step. A cap
-of 0.2 ns on the step did not help; trtol=1 did. Fix: the runs with holds use
-trtol=1. The three samples and a passing one then ran to the end, each about
+and in the read from which Newton did not converge at any smaller step. In
+the first 60 ns of samples 4 and 36, a cap of 0.2 ns on the step failed at the
+same instant, and a cap of 0.05 ns passed but would cost far too much over
+200 us; trtol=1 passed. Fix: the runs with holds use trtol=1. The three samples and a passing one then ran to the end, each about
 40% dearer, and the passing one's signals moved by 3 mV or less.
 
 ## Preamp sizing
