@@ -111,6 +111,14 @@ same instant, and a cap of 0.05 ns passed but would cost far too much over
 200 us; trtol=1 passed. Fix: the runs with holds use trtol=1. The three samples and a passing one then ran to the end, each about
 40% dearer, and the passing one's signals moved by 3 mV or less.
 
+**Read energy is 6.47 pJ at tt against the specification's 4 pJ.** Seen in the
+read bench (`signoff sim signoff/mesogc.toml read`) and again in the whole CI
+run of 2026-12-25, schematic. Cause, read from the bench's charge figures: the
+tails stay on about 2.5 ns, not the 1.5 ns planned, for 1.6 of the 3.05 pC
+drawn from VDDS, and the tail-enable lines switch about 0.85 pF of MOS
+capacitors that cancel the VBN kick, about 1 pC from VDD. No attempt to bring
+it down has been made yet; the row stays on the pending list.
+
 ## Preamp sizing
 
 **No input-pair size meets 10 to 20 S/A in both modes at every corner with
