@@ -13,6 +13,11 @@ if {![regexp {(\d+) precharge blocks on RREF} $header -> ref_precharge]} {
     puts stderr "mesogc.tcl: gc_array.spice does not give the RREF precharge count"
     exit 1
 }
+# spice/precharge_ref.spice is sized for 40 blocks
+if {$ref_precharge != 40} {
+    puts stderr "mesogc.tcl: gc_array.spice asks for $ref_precharge RREF precharge blocks; precharge_ref is sized for 40"
+    exit 1
+}
 
 # Estimated wire loads (fF), 0.2 fF/um over the routed length
 array set wire {
@@ -63,10 +68,8 @@ puts $out "\n* bitline precharge"
 for {set col 0} {$col < $cols} {incr col} {
     puts $out "XPRE$col RBL$col PREB PREBF VDDS precharge"
 }
-puts $out "\n* RREF carries about $ref_precharge bitlines' worth of capacitance, so it gets as many precharge blocks"
-for {set index 0} {$index < $ref_precharge} {incr index} {
-    puts $out "XPRR$index RREF PREB PREBF VDDS precharge"
-}
+puts $out "\n* RREF carries about $ref_precharge bitlines' worth of capacitance, so it gets as many precharge blocks' legs"
+puts $out "XPRR RREF PREB PREBF VDDS precharge_ref"
 puts $out "XPRT RTBL PREB PREBF VDDS precharge"
 
 puts $out "\n* sense amplifiers and write drivers"

@@ -12,14 +12,10 @@ XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.66u l=0.6u   ; gm/ID program's width
 XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.66u l=0.6u  ; matched to XMINP
 
 * Load each side with R plus 3R, bypass 3R in fast mode
-XRBL1 VDDS bl1 VSS rppd w=0.5u l=19u b=0
-XRBL2 bl1 bl2 VSS rppd w=0.5u l=19u b=0
-XRBL3 bl2 bl3 VSS rppd w=0.5u l=19u b=0
-XRBL4 bl3 out_bl VSS rppd w=0.5u l=19u b=0
-XMBYBL bl3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u   ; shorts the upper three segments in fast mode
-XRREF1 VDDS ref1 VSS rppd w=0.5u l=19u b=0
-XRREF2 ref1 ref2 VSS rppd w=0.5u l=19u b=0
-XRREF3 ref2 ref3 VSS rppd w=0.5u l=19u b=0
+XRBL1 VDDS bl3 VSS rppd w=0.5u l=57u b=0      ; 3R, three 19 um squares' worth in one strip
+XRBL4 bl3 out_bl VSS rppd w=0.5u l=19u b=0    ; R
+XMBYBL bl3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u   ; shorts 3R in fast mode
+XRREF1 VDDS ref3 VSS rppd w=0.5u l=57u b=0
 XRREF4 ref3 out_ref VSS rppd w=0.5u l=19u b=0
 XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
 
@@ -30,15 +26,9 @@ XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
 XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=4u l=1u ng=2   ; 10 uA a leg, four legs in fast mode
 XMSW0 leg0 TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=2.35u l=1u
-XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=4u l=1u ng=2
-XMSW1 leg1 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
-XMLEG2 tail VBN leg2 VSS sg13_lv_nmos w=4u l=1u ng=2
-XMSW2 leg2 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMCANCEL2 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
-XMLEG3 tail VBN leg3 VSS sg13_lv_nmos w=4u l=1u ng=2
-XMSW3 leg3 TAILF VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMCANCEL3 TAILF VBN TAILF VSS sg13_lv_nmos w=1.25u l=1u
+XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=12u l=1u ng=6      ; legs 1 to 3, switched together by TAILF
+XMSW1 leg1 TAILF VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
+XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=3.75u l=1u ng=3
 
 * Fire the latch on SE, reset it while SE is low
 XMCLK latch_tail SE VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -60,6 +60,30 @@ test search-all-short {a run that returns too few decisions fails} -body {
     bisect_all {short_by_one {0.01 0.02}} 2 -0.06 0.06 10
 } -returnCodes error -result {1 decisions for 2 latches}
 
+# Count the runs that a search asks for
+proc counted {limits inputs} {
+    incr ::runs
+    thresholds $limits $inputs
+}
+
+test search-runs-inside {latches inside the range take one run a step and none at the ends} -body {
+    set ::runs 0
+    bisect_all {counted {0.0123 -0.0071}} 2 -0.06 0.06 8
+    set ::runs
+} -result 8
+
+test search-runs-edge {a latch whose interval touches the high end takes one run more, there} -body {
+    set ::runs 0
+    bisect_all {counted {0.0123 0.0599}} 2 -0.06 0.06 8
+    set ::runs
+} -result 9
+
+test search-all-outside-low {one latch below the range fails and is named, in either order} -body {
+    list [catch {bisect_all {thresholds {-0.08 0.01}} 2 -0.06 0.06 8} first] \
+        [catch {bisect_all {thresholds {0.01 -0.08}} 2 -0.06 0.06 8} second] \
+        [string match {no flip * for latch 0 *} $first] [string match {no flip * for latch 1 *} $second]
+} -result {1 1 1 1}
+
 test search-sigma {the sample sigma of 1 to 4 is 1.291} -body {
     format %.3f [sigma {1 2 3 4}]
 } -result 1.291

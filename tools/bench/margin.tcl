@@ -62,45 +62,123 @@ proc bias_levels {dir} {
 
 proc word {level} { return [lrepeat 16 $level] }
 
-# Decide one offset trial for each of the 16 amplifiers: 1 where the latch reads a stored '1'
+# Offset trials of the 16 amplifiers, one ngspice process a search
 # RBL and RREF leave the precharge level 0.5 ns after the tails turn on and
 # settle at the common mode the macro has at SE, each amplifier's trim apart,
 # with SE at the macro's delay after the lines start to move. The 16
 # amplifiers share the bias and the control lines, as in the macro, and their
-# spread gives the offset sigma of this sample.
-proc trial {dir lp vcm bias trims} {
-    set deck [file join $dir offset_[expr {$lp ? "lp" : "fast"}].sp]
-    set se [expr {$lp ? 4.0 : 2.1}]
+# spread gives the offset sigma of this sample. The deck is read once, and each
+# trial alters the line sources and runs again: the mismatch stays that of the
+# sample, and the model files are not read again for every trial.
+proc session_open {dir lp vcm bias} {
+    set name offset_[expr {$lp ? "lp" : "fast"}]
+    set deck [file join $dir $name.sp]
+    # The tails turn on at 0.2 ns, the lines move at 0.7 ns, and SE comes
+    # 0.6 ns (fast) or 2.5 ns (low-power) later, as in the macro. Nothing
+    # moves before the tails, so the run starts close to them.
+    set se [expr {$lp ? 3.2 : 1.3}]
     set lines [header "offset trial"]
     lappend lines \
         "VDDS vdds 0 {vdd}" \
         "XBIAS vbn vdds 0 bias" \
         ".ic [join [lmap {node level} $bias {string cat "v($node)=$level"}]]" \
-        "VTAIL tail_s 0 pwl(0 0 1n 0 1.1n {vdd})" "RTAIL tail_s tailen 200" \
-        "VTAILF tailf_s 0 pwl(0 0 1n 0 1.1n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
+        "VTAIL tail_s 0 pwl(0 0 0.2n 0 0.3n {vdd})" "RTAIL tail_s tailen 200" \
+        "VTAILF tailf_s 0 pwl(0 0 0.2n 0 0.3n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
         "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
         "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200"
-    set amp 0
-    foreach trim $trims {
+    for {set amp 0} {$amp < 16} {incr amp} {
         lappend lines \
-            "VRBL$amp rbl_s$amp 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm - $trim / 2}])" \
-            "VRREF$amp rref_s$amp 0 pwl(0 {vdd} 1.5n {vdd} 1.9n [expr {$vcm + $trim / 2}])" \
+            "VRBL$amp rbl_s$amp 0 pwl(0 {vdd} 0.7n {vdd} 1.1n $vcm)" \
+            "VRREF$amp rref_s$amp 0 pwl(0 {vdd} 0.7n {vdd} 1.1n $vcm)" \
             "RRBL$amp rbl_s$amp rbl$amp 200" "CRBL$amp rbl$amp 0 30f" \
             "RRREF$amp rref_s$amp rref$amp 20" "CRREF$amp rref$amp 0 600f" \
             "XSA$amp rbl$amp rref$amp vbn tailen tailf lpq se dout$amp vdds vdds 0 sense_amp" \
             "CDOUT$amp dout$amp 0 20f" \
             ".ic v(xsa$amp.q)=0 v(xsa$amp.qn)={vdd}" \
-            ".meas tran decision$amp find v(dout$amp) at=[expr {$se + 1.4}]n"
+            ".meas tran decision$amp find v(dout$amp) at=[expr {$se + 0.9}]n"
+    }
+    lappend lines ".tran 20p [expr {$se + 1.0}]n" ".end"
+    write_deck $deck $lines
+    set log [file join $dir $name.log]
+    set channel [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $channel -buffering line
+    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm trial 0]
+    # Read the start-up output, so that a deck ngspice cannot read fails here
+    session_command $session {}
+    return $session
+}
+
+# Send commands to an open session and return its output up to a marker
+# Every line goes to the session's log. An error line, or the end of the
+# process, fails the search.
+proc session_command {session commands} {
+    set channel [dict get $session channel]
+    set log [open [dict get $session log] a]
+    set marker "@@session-[clock clicks]"
+    foreach command $commands { puts $channel $command }
+    puts $channel "echo $marker"
+    flush $channel
+    set output {}
+    while {1} {
+        if {[gets $channel line] < 0} {
+            close $log
+            error "ngspice ended during an offset trial: see [dict get $session log]"
+        }
+        puts $log $line
+        if {$line eq $marker} { break }
+        lappend output $line
+    }
+    close $log
+    foreach line $output {
+        if {[regexp {^(Error|.*fatal|.*[Tt]imestep too small|.*aborted)} $line]} {
+            error "ngspice reported '$line' in [dict get $session log]"
+        }
+    }
+    return $output
+}
+
+# Run one trial: each amplifier's lines its trim apart about the common mode
+# Returns 1 for each latch that reads a stored '1'.
+proc session_trial {session trims} {
+    set vdd $::env(SIGNOFF_VDD)
+    set vcm [dict get $session vcm]
+    set commands {}
+    set amp 0
+    foreach trim $trims {
+        lappend commands \
+            [format "alter @vrbl%d\[pwl\] = \[ 0 %s 0.7e-9 %s 1.1e-9 %.9g \]" $amp $vdd $vdd [expr {$vcm - $trim / 2.0}]] \
+            [format "alter @vrref%d\[pwl\] = \[ 0 %s 0.7e-9 %s 1.1e-9 %.9g \]" $amp $vdd $vdd [expr {$vcm + $trim / 2.0}]]
         incr amp
     }
-    lappend lines ".tran 20p [expr {$se + 1.5}]n" ".end"
-    write_deck $deck $lines
-    set figures [ngspice $deck]
+    lappend commands run
+    set output [session_command $session $commands]
+    destroy_plots $session
+    # Keep this trial's figures in a file of its own and read them as a run log
+    set path [file join [dict get $session dir] [dict get $session name]_trial.log]
+    set channel [open $path w]
+    puts $channel [join $output \n]
+    close $channel
+    set figures [readlog $path]
     set result {}
     for {set amp 0} {$amp < [llength $trims]} {incr amp} {
-        lappend result [expr {[figure $figures decision$amp] > $::env(SIGNOFF_VDD) / 2.0}]
+        lappend result [expr {[figure $figures decision$amp] > $vdd / 2.0}]
     }
     return $result
+}
+
+# Drop the finished trial's vectors so that memory stays flat over the search
+proc destroy_plots {session} {
+    session_command $session {"destroy all"}
+}
+
+proc session_close {session} {
+    set channel [dict get $session channel]
+    puts $channel quit
+    flush $channel
+    catch {read $channel}
+    if {[catch {close $channel} message]} {
+        error "ngspice failed at the end of an offset search: $message"
+    }
 }
 
 # Worst signal over the word at SE, in the stored data's direction
@@ -161,15 +239,38 @@ proc read_measures {name start stop} {
 
 # Time step of a macro run of stop ns
 # A short run caps the step at 0.05 ns. A run with holds lets the step grow to
-# 200 ns through them, and the edges set their own breakpoints; it then needs
-# the tighter truncation-error factor trtol=1 (default 7): with the default,
-# 3 of 40 fast_hot retention samples took steps in the supply ramp or a read
-# from which Newton did not converge (timestep too small).
-proc step_control {stop} {
+# 2 us through them, where the holds alone took 40% of the steps under a cap
+# of 200 ns; the signals after the holds moved by less than 0.1 mV. The edges
+# set their own breakpoints, and the supply ramps keep the step at 0.05 ns
+# while every node comes up (stimulus::supplies).
+# A run with holds that still stops there is run again with fine set, under
+# the first cut's control: trtol=1 and a 200 ns cap, about 40% dearer.
+proc step_control {stop {fine 0}} {
     if {$stop > 1000} {
-        return [list ".option trtol=1" ".tran 50p ${stop}n 0 200n uic"]
+        if {$fine} {
+            return [list ".option trtol=1" ".tran 50p ${stop}n 0 200n uic"]
+        }
+        return [list ".tran 50p ${stop}n 0 2u uic"]
     }
     return [list ".tran 50p ${stop}n 0 0.05n uic"]
+}
+
+# Whether a run log shows ngspice's 'timestep too small'
+proc timestep_failure {log} {
+    if {![file readable $log]} {
+        error "no run log at $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    return [regexp {[Tt]imestep too small} $text]
+}
+
+# Time of the last clock edge of a plan, in ns
+proc plan_end {plan} {
+    set time 0.0
+    foreach step $plan { set time [expr {$time + [lindex $step 0]}] }
+    return $time
 }
 
 # Macro run: operations, holds between them, and the reads to measure
@@ -204,9 +305,17 @@ proc macro_run {dir bias plan stop} {
     # The run skips the operating point, which failed at slow_cold with
     # mismatch and then dropped the initial conditions. Every node starts at
     # zero with the supplies, and the charged nodes start at their levels.
-    lappend lines {*}[step_control $stop] ".end"
-    write_deck $deck $lines
-    set figures [ngspice $deck]
+    write_deck $deck [concat $lines [step_control $stop] .end]
+    if {[catch {ngspice $deck} figures]} {
+        if {$stop <= 1000 || ![timestep_failure [file rootname $deck].log]} {
+            error $figures
+        }
+        # The retry is said on stderr, which goes to the run's log, not to its figures
+        set fine [file join $dir macro_fine.sp]
+        puts stderr "margin.tcl: macro.sp stopped with 'timestep too small'; the figures come from macro_fine.sp, run with trtol=1 and a 200 ns step cap"
+        write_deck $fine [concat $lines [step_control $stop 1] .end]
+        set figures [ngspice $fine]
+    }
     set result {}
     foreach {name data} $reads {
         dict set result sig$data\_$name [word_signal $figures $name $data]
@@ -220,7 +329,9 @@ proc macro_run {dir bias plan stop} {
 proc offsets {dir vcm_fast vcm_lp bias} {
     set result {}
     foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
-        set found [bisect_all [list trial $dir $lp $vcm $bias] 16 -0.06 0.06 8]
+        set session [session_open $dir $lp $vcm $bias]
+        set found [bisect_all [list session_trial $session] 16 -0.06 0.06 7]
+        session_close $session
         dict set result os_$mode [lindex $found 0]
         dict set result sigma_$mode [sigma $found]
     }
@@ -250,7 +361,7 @@ proc main {kind} {
                 [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
                 [list $p read $::zeros_row 0 1 lp0]]
             # The run ends once the last read's data is out, 9 ns after its edge
-            set reads [macro_run $dir $bias $plan [expr {8 * $p + 9.0}]]
+            set reads [macro_run $dir $bias $plan [expr {[plan_end $plan] + 9.0}]]
             foreach {tag zero_tag} {fast fast0 lp lp0} {
                 dict set reads sig0_$tag [dict get $reads sig0_$zero_tag]
                 dict set reads dout0_$tag [dict get $reads dout0_$zero_tag]
@@ -277,7 +388,8 @@ proc main {kind} {
                 [list $p read $::zeros_row 0 1 zhold_lp] \
                 [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
                 [list $long read $::zeros_row 0 0 zlong_fast]]
-            set stop [expr {2 * ($hold + $long) + 16 * $p}]
+            # The run ends once the last read's data is out, 9 ns after its edge
+            set stop [expr {[plan_end $plan] + 9.0}]
             set reads [macro_run $dir $bias $plan $stop]
             foreach tag {hold_fast hold_lp long_fast} {
                 dict set reads sig0_$tag [dict get $reads sig0_z$tag]

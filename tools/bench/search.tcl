@@ -11,15 +11,6 @@ proc bisect_all {decide count low high steps} {
     if {$count < 1} {
         error "nothing to search: $count latches"
     }
-    set at_low [decisions $decide [lrepeat $count $low]]
-    set at_high [decisions $decide [lrepeat $count $high]]
-    for {set latch 0} {$latch < $count} {incr latch} {
-        set value_low [lindex $at_low $latch]
-        set value_high [lindex $at_high $latch]
-        if {$value_low != 0 || $value_high != 1} {
-            error "no flip between $low and $high for latch $latch (decisions $value_low and $value_high)"
-        }
-    }
     set lows [lrepeat $count $low]
     set highs [lrepeat $count $high]
     for {set step 0} {$step < $steps} {incr step} {
@@ -30,6 +21,18 @@ proc bisect_all {decide count low high steps} {
                 lset highs $latch [lindex $middles $latch]
             } else {
                 lset lows $latch [lindex $middles $latch]
+            }
+        }
+    }
+    # A latch whose interval still touches an end of the range may not flip
+    # inside it, so that end is tried once for all latches. A latch inside
+    # the range needs no trial at the ends, which saves two runs a search.
+    foreach {end bounds want} [list $low $lows 0 $high $highs 1] {
+        if {$end ni $bounds} { continue }
+        set at_end [decisions $decide [lrepeat $count $end]]
+        for {set latch 0} {$latch < $count} {incr latch} {
+            if {[lindex $bounds $latch] == $end && [lindex $at_end $latch] != $want} {
+                error "no flip between $low and $high for latch $latch (decision [lindex $at_end $latch] at $end)"
             }
         }
     }

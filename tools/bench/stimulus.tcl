@@ -101,12 +101,27 @@ proc stimulus::macro {} {
 }
 
 # Ramped supplies, the core first, then the wordline supply
+# Each ramp is a straight line written as 20 segments of 0.05 ns, whose
+# corners are breakpoints that keep the time step at 0.05 ns or less while
+# every node comes up from zero. Runs that let the step grow in the ramp
+# stopped there with 'timestep too small' (doc/failures.md).
 proc stimulus::supplies {} {
-    return {
-        "VDD vdd 0 pwl(0 0 1n {vdd})"
-        "VDDS vdds 0 pwl(0 0 1n {vdd})"
-        "VPP vpp 0 pwl(0 0 1n 0 2n {vpp})"
+    set core [stimulus::ramp 0 1 {vdd}]
+    set wordline "0 0 [stimulus::ramp 1 2 {vpp}]"
+    return [list \
+        "VDD vdd 0 pwl($core)" \
+        "VDDS vdds 0 pwl($core)" \
+        "VPP vpp 0 pwl($wordline)"]
+}
+
+# Points of a straight ramp from 0 at start_ns to level at stop_ns, 20 segments
+proc stimulus::ramp {start stop level} {
+    set points {}
+    for {set index 0} {$index <= 20} {incr index} {
+        set time [expr {$start + ($stop - $start) * $index / 20.0}]
+        lappend points [format %.4gn $time] [format "{%s*%g}" $level [expr {$index / 20.0}]]
     }
+    return [join $points " "]
 }
 
 # Start the control idle and the bias reference near its typical operating point

@@ -28,7 +28,10 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 ## Results
 
-Every figure below is from the schematic: the leaf blocks as transistors,
+The netlist has changed since the run below (the reference devices, the
+RREF precharge and the low-power tail legs are now multi-finger devices; see
+doc/failures.md), and so have the margin benches; the table is refreshed from
+the next whole CI run. Every figure below is from the schematic: the leaf blocks as transistors,
 with estimated wire loads, in ngspice with the kit's models. No block is drawn
 yet, so none is extracted, and the model is not built. The figures come from
 the whole CI run (`.ci/run`, which calls `signoff run signoff/mesogc.toml`) on

@@ -110,6 +110,50 @@ the first 60 ns of samples 4 and 36, a cap of 0.2 ns on the step failed at the
 same instant, and a cap of 0.05 ns passed but would cost far too much over
 200 us; trtol=1 passed. Fix: the runs with holds use trtol=1. The three samples and a passing one then ran to the end, each about
 40% dearer, and the passing one's signals moved by 3 mV or less.
+That fix was later undone for cost (next entry). With the default trtol and
+the leaner netlist, 3 other samples of 40 (5, 17 and 29) stopped in the same
+way, all 0.44 to 0.52 ns into the supply ramp ("trouble with node clk"),
+while samples 4, 11 and 36 ran (`signoff sim signoff/mesogc.toml retention
+--corner fast_hot --samples 40`, 2026-12-25). Second fix: every macro deck's
+supply ramp is written as 20 segments of 0.05 ns, whose breakpoints hold the
+step at 0.05 ns until every node is up, which is the cap under which no ramp
+had failed. In the same 40-sample run with the step allowed to grow to 2 us
+in the holds, no ramp stopped, but sample 26 stopped at 20.0187 us, in the
+low-power read after the first hold, as sample 11 had in the first CI run.
+ngspice gives up when the step falls below 1e-11 of the step cap, so a large
+cap makes it give up sooner, and a cap small enough everywhere would cost the
+holds far too much. Third fix: a run with holds that stops with 'timestep too
+small' is run once more under the first cut's control (trtol=1, 200 ns cap),
+and says so on stderr; sample 26 then ran to the end. The row takes that
+run's figures; a second stop fails the sample.
+
+**The whole CI run did not finish within the 7,200 s that CI allows.** Seen
+in CI on the commit that records the read-energy overrun: `signoff run` was
+stopped two hours in, inside its spec group. The same run on this 8-core
+machine had taken 2 h 40 min for the spec group and 18 min for the planted
+fault. Cause: about 1,170 CPU minutes. The macro cost about 4 s of CPU for
+each simulated ns (a profile gave 70% of it to the PSP model's evaluation,
+about 6 us a device and Newton iteration), the 40-sample rows ran it once a
+sample, and each sample's trim search started ngspice 20 times. Fix, in the
+benches and the netlist, with no row's bench shortened:
+- the KLU solver (about 20% off a macro run);
+- the 12 reference devices of a row as one 12-finger device, the 40 RREF
+  precharge blocks as one block of 40 fingers a leg, the three low-power tail
+  legs of each sense amplifier as one leg of three fingers, and its 3R load as
+  one resistor strip: 405 fewer transistors, about 4% off a macro run;
+- one ngspice process a trim search, whose trials alter the line sources and
+  run again, with no trials at the ends of the range unless an interval
+  still touches one, seven halvings (0.94 mV resolution) and the trial
+  shortened to the 0.2 ns before the tails and 0.9 ns after SE: the search of
+  a sample fell from about 170 s to about 60 s, and sample 1's offset sigma
+  moved by 0.1% (fast) and 1% (low-power);
+- the retention holds with the default trtol and a step of up to 2 us: the
+  holds had taken 40% of the steps under a cap of 200 ns, and a retention
+  sample fell from 10 to 13 min to about 5 min;
+- the planted fault judged by access_fast, whose five read runs took 6 min
+  on this machine, where function_typical's four checkerboard runs at tt
+  took 18 min in that CI run. The checkerboard still counts its errors
+  (16 in each tt run in that CI run).
 
 **Read energy is 6.47 pJ at tt against the specification's 4 pJ.** Seen in the
 read bench (`signoff sim signoff/mesogc.toml read`) and again in the whole CI
