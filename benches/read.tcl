@@ -42,9 +42,10 @@ puts $out [join [stimulus::macro] \n]
 puts $out "\n* every other cell holds a one"
 puts $out "* Ramping RWLB lifts each floating storage node by about 0.22 VDD, so the"
 puts $out "* ones start at 0.73 VDD to sit near a written level once the supplies are up."
-puts $out [join [stimulus::ones [list $ones $zeros]] \n]
-puts $out "\n* control idle, bias reference started"
+puts $out [join [stimulus::capacitor_nodes [stimulus::ones [list $ones $zeros]]] \n]
+puts $out "\n* control idle, bias reference started, with the inner node of its VBN capacitor"
 puts $out [join [stimulus::start] \n]
+puts $out ".ic v(xmac.xbias.xcvbn.1)=0.356"
 
 puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}
@@ -78,9 +79,11 @@ puts $out ".meas tran q_core integ i(vdd) from=${fast_start}n to=${fast_stop}n"
 puts $out ".meas tran q_wordline integ i(vpp) from=${fast_start}n to=${fast_stop}n"
 puts $out ".meas tran energy_fast_pj param='-1e12*(vdd*(q_core+q_fast)+vpp*q_wordline)'"
 
-puts $out "\n* The supplies start at zero, so the operating point is trivial and the"
-puts $out "* latches and the array take their states from the initial conditions."
-puts $out ".tran 50p ${stop}n"
+puts $out "\n* The run skips the operating point: every node starts at zero with the"
+puts $out "* supplies, and the latches, the array and the bias start at their initial"
+puts $out "* conditions. An operating point at slow_cold failed gmin and source"
+puts $out "* stepping, and ngspice's fallback dropped the bias levels (doc/failures.md)."
+puts $out ".tran 50p ${stop}n uic"
 puts $out ".end"
 close $out
 puts "read.tcl: wrote benches/read.sp"

@@ -88,8 +88,9 @@ on the pending list.
      - One-cycle writes; the offset search runs one amplifier alone; holds
        stop the clock and let the step grow.
      - the CPU time of each bench in the README. Not met yet and listed: the
-       whole macro costs about 2.6 s of CPU for each simulated ns, and the
-       whole sign-off run about 520 CPU minutes.
+       whole macro costs about 2.5 to 3.5 s of CPU for each simulated ns, and
+       the whole CI run of 2026-12-25 took 749 CPU minutes, 103 min on 8
+       cores.
    * - R11
      - RWLB held until the output latch costs 1.1 pJ more per read and put SE
        at two times.

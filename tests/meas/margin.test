@@ -124,5 +124,5 @@ test margin-plan-end {the last edge of a plan is the sum of its holds, 20 us in}
 } -result 20010.0
 
 test margin-capacitor-nodes {each storage node's capacitor inner node gets the same level} -body {
-    capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
+    stimulus::capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
 } -result {{.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.xc_3_12.1)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5 v(xmac.xarr.xc_4_0.1)=0.5} {.ic v(xmac.vbn)=0.4}}

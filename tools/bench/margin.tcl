@@ -215,16 +215,6 @@ proc column_fill {plan} {
     return [stimulus::ones $written]
 }
 
-# Add the inner node of each storage capacitor to its initial conditions
-# The kit's cap_cmim has a series resistor to an inner node, which uic would
-# start at zero and which would then pull the storage node down.
-proc capacitor_nodes {lines} {
-    return [lmap line $lines {
-        regsub -all {v\(xmac\.xarr\.sn_([0-9]+)_([0-9]+)\)=(\S+)} $line \
-            {v(xmac.xarr.sn_\1_\2)=\3 v(xmac.xarr.xc_\1_\2.1)=\3}
-    }]
-}
-
 # Measures of one read: lines at SE, DOUT before the next edge
 proc read_measures {name start stop} {
     set lines {}
@@ -298,7 +288,7 @@ proc macro_run {dir bias plan stop} {
     lappend lines ".include [file join $::root spice mesogc.spice]"
     lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
     lappend lines ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
-    lappend lines {*}[capacitor_nodes [column_fill $plan]]
+    lappend lines {*}[stimulus::capacitor_nodes [column_fill $plan]]
     foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
     lappend lines ".ic v(xmac.xbias.xcvbn.1)=[dict get $bias vbn]"
     lappend lines {*}$measures

@@ -147,3 +147,13 @@ proc stimulus::ones {skip} {
     }
     return $lines
 }
+
+# Add the inner node of each storage capacitor to its initial conditions
+# The kit's cap_cmim has a series resistor to an inner node, which uic would
+# start at zero and which would then pull the storage node down.
+proc stimulus::capacitor_nodes {lines} {
+    return [lmap line $lines {
+        regsub -all {v\(xmac\.xarr\.sn_([0-9]+)_([0-9]+)\)=(\S+)} $line \
+            {v(xmac.xarr.sn_\1_\2)=\3 v(xmac.xarr.xc_\1_\2.1)=\3}
+    }]
+}

@@ -28,35 +28,33 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 ## Results
 
-The netlist has changed since the run below (the reference devices, the
-RREF precharge and the low-power tail legs are now multi-finger devices; see
-doc/failures.md), and so have the margin benches; the table is refreshed from
-the next whole CI run. Every figure below is from the schematic: the leaf blocks as transistors,
+Every figure below is from the schematic: the leaf blocks as transistors,
 with estimated wire loads, in ngspice with the kit's models. No block is drawn
 yet, so none is extracted, and the model is not built. The figures come from
 the whole CI run (`.ci/run`, which calls `signoff run signoff/mesogc.toml`) on
-a clean clone of the commit "Record the two causes of the slow_cold
-checkerboard failure…", made on 2026-12-25, except the retention rows: that
-run lost 3 of their 40 samples to a simulator failure (doc/failures.md), and
-their figures come from `signoff sim signoff/mesogc.toml retention --corner
-fast_hot --samples 40` after the fix, on the same day. The whole CI run has
-not been repeated since that fix.
+a clean clone of the commit "Cut the sign-off run's CPU time…", made on
+2026-12-25, except the read rows. In that run the read bench's operating point
+at slow_cold fell back to ngspice's transient operating point, which dropped
+the bias reference's initial conditions, and the bench's start was wrong at
+every corner (doc/failures.md). The read bench now starts with `uic`, and the
+read rows come from `signoff sim signoff/mesogc.toml read` with that bench, on
+the same day. The whole CI run was not repeated after that change.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | function_typical | 0 bits | 0 bits in all four patterns | tt |
-| checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
-| access_fast | 4.0 ns | 1.46 ns (0.90 ns at fast_hot) | slow_cold |
-| access_fast_stretch | 3.0 ns | 1.46 ns | slow_cold |
-| access_lp | 10 ns | 4.28 ns | slow_cold |
-| lp_current | 30% | 19.2% | slow_cold |
-| read_energy | 4 pJ | 6.47 pJ, unmet and pending | tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples; 0.089 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.059 (40 samples; 0.033 at slow_cold) | fast_hot |
-| retention_fast, after 20 us | 0.1666 | 0.106 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.062 (40 samples) | fast_hot |
-| retention_stretch, after 100 us | 0.1666 | 0.109 (40 samples) | fast_hot |
-| bias_startup | 1000 ns | 385 ns | fs_hot, 0.1 us supply ramp |
+| checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes), with the bias restarting through the first reads (pending) | all |
+| access_fast | 4.0 ns | 1.54 ns (0.87 ns at fast_hot) | slow_cold |
+| access_fast_stretch | 3.0 ns | 1.54 ns | slow_cold |
+| access_lp | 10 ns | 4.33 ns | slow_cold |
+| lp_current | 30% | 30.18%, unmet and pending (21.8 to 27.8% at the other corners) | slow_cold |
+| read_energy | 4 pJ | 4.53 pJ, unmet and pending | tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples; 0.078 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.056 (40 samples; 0.030 at slow_cold) | fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.103 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.059 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | 0.110 (40 samples) | fast_hot |
+| bias_startup | 1000 ns | 386 ns | fs_hot, 0.1 us supply ramp |
 
 The signal rows print no figure for a sample whose worse signal over the
 word is under six offset sigmas of its own 16 sense amplifiers, so a weak cell
@@ -118,22 +116,23 @@ not been measured yet, and are on the pending list.
 
 ## Bench cost
 
-The macro has about 3,300 devices. Each ngspice run uses one thread. The
-figures below are the elapsed times that ngspice printed in the whole CI run
-named under Results, on a machine of 8 cores running 8 simulations at once,
-where one run is slower than alone; the retention samples are from the rerun
-after the fix, which added trtol=1 to that bench.
+The macro has about 2,550 transistors. Each ngspice run uses one thread, with
+the KLU solver. The figures below are the times of each run in the whole CI
+run named under Results, on this machine of 8 cores running 8 simulations at
+once, where one run is slower than alone.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 13 to 14.5 min | 10 (5 corners, 2 patterns) | about 140 |
-| checkerboard, low-power | 19 to 22 min | 10 | about 200 |
-| read | 4.5 to 5.6 min | 5 | 25 |
+| checkerboard, fast | 8.1 to 10.8 min | 10 (5 corners, 2 patterns) | 92 |
+| checkerboard, low-power | 12.4 to 14.6 min | 10 | 136 |
+| read | 3 to 6 min | 5 | 18 |
 | startup | seconds | 10 | under 2 |
-| sense_margin | 3 to 4.5 min a sample | 80 (40 samples, 2 corners) | about 290 |
-| retention | 10 to 13 min a sample | 40 | about 460 |
-| planted fault (function_typical at tt) | as the checkerboard | 4 | about 60 |
+| sense_margin | 2.9 to 5.5 min a sample | 80 (40 samples, 2 corners) | 296 |
+| retention | about 5.3 min a sample; one sample ran again under the finer step control (doc/failures.md) | 40 | about 220 |
+| planted fault (access_fast) | 357 s for the five runs at once | 5 | about 20 |
 
-The whole run takes about 1,170 CPU minutes, about 3 hours on 8 cores, far
-over the 150 planned, and every run of the checkerboard is over the 6 minutes
-planned for one run. Both overruns are on the pending list.
+The spec group took 5,793 s, the planted fault 357 s, and the whole
+`.ci/run` 102 min 39 s of wall time (6,159 s) against the 7,200 s that CI
+allows, with 749 CPU minutes of user time. That is far over the 150 CPU
+minutes planned, and every run of the checkerboard is over the 6 minutes planned
+for one run. Both overruns are on the pending list.

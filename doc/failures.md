@@ -155,7 +155,9 @@ benches and the netlist, with no row's bench shortened:
   took 18 min in that CI run. The checkerboard still counts its errors
   (16 in each tt run in that CI run).
 
-**Read energy is 6.47 pJ at tt against the specification's 4 pJ.** Seen in the
+**Read energy is 6.47 pJ at tt against the specification's 4 pJ** (4.53 pJ once
+the read bench starts with `uic`, see the entry on the read bench's operating
+point). Seen in the
 read bench (`signoff sim signoff/mesogc.toml read`) and again in the whole CI
 run of 2026-12-25, schematic. Cause, read from the bench's charge figures: the
 tails stay on about 2.5 ns, not the 1.5 ns planned, for 1.6 of the 3.05 pC
@@ -182,6 +184,38 @@ ten minutes. Cause: the many latches and the self-biased reference give the
 solver several solutions to choose from. Fix: every macro deck ramps its
 supplies from zero, so the operating point is trivial, and sets the array,
 the busy latch and the bias reference by initial conditions.
+
+**The read bench's operating point failed at slow_cold, and the run went on
+from the wrong state.** Seen in the whole CI run on a clean clone of the
+commit that cut the sign-off run's CPU time (2026-12-25), schematic: at
+slow_cold, gmin stepping and source stepping failed, ngspice's transient
+operating point took over, and it dropped the initial conditions of the bias
+reference (PGATE at 0 V instead of 0.757 V, VBN at 0.23 V). The run then read
+while the reference started, and printed figures that passed: access 1.56 ns,
+a fast read of 3.19 pJ from 1.06 pC of VDDS charge where the run before had
+2.33 pC, and lp_current 28.5% against 19.2%. The other corners and every
+checkerboard run found their operating points. Cause: the first entry below
+made the read bench rely on a trivial operating point with the supplies at
+zero, which the leaner netlist no longer gave at slow_cold. Fix: the read
+bench skips the operating point with `uic`, as the margin benches do, and sets
+the inner nodes of the storage and VBN capacitors with the nodes themselves.
+
+That fix showed that the operating-point start was wrong at every corner. A
+deck of the bias block alone at tt, started the same two ways: with `uic`, VBN
+stays within 0.34 to 0.36 V through the first 400 ns; from the operating
+point, whose initial conditions are forced while the supply is at zero, the
+reference falls away (REF 0.15 V and VBN 0.32 V at 20 ns, VBN 0.27 V at 60 ns)
+and its start-up circuit brings it back only by 400 ns, drawing VDDS current
+meanwhile. Every read of the read bench fell inside that window. With `uic`
+(`signoff sim signoff/mesogc.toml read`, all five corners, 2026-12-25) the
+figures moved: read energy at tt from 6.28 to 4.53 pJ, and lp_current from
+16.8 to 18.3% at the four corners whose operating point was found to 21.8 to
+30.2%, so lp_current now misses its 30% at slow_cold, where the low-power read draws 1.00 pC from VDDS over 15 ns against
+1.10 pC over 5 ns in fast mode. Its earlier pass came from the faulty start;
+the row is on the pending list with that figure, and no attempt to lower the
+share has been made yet. The checkerboard decks still start from the
+operating point (pending list); their 0 errors were read with the reference
+restarting during the first reads.
 
 **Initial conditions on the storage nodes did not hold with `uic`.** Seen in a
 debug run of the read bench: every storage node started at 0 V. Cause: the
