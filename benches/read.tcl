@@ -45,7 +45,7 @@ puts $out "* ones start at 0.73 VDD to sit near a written level once the supplie
 puts $out [join [stimulus::capacitor_nodes [stimulus::ones [list $ones $zeros]]] \n]
 puts $out "\n* control idle, bias reference started, with the inner node of its VBN capacitor"
 puts $out [join [stimulus::start] \n]
-puts $out ".ic v(xmac.xbias.xcvbn.1)=0.356"
+puts $out ".ic v(xmac.xbias.xcvbn.1)=$stimulus::vbn"
 
 puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}

@@ -88,8 +88,8 @@ proc session_open {dir lp vcm bias} {
         "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200"
     for {set amp 0} {$amp < 16} {incr amp} {
         lappend lines \
-            "VRBL$amp rbl_s$amp 0 pwl(0 {vdd} 0.7n {vdd} 1.1n $vcm)" \
-            "VRREF$amp rref_s$amp 0 pwl(0 {vdd} 0.7n {vdd} 1.1n $vcm)" \
+            "VRBL$amp rbl_s$amp 0 pwl([line_points $vcm])" \
+            "VRREF$amp rref_s$amp 0 pwl([line_points $vcm])" \
             "RRBL$amp rbl_s$amp rbl$amp 200" "CRBL$amp rbl$amp 0 30f" \
             "RRREF$amp rref_s$amp rref$amp 20" "CRREF$amp rref$amp 0 600f" \
             "XSA$amp rbl$amp rref$amp vbn tailen tailf lpq se dout$amp vdds vdds 0 sense_amp" \
@@ -102,7 +102,7 @@ proc session_open {dir lp vcm bias} {
     set log [file join $dir $name.log]
     set channel [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line
-    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm trial 0]
+    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm]
     # Read the start-up output, so that a deck ngspice cannot read fails here
     session_command $session {}
     return $session
@@ -137,8 +137,15 @@ proc session_command {session commands} {
     return $output
 }
 
+# Points of a line source: at VDD until 0.7 ns, then at level by 1.1 ns
+proc line_points {level} {
+    set vdd $::env(SIGNOFF_VDD)
+    return [format "0 %s 0.7e-9 %s 1.1e-9 %.9g" $vdd $vdd $level]
+}
+
 # Run one trial: each amplifier's lines its trim apart about the common mode
-# Returns 1 for each latch that reads a stored '1'.
+# Returns 1 for each latch that reads a stored '1'. The trial's vectors are
+# dropped after it, so that memory stays flat over the search.
 proc session_trial {session trims} {
     set vdd $::env(SIGNOFF_VDD)
     set vcm [dict get $session vcm]
@@ -146,13 +153,12 @@ proc session_trial {session trims} {
     set amp 0
     foreach trim $trims {
         lappend commands \
-            [format "alter @vrbl%d\[pwl\] = \[ 0 %s 0.7e-9 %s 1.1e-9 %.9g \]" $amp $vdd $vdd [expr {$vcm - $trim / 2.0}]] \
-            [format "alter @vrref%d\[pwl\] = \[ 0 %s 0.7e-9 %s 1.1e-9 %.9g \]" $amp $vdd $vdd [expr {$vcm + $trim / 2.0}]]
+            "alter @vrbl$amp\[pwl\] = \[ [line_points [expr {$vcm - $trim / 2.0}]] \]" \
+            "alter @vrref$amp\[pwl\] = \[ [line_points [expr {$vcm + $trim / 2.0}]] \]"
         incr amp
     }
-    lappend commands run
+    lappend commands run "destroy all"
     set output [session_command $session $commands]
-    destroy_plots $session
     # Keep this trial's figures in a file of its own and read them as a run log
     set path [file join [dict get $session dir] [dict get $session name]_trial.log]
     set channel [open $path w]
@@ -164,11 +170,6 @@ proc session_trial {session trims} {
         lappend result [expr {[figure $figures decision$amp] > $vdd / 2.0}]
     }
     return $result
-}
-
-# Drop the finished trial's vectors so that memory stays flat over the search
-proc destroy_plots {session} {
-    session_command $session {"destroy all"}
 }
 
 proc session_close {session} {

@@ -12,6 +12,8 @@ namespace eval stimulus {
     variable hold 0.3
     variable ramp 0.1
     variable source_ohms 200
+    # VBN at its typical operating point, the start of every macro deck
+    variable vbn 0.356
 }
 
 # Type out one input as a PWL source behind its source resistance
@@ -128,10 +130,10 @@ proc stimulus::ramp {start stop level} {
 # The reference's own start-up from zero takes a few hundred ns, longer than
 # the first read waits, and is judged by the startup bench instead.
 proc stimulus::start {} {
-    return {
-        ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
-        ".ic v(xmac.vbn)=0.356 v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"
-    }
+    variable vbn
+    return [list \
+        ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}" \
+        ".ic v(xmac.vbn)=$vbn v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"]
 }
 
 # Store a one in every row but the given ones
