@@ -2,12 +2,14 @@
 
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
-CONFIGS := signoff/mesogc.toml
-GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/mesogc.spice benches/checkerboard.sp benches/read.sp
+CONFIGS := signoff/mesogc.toml signoff/gc_array.toml
+GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/mesogc.spice benches/checkerboard.sp benches/read.sp benches/read_disturb.sp
 
 include mk/gmid.mk
+include mk/layout.mk
+include mk/blocks.mk
 
-.PHONY: all netlists sim test test-meas check-netlists signoff
+.PHONY: all netlists sim read-disturb test test-meas check-netlists signoff
 
 all: netlists gmid
 
@@ -18,10 +20,15 @@ netlists:
 	$(TCLSH) spice/mesogc.tcl
 	$(TCLSH) benches/checkerboard.tcl
 	$(TCLSH) benches/read.tcl
+	$(TCLSH) benches/read_disturb.tcl
 
 # Run the main job: the checkerboard at the typical corner
-sim: netlists
+sim: netlists layout
 	$(SIGNOFF) sim signoff/mesogc.toml checkerboard --corner tt
+
+# Read one row on every cycle at fast_hot and print the loss per read
+read-disturb: netlists layout
+	$(SIGNOFF) sim signoff/mesogc.toml read_disturb --corner fast_hot
 
 # Run the measurement script tests
 test-meas:
@@ -33,12 +40,12 @@ check-netlists: netlists
 	git diff --exit-code -- $(GENERATED) tests/cases
 	@echo "check-netlists: generated files are current"
 
-# Sign off every configuration
-signoff: netlists
+# Sign off every configuration, on the array drawn from the current netlist
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: test-gmid test-meas check-netlists check-preamp
+test: test-gmid test-meas check-netlists check-preamp layout-check
 	$(MAKE) signoff

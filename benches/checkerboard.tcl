@@ -19,7 +19,7 @@ proc bit_level {row col} {
 # first edge only, so the two edges after it are no-operations.
 proc operations {lp} {
     set ops {}
-    set time $::period
+    set time [expr {$stimulus::idle_end + $::period}]
     for {set row 0} {$row < $::rows} {incr row} {
         set din {}
         for {set col 0} {$col < $::cols} {incr col} { lappend din [bit_level $row $col] }
@@ -55,28 +55,43 @@ puts $out "\n* macro with its output loads"
 puts $out [join [stimulus::macro] \n]
 
 puts $out "\n* start in the opposite pattern, so that every write flips its bit"
+puts $out "* Ramping RWLB lifts each floating storage node by about 0.22 VDD, so the"
+puts $out "* ones start at 0.73 VDD to sit near a written level once the supplies are up."
+set lines {}
 for {set row 0} {$row < $rows} {incr row} {
     set line ".ic"
     for {set col 0} {$col < $cols} {incr col} {
-        append line " v(xmac.xarr.sn_${row}_${col})={vdd-[bit_level $row $col]}"
+        append line " v(xmac.xarr.sn_${row}_${col})={0.73*(vdd-[bit_level $row $col])}"
     }
-    puts $out $line
+    lappend lines $line
 }
-puts $out "\n* control idle, bias reference started"
+puts $out [join [stimulus::capacitor_nodes $lines] \n]
+puts $out "\n* control idle, bias reference started, with the inner node of its VBN capacitor"
 puts $out [join [stimulus::start] \n]
+puts $out ".ic v(xmac.xbias.xcvbn.1)=$stimulus::vbn"
+
+# One of the first two cells of row 15 starts as a one in either pattern, and
+# row 15 is written last, so the larger is a background one at the first edge.
+set first [expr {$stimulus::idle_end + $period}]
+puts $out "\n* settled start: VBN flat over the end of the idle, a background one in place"
+puts $out [join [lrange [stimulus::idle_measures 15 $first] 0 2] \n]
+puts $out ".meas tran start_even find v(xmac.xarr.sn_15_0) at=${first}n"
+puts $out ".meas tran start_odd find v(xmac.xarr.sn_15_1) at=${first}n"
+puts $out ".meas tran background_start param='max(start_even,start_odd)'"
 
 puts $out "\n* sample each word just before the next read's edge"
 for {set row 0} {$row < $rows} {incr row} {
-    set fast [expr {($rows + $row + 2) * $period - 0.2}]
-    set slow [expr {($rows + 3 * $row + 4) * $period - 0.2}]
+    set fast [expr {$stimulus::idle_end + ($rows + $row + 2) * $period - 0.2}]
+    set slow [expr {$stimulus::idle_end + ($rows + 3 * $row + 4) * $period - 0.2}]
     for {set col 0} {$col < $cols} {incr col} {
         puts $out ".meas tran bit_${row}_${col} find v(dout$col) at={(lp*${slow}+(1-lp)*${fast})*1n}"
     }
 }
 
-puts $out "\n* The supplies start at zero, so the operating point is trivial and the"
-puts $out "* latches and the array take their states from the initial conditions."
-puts $out ".tran 50p {(lp*$stop(1)+(1-lp)*$stop(0))*1n}"
+puts $out "\n* The run skips the operating point: every node starts at zero with the"
+puts $out "* supplies, and the latches, the array and the bias start at their initial"
+puts $out "* conditions. The step may grow to $stimulus::tmax ns in the idle."
+puts $out ".tran 50p {(lp*$stop(1)+(1-lp)*$stop(0))*1n} 0 ${stimulus::tmax}n uic"
 puts $out ".end"
 close $out
 puts "checkerboard.tcl: wrote benches/checkerboard.sp"

@@ -12,7 +12,7 @@ set zeros 14
 # fast, fast, low power, low power, fast, each read bounded to its own window
 set ops {}
 set measured {}
-set time $period
+set time [expr {$stimulus::idle_end + $period}]
 foreach {kind row data lp name} [list \
         write $ones 1 0 "" write $zeros 0 0 "" read $zeros 0 0 "" \
         read $ones 1 0 r1 read $zeros 0 0 r2 read $ones 1 1 r3 read $zeros 0 1 r4 \
@@ -47,6 +47,12 @@ puts $out "\n* control idle, bias reference started, with the inner node of its 
 puts $out [join [stimulus::start] \n]
 puts $out ".ic v(xmac.xbias.xcvbn.1)=$stimulus::vbn"
 
+puts $out "\n* settled start: VBN flat over the end of the idle, background ones in place"
+puts $out [join [stimulus::idle_measures 0 [lindex $measured 3]] \n]
+foreach {name row data start stop_read lp} $measured {
+    puts $out [stimulus::vbn_at_se $name $start $stop_read]
+}
+
 puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}
 set slow {}
@@ -67,6 +73,17 @@ proc worst {terms} {
 puts $out ".meas tran access_fast_ns param='1e9*[worst $fast]'"
 puts $out ".meas tran access_lp_ns param='1e9*[worst $slow]'"
 
+# RREF against a fresh '1' bitline, from the RWLB edge to SE of the first read
+lassign [lrange $measured 0 5] name row - start stop_read
+set se "when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop_read}n"
+set edge "when v(xmac.rwlb$row)={vdd/2} fall=1 from=${start}n to=${stop_read}n"
+puts $out "\n* RREF fall over a fresh '1' bitline's fall, first read"
+puts $out ".meas tran rbl_edge find v(xmac.rbl0) $edge"
+puts $out ".meas tran rbl_se find v(xmac.rbl0) $se"
+puts $out ".meas tran rref_edge find v(xmac.rref) $edge"
+puts $out ".meas tran rref_se find v(xmac.rref) $se"
+puts $out ".meas tran rate_ratio param='(rref_edge-rref_se)/(rbl_edge-rbl_se)'"
+
 # Windows of the first fast read and the first low-power read
 lassign [lrange $measured 0 5] - - - fast_start fast_stop
 lassign [lrange $measured 12 17] - - - lp_start lp_stop
@@ -83,7 +100,8 @@ puts $out "\n* The run skips the operating point: every node starts at zero with
 puts $out "* supplies, and the latches, the array and the bias start at their initial"
 puts $out "* conditions. An operating point at slow_cold failed gmin and source"
 puts $out "* stepping, and ngspice's fallback dropped the bias levels (doc/failures.md)."
-puts $out ".tran 50p ${stop}n uic"
+puts $out "* The step may grow to $stimulus::tmax ns in the idle, where nothing switches."
+puts $out ".tran 50p ${stop}n 0 ${stimulus::tmax}n uic"
 puts $out ".end"
 close $out
 puts "read.tcl: wrote benches/read.sp"

@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: gmid test-gmid check-preamp
+.PHONY: gmid test-gmid check-preamp sim-preamp
 
 # Sweep every corner into build/gmid
 gmid:
@@ -16,3 +16,7 @@ test-gmid:
 check-preamp: gmid
 	$(TCLSH) tools/gmid/preamp.tcl
 	$(TCLSH) tools/gmid/check_preamp.tcl spice/sense_amp.spice
+
+# Simulate the pair in the sense amplifier at every corner
+sim-preamp: gmid
+	$(TCLSH) tools/gmid/direct.tcl

@@ -168,8 +168,15 @@ XRD BUSY RQ RD VDD VSS ctl_and2
 XWR BUSY WQ RQB WR VDD VSS ctl_and3
 
 * tails first, then release the precharge together with the read pulse
-XTE RD TAILEN VDD VSS ctl_buf
-XTFA RD LQB TFN VDD VSS ctl_nand2
+* The tails turn off three gate delays after SE, once the latch has taken the
+* preamp's difference, and not when the read ends about 0.5 ns later.
+XSED1 SE SEDB VDD VSS ctl_inv
+XSED2 SEDB SED VDD VSS ctl_inv
+XSED3 SED SEOFF VDD VSS ctl_inv
+XTEA RD SEOFF TEN VDD VSS ctl_nand2
+XTEI TEN TEI VDD VSS ctl_inv
+XTE TEI TAILEN VDD VSS ctl_buf
+XTFA RD LQB SEOFF TFN VDD VSS ctl_nand3
 XTFB TFN TFB VDD VSS ctl_inv
 XTF TFB TAILF VDD VSS ctl_buf
 XD1 RD D1 VDD VSS ctl_dly
@@ -192,16 +199,15 @@ XRP RPN RP VDD VSS ctl_invx4
 * sense enable, one delay for each mode
 XSF1 D1 F1 VDD VSS ctl_dly
 XSF2 F1 F2 VDD VSS ctl_dly
-XSL1 F2 L1 VDD VSS ctl_dly
+* The low-power chain runs in low-power reads only
+XSLG F2 LQ L0 VDD VSS ctl_and2
+XSL1 L0 L1 VDD VSS ctl_dly
 XSL2 L1 L2 VDD VSS ctl_dly
 XSL3 L2 L3 VDD VSS ctl_dly
 XSL4 L3 L4 VDD VSS ctl_dly
 XSL5 L4 L5 VDD VSS ctl_dly
-XSL6 L5 L6 VDD VSS ctl_dly
-XSL7 L6 L7 VDD VSS ctl_dly
-XSL8 L7 L8 VDD VSS ctl_dly
 XSMF F2 LQB SMF VDD VSS ctl_nand2
-XSML L8 LQ SML VDD VSS ctl_nand2
+XSML L5 LQ SML VDD VSS ctl_nand2
 XSMX SMF SML SDLY VDD VSS ctl_nand2
 XSEN RD SDLY SEN VDD VSS ctl_nand2
 XSEI SEN SEI VDD VSS ctl_inv

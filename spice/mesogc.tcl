@@ -9,20 +9,22 @@ set cols 16
 set array [open [file join $here gc_array.spice] r]
 set header [read $array 2000]
 close $array
-if {![regexp {(\d+) precharge blocks on RREF} $header -> ref_precharge]} {
+if {![regexp {(\d+) precharge blocks on RREF at least} $header -> ref_precharge]} {
     puts stderr "mesogc.tcl: gc_array.spice does not give the RREF precharge count"
     exit 1
 }
 # spice/precharge_ref.spice is sized for 40 blocks
-if {$ref_precharge != 40} {
-    puts stderr "mesogc.tcl: gc_array.spice asks for $ref_precharge RREF precharge blocks; precharge_ref is sized for 40"
+if {$ref_precharge > 40} {
+    puts stderr "mesogc.tcl: gc_array.spice asks for $ref_precharge RREF precharge blocks; precharge_ref has 40"
     exit 1
 }
 
 # Estimated wire loads (fF), 0.2 fF/um over the routed length
+# The array's own nets (RBL, WBL, RWLB, WWL, RREF, RTBL, RTWLB) take their wire
+# from the extracted layout of gc_array, so they get no estimate here.
 array set wire {
-    RBL 14 WBL 14 RWLB 12 WWL 12 RTWLB 4 RTBL 4 RREF 20 RP 10 WP 10 AQ 10
-    PREB 24 PREBF 24 TAILEN 20 TAILF 20 LPQ 20 SE 24 WCLK 24 VBN 24 WSELB 4
+    RP 10 WP 10 AQ 10 PREB 24 PREBF 24 TAILEN 20 TAILF 20 LPQ 20 SE 24 WCLK 24
+    VBN 24 WSELB 4
 }
 
 proc bus {name count} {
@@ -68,7 +70,7 @@ puts $out "\n* bitline precharge"
 for {set col 0} {$col < $cols} {incr col} {
     puts $out "XPRE$col RBL$col PREB PREBF VDDS precharge"
 }
-puts $out "\n* RREF carries about $ref_precharge bitlines' worth of capacitance, so it gets as many precharge blocks' legs"
+puts $out "\n* RREF needs $ref_precharge precharge blocks' legs to restore as fast as a bitline, and gets 40"
 puts $out "XPRR RREF PREB PREBF VDDS precharge_ref"
 puts $out "XPRT RTBL PREB PREBF VDDS precharge"
 
@@ -84,14 +86,14 @@ puts $out "\n* tail bias"
 puts $out "XBIAS VBN VDDS VSS bias"
 
 puts $out "\n* estimated wire loads"
-foreach {line count} {RBL 16 WBL 16 RWLB 16 WWL 16 WSELB 16 AQ 4} {
+foreach {line count} {WSELB 16 AQ 4} {
     foreach net [bus $line $count] {
         puts $out "XCW_$net $net VSS cparasitic c=$wire($line)f"
     }
 }
-foreach net {RTWLB RTBL RREF RP WP PREB PREBF TAILEN TAILF LPQ SE WCLK VBN} {
+foreach net {RP WP PREB PREBF TAILEN TAILF LPQ SE WCLK VBN} {
     puts $out "XCW_$net $net VSS cparasitic c=$wire($net)f"
 }
 puts $out ".ends mesogc"
 close $out
-puts "mesogc.tcl: wrote spice/mesogc.spice with $ref_precharge RREF precharge blocks"
+puts "mesogc.tcl: wrote spice/mesogc.spice; RREF needs $ref_precharge precharge blocks and has 40"

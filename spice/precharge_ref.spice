@@ -1,8 +1,9 @@
 * Reference-line precharge
 
-* RREF carries 40 bitlines' worth of capacitance (spice/gc_array.tcl counts
-* them), so it gets 40 precharge blocks' worth of legs, drawn as the fingers
-* of one transistor a gate line. spice/mesogc.tcl stops if the count moves.
+* RREF gets 40 precharge blocks' worth of legs, drawn as the fingers of one
+* transistor a gate line. spice/gc_array.tcl counts the blocks that restore
+* RREF as fast as a bitline (28 on the extracted array), and spice/mesogc.tcl
+* stops if that count passes 40.
 
 .subckt precharge_ref BL PREB PREBF VDDS
 XP0 BL PREB VDDS VDDS sg13_lv_pmos w=6u l=0.13u ng=40    ; 40 leg-0 fingers, both modes

@@ -33,8 +33,9 @@ XNC M2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .subckt dec_rwl A B C RWLB VDD VSS
 X1 A B C N1 VDD VSS dec_nand3
 XP2 N2 N1 VDD VDD sg13_lv_pmos w=3u l=0.13u
-XN2 N2 N1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XP3 RWLB N2 VDD VDD sg13_lv_pmos w=4u l=0.13u
+XN2 N2 N1 VSS VSS sg13_lv_nmos w=3u l=0.13u
+* The pull-up ends the read pulse: RWLB returns 0.23 ns after RP falls at tt.
+XP3 RWLB N2 VDD VDD sg13_lv_pmos w=8u l=0.13u
 XN3 RWLB N2 VSS VSS sg13_lv_nmos w=16u l=0.13u
 .ends dec_rwl
 }

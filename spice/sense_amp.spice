@@ -3,13 +3,14 @@
 .subckt sense_amp RBL RREF VBN TAILEN TAILF LPQ SE DOUT VDDS VDD VSS
 
 * Compare RBL with RREF
-* The pair is sized by tools/gmid/preamp.tcl from the line below: 20 uA fast
-* and 5 uA low-power tail (ratio four), gm/ID 12 S/A at tt fast; the width keeps
-* both bias points inside 10 to 20 S/A at every corner, and L=0.6u lowers the
-* offset against the 0.13u minimum.
-* gmid preamp: id_fast=20u id_lp=5u gmid_fast=12 -> w=3.66u l=0.6u
-XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.66u l=0.6u   ; gm/ID program's width
-XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.66u l=0.6u  ; matched to XMINP
+* The pair is sized by tools/gmid/preamp.tcl from the line below. Its currents
+* are per device at tt with VBN settled, and the program scales them to the
+* other corners as the bias does. The width keeps both modes 0.5 S/A inside
+* 10 to 20 S/A at every corner, and W*L stays above 2 um2 for the offset.
+* tools/gmid/direct.tcl simulates the pair here to confirm both.
+* gmid preamp: id_fast=18.57u id_lp=4.81u gmid_fast=12 -> w=3.39u l=0.65u
+XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.39u l=0.65u   ; gm/ID program's width
+XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.39u l=0.65u  ; matched to XMINP
 
 * Load each side with R plus 3R, bypass 3R in fast mode
 XRBL1 VDDS bl3 VSS rppd w=0.5u l=57u b=0      ; 3R, three 19 um squares' worth in one strip
@@ -21,14 +22,15 @@ XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
 
 * Switch the four tail legs
 * A leg turning on at its source draws channel charge from VBN, and the MOS
-* capacitor on its enable line returns that charge. XMCANCEL0 is larger because
-* in low-power mode it also offsets the tail swing coupled through the idle legs.
-XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=4u l=1u ng=2   ; 10 uA a leg, four legs in fast mode
+* capacitor on its enable line returns that charge. The legs are 0.5 um long,
+* a quarter of the gate area of 1 um legs, so the capacitors that cancel their
+* kick are a quarter too, and so is the charge that the enable lines switch.
+XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=2u l=0.5u ng=2   ; 10 uA a leg, four legs in fast mode
 XMSW0 leg0 TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=2.35u l=1u
-XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=12u l=1u ng=6      ; legs 1 to 3, switched together by TAILF
+XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=1.2u l=0.5u
+XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=6u l=0.5u ng=6   ; legs 1 to 3, switched together by TAILF
 XMSW1 leg1 TAILF VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=3.75u l=1u ng=3
+XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=1.9u l=0.5u ng=3
 
 * Fire the latch on SE, reset it while SE is low
 XMCLK latch_tail SE VSS VSS sg13_lv_nmos w=0.5u l=0.13u

@@ -1,13 +1,8 @@
-* Sense amplifier input offset, Monte Carlo mismatch, tt
+* Sense amplifier input offset, Monte Carlo mismatch
 
-.lib cornerMOSlv.lib mos_tt_mismatch
-.lib cornerRES.lib res_typ_mismatch
-.lib cornerCAP.lib cap_typ
-.temp 27
 .include ../../spice/bias.spice
 .include ../../spice/sense_amp.spice
 
-.param vdd=1.2
 .param level=40m span=30m tramp=80n
 
 * Supply everything from one source

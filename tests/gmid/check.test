@@ -11,7 +11,7 @@ synthetic_tables $tables [spreads 1.0 1 0.5]
 proc run_check {name} {
     set status 0
     if {[catch {exec [info nameofexecutable] $::check -tables $::tables \
-            [file join $::cases $name] 2>@1} output options]} {
+            -tracking [flat_tracking] [file join $::cases $name] 2>@1} output options]} {
         set status [lindex [dict get $options -errorcode] end]
     }
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] \

@@ -59,3 +59,17 @@ proc spreads {spread args} {
     }
     return [dict merge $result $args]
 }
+
+# Keep the tt currents at every corner
+proc flat_tracking {} {
+    set tracking [dict create]
+    foreach corner [gmid::corner_names] {
+        dict set tracking $corner 1.0
+    }
+    return $tracking
+}
+
+# Take the currents the synthetic tables were built for
+proc synthetic_options {} {
+    return [list -fast 20e-6 -lp 5e-6 -tracking [flat_tracking]]
+}

@@ -88,21 +88,21 @@ test margin-fill {every row the plan does not write is filled with ones} -body {
 } -result {14 0 16}
 
 
-test margin-step-short {a short run caps the step at 0.05 ns} -body {
-    step_control 49.0
-} -result {{.tran 50p 49.0n 0 0.05n uic}}
+test margin-step-short {a run without holds caps the step at the macro runs' 5 ns} -body {
+    step_control 1249.0 0
+} -result {{.tran 50p 1249.0n 0 5.0n uic}}
 
 test margin-step-long {a run with holds lets the step grow to 2 us} -body {
-    step_control 200080.0
-} -result {{.tran 50p 200080.0n 0 2u uic}}
+    step_control 201280.0 1
+} -result {{.tran 50p 201280.0n 0 2u uic}}
 
 test margin-step-fine {a run with holds run again takes trtol=1 and a 200 ns cap} -body {
-    step_control 200080.0 1
-} -result {{.option trtol=1} {.tran 50p 200080.0n 0 200n uic}}
+    step_control 201280.0 1 1
+} -result {{.option trtol=1} {.tran 50p 201280.0n 0 200n uic}}
 
-test margin-step-fine-short {a short run has no finer control; it keeps the 0.05 ns cap} -body {
-    step_control 49.0 1
-} -result {{.tran 50p 49.0n 0 0.05n uic}}
+test margin-step-fine-short {a run without holds has no finer control; it keeps the 5 ns cap} -body {
+    step_control 1249.0 0 1
+} -result {{.tran 50p 1249.0n 0 5.0n uic}}
 
 test margin-timestep-failure {a log with the abort line is a timestep failure, one without is not} -body {
     set cases [file join $root tests cases]
@@ -119,9 +119,9 @@ test margin-ramp {a supply ramp is 21 points from zero at its start to the level
     list [llength $points] [lrange $points 0 1] [lrange $points end-1 end] [lrange $points 20 21]
 } -result {42 {1n vpp*0} {2n vpp*1} {1.5n vpp*0.5}}
 
-test margin-plan-end {the last edge of a plan is the sum of its holds, 20 us in} -body {
+test margin-plan-end {the last edge of a plan is the sum of its holds after the idle, 20 us in} -body {
     plan_end {{5.0 write 15 1 0 ""} {20000.0 read 15 1 0 hold} {5.0 nop 0 0 0 ""}}
-} -result 20010.0
+} -result 21210.0
 
 test margin-capacitor-nodes {each storage node's capacitor inner node gets the same level} -body {
     stimulus::capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]

@@ -85,6 +85,14 @@ test share-six-sigma {a worse signal just over six sigmas gives its share} -body
     share_of meas_share_six_sigma.log
 } -result {offset_share_fast = 0.2}
 
+test share-not-ended {a read pulse that RTBL did not end prints no number, even with a good signal} -body {
+    share_of meas_share_not_ended.log
+} -match glob -result {offset_share_fast: no number, RTBL*}
+
+test share-no-rtbl {a missing RTBL flag fails} -body {
+    share_of meas_share_no_rtbl.log
+} -returnCodes error -match glob -result {*rtbl1_fast is missing*}
+
 test share-no-sigma {a missing offset sigma fails} -body {
     share_of meas_share_no_sigma.log
 } -returnCodes error -result {figure sigma_fast is missing}
@@ -100,3 +108,8 @@ test share-garbled {a garbled signal fails} -body {
 test share-bad-spec {a figure spec without its tags fails} -body {
     share_figures [readlog [file join $cases meas_share_clean.log]] {offset_share_fast} 1.2
 } -returnCodes error -match glob -result {bad figure spec*}
+
+test readlog-long-name {a name that runs into its equals sign is read, and prose with an equals sign is not} -body {
+    set figures [readlog [file join $cases meas_readlog_long.log]]
+    list [figure $figures pulse_start_hold_fast] [figure $figures vbn_idle_end] [dict exists $figures doing]
+} -result {2.12111e-05 4.225912e-01 0}

@@ -4,92 +4,51 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tools bench stimulus.tcl]
 source [file join $root tools bench search.tcl]
+source [file join $root tools bench run.tcl]
+source [file join $root tools bench netlist.tcl]
 source [file join $root tools meas readlog.tcl]
 source [file join $root tools meas share.tcl]
+source [file join $root tools meas settled.tcl]
 
 set period 5.0
 set ones_row 15
+# VBN samples of a read, every 0.1 ns from its edge
+set vbn_steps 80
 set zeros_row 14
-
-# Run ngspice on a deck in the run folder; fail on any error
-proc ngspice {deck} {
-    set log [file rootname $deck].log
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on [file tail $deck]: see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|.*fatal|.*[Tt]imestep too small).*$} $text line]} {
-        error "ngspice reported '$line' in $log"
-    }
-    return [readlog $log]
-}
-
-proc write_deck {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-}
-
-proc header {title} {
-    return [list "* $title" ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-}
-
-# Tail bias node levels, settled in a transient of the bias and its loads
-# The macro benches skip their own start-up, so they start the bias here
-# instead. An operating point can land in the reference's zero-current state,
-# so the bias starts near its typical levels and settles for 2 us.
-proc bias_levels {dir} {
-    set deck [file join $dir bias_settle.sp]
-    set nodes {vbn xbias.pgate xbias.ref xbias.vgs xbias.start}
-    set lines [header "bias settling"]
-    lappend lines "VDDS vdds 0 {vdd}" "XBIAS vbn vdds 0 bias" \
-        ".ic v(vbn)=0.356 v(xbias.pgate)=0.757 v(xbias.ref)=0.544 v(xbias.vgs)=0.283" \
-        ".tran 10n 2u"
-    foreach node $nodes {
-        lappend lines ".meas tran op_[string map {. _} $node] find v($node) at=2u"
-    }
-    lappend lines ".end"
-    write_deck $deck $lines
-    set figures [ngspice $deck]
-    set levels {}
-    foreach node $nodes {
-        lappend levels $node [figure $figures op_[string map {. _} $node]]
-    }
-    return $levels
-}
 
 proc word {level} { return [lrepeat 16 $level] }
 
 # Offset trials of the 16 amplifiers, one ngspice process a search
-# RBL and RREF leave the precharge level 0.5 ns after the tails turn on and
-# settle at the common mode the macro has at SE, each amplifier's trim apart,
-# with SE at the macro's delay after the lines start to move. The 16
+# The tails turn on at 0.25 ns, and RBL and RREF leave the precharge level and
+# SE rises as long after them as they did in the macro's own reads of this
+# sample. The lines ramp until just before SE, as a bitline falls through the
+# read pulse, to the common mode the macro has at SE, each amplifier's trim
+# apart. VBN replays the macro's own
+# VBN from the tails turning on to SE, so the tails carry the current they
+# carry in the macro. A bias block of the trial's own would take other
+# mismatch draws than the macro's and sit a few millivolts away. The 16
 # amplifiers share the bias and the control lines, as in the macro, and their
 # spread gives the offset sigma of this sample. The deck is read once, and each
 # trial alters the line sources and runs again: the mismatch stays that of the
 # sample, and the model files are not read again for every trial.
-proc session_open {dir lp vcm bias} {
+proc session_open {dir lp vcm timing} {
     set name offset_[expr {$lp ? "lp" : "fast"}]
     set deck [file join $dir $name.sp]
-    # The tails turn on at 0.2 ns, the lines move at 0.7 ns, and SE comes
-    # 0.6 ns (fast) or 2.5 ns (low-power) later, as in the macro. Nothing
-    # moves before the tails, so the run starts close to them.
-    set se [expr {$lp ? 3.2 : 1.3}]
+    set start [expr {0.25 + [dict get $timing lines]}]
+    set se [expr {0.25 + [dict get $timing se]}]
+    set stop [expr {$se - 0.05}]
     set lines [header "offset trial"]
     lappend lines \
         "VDDS vdds 0 {vdd}" \
-        "XBIAS vbn vdds 0 bias" \
-        ".ic [join [lmap {node level} $bias {string cat "v($node)=$level"}]]" \
+        "VVBN vbn_s 0 pwl([vbn_points [dict get $timing vbn]])" "RVBN vbn_s vbn 20" \
         "VTAIL tail_s 0 pwl(0 0 0.2n 0 0.3n {vdd})" "RTAIL tail_s tailen 200" \
         "VTAILF tailf_s 0 pwl(0 0 0.2n 0 0.3n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
         "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
-        "VSE se_s 0 pwl(0 0 ${se}n 0 [expr {$se + 0.1}]n {vdd})" "RSE se_s se 200"
+        "VSE se_s 0 pwl(0 0 [expr {$se - 0.05}]n 0 [expr {$se + 0.05}]n {vdd})" "RSE se_s se 200"
     for {set amp 0} {$amp < 16} {incr amp} {
         lappend lines \
-            "VRBL$amp rbl_s$amp 0 pwl([line_points $vcm])" \
-            "VRREF$amp rref_s$amp 0 pwl([line_points $vcm])" \
+            "VRBL$amp rbl_s$amp 0 pwl([line_points $vcm $start $stop])" \
+            "VRREF$amp rref_s$amp 0 pwl([line_points $vcm $start $stop])" \
             "RRBL$amp rbl_s$amp rbl$amp 200" "CRBL$amp rbl$amp 0 30f" \
             "RRREF$amp rref_s$amp rref$amp 20" "CRREF$amp rref$amp 0 600f" \
             "XSA$amp rbl$amp rref$amp vbn tailen tailf lpq se dout$amp vdds vdds 0 sense_amp" \
@@ -97,12 +56,13 @@ proc session_open {dir lp vcm bias} {
             ".ic v(xsa$amp.q)=0 v(xsa$amp.qn)={vdd}" \
             ".meas tran decision$amp find v(dout$amp) at=[expr {$se + 0.9}]n"
     }
+    lappend lines ".meas tran vbn_se find v(vbn) at=${se}n"
     lappend lines ".tran 20p [expr {$se + 1.0}]n" ".end"
     write_deck $deck $lines
     set log [file join $dir $name.log]
     set channel [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line
-    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm]
+    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm start $start stop $stop]
     # Read the start-up output, so that a deck ngspice cannot read fails here
     session_command $session {}
     return $session
@@ -137,10 +97,20 @@ proc session_command {session commands} {
     return $output
 }
 
-# Points of a line source: at VDD until 0.7 ns, then at level by 1.1 ns
-proc line_points {level} {
+# Points of the VBN source: {ns_after_tails volts ...} moved to tails at 0.25 ns
+proc vbn_points {samples} {
+    set points [format "0 %.6g" [lindex $samples 1]]
+    foreach {time level} $samples {
+        if {0.25 + $time <= 0.05} { continue }
+        append points [format " %.4ge-9 %.6g" [expr {0.25 + $time}] $level]
+    }
+    return $points
+}
+
+# Points of a line source: at VDD until start ns, then a ramp to level at stop ns
+proc line_points {level start stop} {
     set vdd $::env(SIGNOFF_VDD)
-    return [format "0 %s 0.7e-9 %s 1.1e-9 %.9g" $vdd $vdd $level]
+    return [format "0 %s %.4ge-9 %s %.4ge-9 %.9g" $vdd $start $vdd $stop $level]
 }
 
 # Run one trial: each amplifier's lines its trim apart about the common mode
@@ -149,12 +119,14 @@ proc line_points {level} {
 proc session_trial {session trims} {
     set vdd $::env(SIGNOFF_VDD)
     set vcm [dict get $session vcm]
+    set start [dict get $session start]
+    set stop [dict get $session stop]
     set commands {}
     set amp 0
     foreach trim $trims {
         lappend commands \
-            "alter @vrbl$amp\[pwl\] = \[ [line_points [expr {$vcm - $trim / 2.0}]] \]" \
-            "alter @vrref$amp\[pwl\] = \[ [line_points [expr {$vcm + $trim / 2.0}]] \]"
+            "alter @vrbl$amp\[pwl\] = \[ [line_points [expr {$vcm - $trim / 2.0}] $start $stop] \]" \
+            "alter @vrref$amp\[pwl\] = \[ [line_points [expr {$vcm + $trim / 2.0}] $start $stop] \]"
         incr amp
     }
     lappend commands run "destroy all"
@@ -165,6 +137,7 @@ proc session_trial {session trims} {
     puts $channel [join $output \n]
     close $channel
     set figures [readlog $path]
+    set ::trial_vbn([dict get $session name]) [figure $figures vbn_se]
     set result {}
     for {set amp 0} {$amp < [llength $trims]} {incr amp} {
         lappend result [expr {[figure $figures decision$amp] > $vdd / 2.0}]
@@ -216,34 +189,60 @@ proc column_fill {plan} {
     return [stimulus::ones $written]
 }
 
-# Measures of one read: lines at SE, DOUT before the next edge
-proc read_measures {name start stop} {
+# Measures of one read: lines and VBN at SE, DOUT before the next edge, and
+# the read pulse with the time RTBL tripped
+# ngspice prints a time with six digits, 0.1 ns at 20 us, so every interval
+# is a param measure, which keeps full precision.
+proc read_measures {name row start stop} {
     set lines {}
-    set when "when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop}n"
+    set window "from=${start}n to=${stop}n"
+    set when "when v(xmac.se)={vdd/2} rise=1 $window"
     lappend lines ".meas tran rref_$name find v(xmac.rref) $when"
+    lappend lines [stimulus::vbn_at_se $name $start $stop]
     for {set col 0} {$col < 16} {incr col} {
         lappend lines ".meas tran rbl_${name}_$col find v(xmac.rbl$col) $when"
         lappend lines ".meas tran dout_${name}_$col find v(dout$col) at=[expr {$stop - 0.2}]n"
     }
+    lappend lines \
+        ".meas tran pulse_start_$name when v(xmac.rwlb$row)={vdd/2} fall=1 $window" \
+        ".meas tran pulse_end_$name when v(xmac.rwlb$row)={vdd/2} rise=1 $window" \
+        ".meas tran trip_$name when v(xmac.xctl.trip)={vdd/2} rise=1 $window" \
+        ".meas tran tail_on_$name when v(xmac.tailen)={vdd/2} rise=1 $window" \
+        ".meas tran se_at_$name when v(xmac.se)={vdd/2} rise=1 $window" \
+        ".meas tran pulse_ns_$name param='1e9*(pulse_end_$name-pulse_start_$name)'" \
+        ".meas tran trip_ns_$name param='1e9*(trip_$name-pulse_end_$name)'" \
+        ".meas tran tail_ns_$name param='1e9*tail_on_$name-$start'" \
+        ".meas tran lines_ns_$name param='1e9*(pulse_start_$name-tail_on_$name)'" \
+        ".meas tran se_ns_$name param='1e9*(se_at_$name-tail_on_$name)'"
+    for {set step 0} {$step < $::vbn_steps} {incr step} {
+        lappend lines ".meas tran vbn_${name}_at$step find v(xmac.vbn) at=[expr {$start + 0.1 * $step}]n"
+    }
     return $lines
 }
 
-# Time step of a macro run of stop ns
-# A short run caps the step at 0.05 ns. A run with holds lets the step grow to
-# 2 us through them, where the holds alone took 40% of the steps under a cap
-# of 200 ns; the signals after the holds moved by less than 0.1 mV. The edges
-# set their own breakpoints, and the supply ramps keep the step at 0.05 ns
-# while every node comes up (stimulus::supplies).
+# Read-pulse width (ns) and whether RTBL ended it
+# The pulse counts as ended by RTBL when the trip latch set before RWLB
+# crossed mid-supply on its way back up.
+proc pulse_figures {figures name} {
+    return [list [figure $figures pulse_ns_$name] [expr {[figure $figures trip_ns_$name] <= 0}]]
+}
+
+# Time step of a macro run
+# The step may grow to stimulus::tmax in the idle and between edges; a run
+# with holds lets it grow to 2 us through them, where the holds alone took 40%
+# of the steps under a cap of 200 ns and the signals after the holds moved by
+# less than 0.1 mV. The edges set their own breakpoints, and the supply ramps
+# keep the step at 0.05 ns while every node comes up (stimulus::supplies).
 # A run with holds that still stops there is run again with fine set, under
 # the first cut's control: trtol=1 and a 200 ns cap, about 40% dearer.
-proc step_control {stop {fine 0}} {
-    if {$stop > 1000} {
+proc step_control {stop holds {fine 0}} {
+    if {$holds} {
         if {$fine} {
             return [list ".option trtol=1" ".tran 50p ${stop}n 0 200n uic"]
         }
         return [list ".tran 50p ${stop}n 0 2u uic"]
     }
-    return [list ".tran 50p ${stop}n 0 0.05n uic"]
+    return [list ".tran 50p ${stop}n 0 ${stimulus::tmax}n uic"]
 }
 
 # Whether a run log shows ngspice's 'timestep too small'
@@ -257,9 +256,9 @@ proc timestep_failure {log} {
     return [regexp {[Tt]imestep too small} $text]
 }
 
-# Time of the last clock edge of a plan, in ns
+# Time of the last clock edge of a plan, in ns from the start of the run
 proc plan_end {plan} {
-    set time 0.0
+    set time $stimulus::idle_end
     foreach step $plan { set time [expr {$time + [lindex $step 0]}] }
     return $time
 }
@@ -267,20 +266,24 @@ proc plan_end {plan} {
 # Macro run: operations, holds between them, and the reads to measure
 # Each entry of plan is {hold_ns kind row data lp name}: the clock edge comes
 # hold_ns after the last one, and reads with a name are measured.
-proc macro_run {dir bias plan stop} {
-    set time 0.0
+proc macro_run {dir plan stop} {
+    set time $stimulus::idle_end
     set ops {}
     set measures {}
     set reads {}
+    set holds 0
+    set first ""
     foreach step $plan {
         lassign $step hold kind row data lp name
         set time [expr {$time + $hold}]
+        if {$hold > 1000} { set holds 1 }
+        if {$first eq ""} { set first $time }
         set din [expr {$kind eq "write" ? [word [expr {$data ? "vdd" : "0"}]] : {}}]
         lappend ops [list $time $kind $row $din $lp]
         if {$name ne ""} {
             set cycles [expr {$lp ? 3 : 1}]
             set end [expr {min($time + $cycles * $::period, $stop)}]
-            lappend measures {*}[read_measures $name $time $end]
+            lappend measures {*}[read_measures $name $row $time $end]
             lappend reads $name $data
         }
     }
@@ -288,43 +291,106 @@ proc macro_run {dir bias plan stop} {
     set lines [header "macro reads"]
     lappend lines ".include [file join $::root spice mesogc.spice]"
     lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
-    lappend lines ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
-    lappend lines {*}[stimulus::capacitor_nodes [column_fill $plan]]
-    foreach {node level} $bias { lappend lines ".ic v(xmac.$node)=$level" }
-    lappend lines ".ic v(xmac.xbias.xcvbn.1)=[dict get $bias vbn]"
+    set map [capacitor_map $::env(SIGNOFF_NETLIST)]
+    foreach line [stimulus::capacitor_nodes [column_fill $plan]] {
+        lappend lines [rename_capacitor_nodes $line $map]
+    }
+    lappend lines {*}[stimulus::start] ".ic v(xmac.xbias.xcvbn.1)=$stimulus::vbn"
+    lappend lines {*}[stimulus::idle_measures 0 $first]
     lappend lines {*}$measures
     # The run skips the operating point, which failed at slow_cold with
     # mismatch and then dropped the initial conditions. Every node starts at
     # zero with the supplies, and the charged nodes start at their levels.
-    write_deck $deck [concat $lines [step_control $stop] .end]
+    write_deck $deck [concat $lines [step_control $stop $holds] .end]
+    set log [file rootname $deck].log
     if {[catch {ngspice $deck} figures]} {
-        if {$stop <= 1000 || ![timestep_failure [file rootname $deck].log]} {
+        if {!$holds || ![timestep_failure $log]} {
             error $figures
         }
         # The retry is said on stderr, which goes to the run's log, not to its figures
         set fine [file join $dir macro_fine.sp]
         puts stderr "margin.tcl: macro.sp stopped with 'timestep too small'; the figures come from macro_fine.sp, run with trtol=1 and a 200 ns step cap"
-        write_deck $fine [concat $lines [step_control $stop 1] .end]
+        write_deck $fine [concat $lines [step_control $stop $holds 1] .end]
         set figures [ngspice $fine]
+        set log [file rootname $fine].log
     }
-    set result {}
+    set result [dict create vbn_drift_mv [settled_check $log $::env(SIGNOFF_VDD)]]
+    set waves {}
     foreach {name data} $reads {
         dict set result sig$data\_$name [word_signal $figures $name $data]
         dict set result dout$data\_$name [word_dout $figures $name $data]
         dict set result vcm_$name [expr {[figure $figures rref_$name] + [dict get $result sig$data\_$name] * ($data ? -0.5 : 0.5)}]
+        dict set result vbn_$name [figure $figures vbn_$name]
+        lassign [pulse_figures $figures $name] width ended
+        dict set result pulse_ns_$name $width
+        dict set result rtbl$data\_$name $ended
+        dict set result lines_ns_$name [figure $figures lines_ns_$name]
+        dict set result se_ns_$name [figure $figures se_ns_$name]
+        dict set waves $name [vbn_wave $figures $name [figure $figures tail_ns_$name] [figure $figures se_ns_$name]]
     }
+    dict set result waves $waves
     return $result
 }
 
 # Offsets at the macro's common mode in each mode: amplifier 0's, and the sigma of all 16
-proc offsets {dir vcm_fast vcm_lp bias} {
+proc offsets {dir vcm_fast vcm_lp timing} {
     set result {}
     foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
-        set session [session_open $dir $lp $vcm $bias]
+        set session [session_open $dir $lp $vcm [dict get $timing $mode]]
         set found [bisect_all [list session_trial $session] 16 -0.06 0.06 7]
         session_close $session
         dict set result os_$mode [lindex $found 0]
         dict set result sigma_$mode [sigma $found]
+        dict set result vbn_trial_$mode $::trial_vbn(offset_$mode)
+    }
+    return $result
+}
+
+# Line and SE times and VBN after the tails turn on, averaged over each mode's reads
+proc read_timing {reads tags} {
+    set timing {}
+    dict for {mode names} $tags {
+        foreach key {lines se} {
+            set sum 0.0
+            foreach name $names { set sum [expr {$sum + [dict get $reads ${key}_ns_$name]}] }
+            dict set timing $mode $key [expr {$sum / [llength $names]}]
+        }
+        set waves [lmap name $names { dict get $reads waves $name }]
+        dict set timing $mode vbn [average_wave $waves]
+    }
+    return $timing
+}
+
+# VBN of one read from 0.5 ns before the tails turn on to 0.3 ns past SE
+# The samples start at the read's edge and come every 0.1 ns; tail_ns and se_ns
+# are the tails' turn-on after the edge and SE after the tails. Returns
+# {ns_after_tails volts ...}; a sample that is missing or failed fails.
+proc vbn_wave {figures name tail_ns se_ns} {
+    set wave {}
+    for {set step 0} {$step < $::vbn_steps} {incr step} {
+        set time [expr {0.1 * $step - $tail_ns}]
+        if {$time < -0.5 || $time > $se_ns + 0.3} { continue }
+        lappend wave $time [figure $figures vbn_${name}_at$step]
+    }
+    if {[llength $wave] < 10} {
+        error "too few VBN samples in read $name"
+    }
+    return $wave
+}
+
+# Average waves sampled at the same times after their tails, over their common span
+proc average_wave {waves} {
+    set count [llength $waves]
+    set length [tcl::mathfunc::min {*}[lmap wave $waves { llength $wave }]]
+    set result {}
+    for {set index 0} {$index < $length} {incr index 2} {
+        set time 0.0
+        set level 0.0
+        foreach wave $waves {
+            set time [expr {$time + [lindex $wave $index]}]
+            set level [expr {$level + [lindex $wave $index+1]}]
+        }
+        lappend result [expr {$time / $count}] [expr {$level / $count}]
     }
     return $result
 }
@@ -338,7 +404,6 @@ proc figures_lines {values} {
 proc main {kind} {
     set dir $::env(SIGNOFF_DIR)
     set vdd $::env(SIGNOFF_VDD)
-    set bias [bias_levels $dir]
     set p $::period
     switch $kind {
         sense_margin {
@@ -352,12 +417,14 @@ proc main {kind} {
                 [list $p nop 0 0 0 ""] [list $p nop 0 0 0 ""] \
                 [list $p read $::zeros_row 0 1 lp0]]
             # The run ends once the last read's data is out, 9 ns after its edge
-            set reads [macro_run $dir $bias $plan [expr {[plan_end $plan] + 9.0}]]
+            set reads [macro_run $dir $plan [expr {[plan_end $plan] + 9.0}]]
             foreach {tag zero_tag} {fast fast0 lp lp0} {
                 dict set reads sig0_$tag [dict get $reads sig0_$zero_tag]
                 dict set reads dout0_$tag [dict get $reads dout0_$zero_tag]
+                dict set reads rtbl0_$tag [dict get $reads rtbl0_$zero_tag]
             }
             set specs {offset_share_fast:fast:fast offset_share_lp:lp:lp}
+            set tags {fast {fast fast0} lp {lp lp0}}
             set vcm_fast [expr {([dict get $reads vcm_fast] + [dict get $reads vcm_fast0]) / 2}]
             set vcm_lp [expr {([dict get $reads vcm_lp] + [dict get $reads vcm_lp0]) / 2}]
         }
@@ -381,18 +448,29 @@ proc main {kind} {
                 [list $long read $::zeros_row 0 0 zlong_fast]]
             # The run ends once the last read's data is out, 9 ns after its edge
             set stop [expr {[plan_end $plan] + 9.0}]
-            set reads [macro_run $dir $bias $plan $stop]
+            set reads [macro_run $dir $plan $stop]
             foreach tag {hold_fast hold_lp long_fast} {
                 dict set reads sig0_$tag [dict get $reads sig0_z$tag]
                 dict set reads dout0_$tag [dict get $reads dout0_z$tag]
+                dict set reads rtbl0_$tag [dict get $reads rtbl0_z$tag]
             }
             set specs {hold_share_fast:fast:hold_fast hold_share_lp:lp:hold_lp long_hold_share_fast:fast:long_fast}
+            set tags {fast {hold_fast zhold_fast} lp {hold_lp zhold_lp}}
             set vcm_fast [expr {([dict get $reads vcm_hold_fast] + [dict get $reads vcm_zhold_fast]) / 2}]
             set vcm_lp [expr {([dict get $reads vcm_hold_lp] + [dict get $reads vcm_zhold_lp]) / 2}]
         }
         default { error "unknown bench $kind" }
     }
-    set values [dict merge [offsets $dir $vcm_fast $vcm_lp $bias] $reads]
+    set values [dict merge [offsets $dir $vcm_fast $vcm_lp [read_timing $reads $tags]] $reads]
+    dict unset values waves
+    dict for {mode names} $tags {
+        set macro [expr {([dict get $values vbn_[lindex $names 0]] + [dict get $values vbn_[lindex $names 1]]) / 2}]
+        set error [expr {1e3 * ([dict get $values vbn_trial_$mode] - $macro)}]
+        if {abs($error) >= 1.0} {
+            error "VBN at SE in the $mode offset trials is $error mV off the macro's"
+        }
+        dict set values vbn_error_mv_$mode $error
+    }
     set lines [figures_lines $values]
     lappend lines {*}[share_figures $values $specs $vdd]
     puts [join $lines \n]

@@ -14,6 +14,17 @@ namespace eval stimulus {
     variable source_ohms 200
     # VBN at its typical operating point, the start of every macro deck
     variable vbn 0.356
+    # End of the idle after power-up (ns); the first edge comes one period later
+    variable idle_end 1200.0
+    # Window over which VBN must be flat at the end of the idle (ns, mV)
+    variable flat_window 200.0
+    variable flat_mv 1.0
+    # Step cap of the macro runs (ns)
+    # The breakpoints of the inputs and the error control set the step through
+    # each operation; the cap matters in the idle. Against a 1 ns cap, 5 ns
+    # moved no figure of the read bench at tt by more than 0.5% and took 18%
+    # off the run.
+    variable tmax 5.0
 }
 
 # Type out one input as a PWL source behind its source resistance
@@ -134,6 +145,26 @@ proc stimulus::start {} {
     return [list \
         ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}" \
         ".ic v(xmac.vbn)=$vbn v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"]
+}
+
+# Measures of the idle: VBN over its last 200 ns, and the background at the first read
+# The run's check (tools/meas/settled.tcl) fails it when VBN moved by a
+# millivolt or more, or when a background one has not landed.
+proc stimulus::idle_measures {background_row first_read} {
+    variable idle_end
+    variable flat_window
+    set start [expr {$idle_end - $flat_window}]
+    return [list \
+        ".meas tran vbn_idle_start find v(xmac.vbn) at=${start}n" \
+        ".meas tran vbn_idle_end find v(xmac.vbn) at=${idle_end}n" \
+        ".meas tran vbn_drift_mv param='1e3*abs(vbn_idle_end-vbn_idle_start)'" \
+        ".meas tran background_min min v(xmac.xarr.sn_${background_row}_0) from=${first_read}n to=[expr {$first_read + 1.0}]n" \
+        ".meas tran background_low min v(xmac.xarr.sn_${background_row}_15) from=${first_read}n to=[expr {$first_read + 1.0}]n"]
+}
+
+# VBN when SE rises in a read window
+proc stimulus::vbn_at_se {name start stop} {
+    return ".meas tran vbn_$name find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop}n"
 }
 
 # Store a one in every row but the given ones

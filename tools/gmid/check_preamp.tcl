@@ -38,11 +38,16 @@ proc microns {text} {
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 set tables [file join $root build gmid]
 set netlist [file join $root spice sense_amp.spice]
+set options {}
 set rest $argv
 while {[llength $rest] > 0} {
     set rest [lassign $rest key]
     switch -- $key {
         -tables {set rest [lassign $rest tables]}
+        -tracking - -margin {
+            set rest [lassign $rest value]
+            lappend options $key $value
+        }
         default {set netlist $key}
     }
 }
@@ -89,7 +94,7 @@ if {[catch {
 puts "check-preamp: $line"
 
 # Rerun the sizing for the line's targets
-if {[catch {gmid::preamp $tables -fast $fast -lp $lp -gmid $target} answer]} {
+if {[catch {gmid::preamp $tables -fast $fast -lp $lp -gmid $target {*}$options} answer]} {
     fail $answer
 }
 set chosen [dict get $answer chosen]

@@ -12,7 +12,18 @@ namespace eval gmid {
         fs_hot    fs 1.08 85
     }
     variable devices {nmos pmos}
-    variable lengths {0.13 0.25 0.5 0.6 0.7 1 2}
+    variable lengths {0.13 0.25 0.5 0.6 0.65 0.7 0.8 1 2}
+
+    # Pair current at each corner over its tt value, from tools/gmid/direct.tcl
+    # The bias sets the tail from VGS over a resistor, so the hot corners draw
+    # less than tt. The program would otherwise take the tt current everywhere.
+    variable tracking {
+        tt        1.0
+        slow_cold 0.994
+        fast_hot  0.854
+        sf_cold   1.054
+        fs_hot    0.748
+    }
 }
 
 proc gmid::corner_names {} {
@@ -203,12 +214,29 @@ proc gmid::best_length {margins} {
 
 # Size the preamp input pair
 
+# Scale both currents to every corner
+proc gmid::corner_currents {corners fast lp tracking} {
+    set currents [dict create]
+    foreach corner $corners {
+        if {![dict exists $tracking $corner]} {
+            error "gmid: no current tracking for corner $corner"
+        }
+        set scale [dict get $tracking $corner]
+        if {![string is double -strict $scale] || $scale <= 0} {
+            error "gmid: current tracking '$scale' of corner $corner is not a positive number"
+        }
+        dict set currents $corner [dict create fast [expr {$fast * $scale}] lp [expr {$lp * $scale}]]
+    }
+    return $currents
+}
+
 # Look up both modes at every corner, with the worst of each
-proc gmid::evaluate {tables width fast lp low high} {
+proc gmid::evaluate {tables width currents low high} {
     set result [dict create width $width]
-    foreach mode {fast lp} current [list $fast $lp] {
+    foreach mode {fast lp} {
         set values [dict create]
         dict for {corner table} $tables {
+            set current [dict get $currents $corner $mode]
             dict set values $corner [dict get [at_idw $table [expr {$current / $width}]] gm_id]
         }
         dict set result $mode $values
@@ -220,14 +248,14 @@ proc gmid::evaluate {tables width fast lp low high} {
 }
 
 # Keep every lookup inside the tables
-proc gmid::width_range {tables fast lp} {
+proc gmid::width_range {tables currents} {
     set low 0.0
     set high Inf
     dict for {corner table} $tables {
         set values [dict get $table id_w]
         set largest [tcl::mathfunc::max {*}$values]
         set smallest [tcl::mathfunc::min {*}$values]
-        foreach current [list $fast $lp] {
+        foreach current [dict values [dict get $currents $corner]] {
             set low [expr {max($low, $current / $largest)}]
             set high [expr {min($high, $current / $smallest)}]
         }
@@ -236,8 +264,8 @@ proc gmid::width_range {tables fast lp} {
 }
 
 # Compare the margins to both band edges
-proc gmid::balance {tables width fast lp low high} {
-    set result [evaluate $tables $width $fast $lp $low $high]
+proc gmid::balance {tables width currents low high} {
+    set result [evaluate $tables $width $currents $low $high]
     set above Inf
     set below Inf
     foreach mode {fast lp} {
@@ -251,22 +279,22 @@ proc gmid::balance {tables width fast lp low high} {
 
 # Width of largest worst-case margin. gm/ID rises with the width at a fixed
 # current, so the balance rises with the width and the best width is its zero.
-proc gmid::widest_margin {tables fast lp low high} {
-    lassign [width_range $tables $fast $lp] left right
+proc gmid::widest_margin {tables currents low high} {
+    lassign [width_range $tables $currents] left right
     set left [expr {$left * (1 + 1e-9)}]
     set right [expr {$right * (1 - 1e-9)}]
     if {$left >= $right} {
         error "gmid: no width keeps both currents inside the tables"
     }
-    if {[balance $tables $left $fast $lp $low $high] >= 0} {
+    if {[balance $tables $left $currents $low $high] >= 0} {
         return $left
     }
-    if {[balance $tables $right $fast $lp $low $high] <= 0} {
+    if {[balance $tables $right $currents $low $high] <= 0} {
         return $right
     }
     for {set step 0} {$step < 60} {incr step} {
         set middle [expr {sqrt($left * $right)}]
-        if {[balance $tables $middle $fast $lp $low $high] < 0} {
+        if {[balance $tables $middle $currents $low $high] < 0} {
             set left $middle
         } else {
             set right $middle
@@ -285,11 +313,13 @@ proc gmid::on_grid {value grid direction} {
     return [expr {max(1.0, $steps) * $grid}]
 }
 
-# Size one length. The target width is kept when it passes at every corner,
-# otherwise the width of largest margin is taken, no narrower than the area needs.
+# Size one length. The target width is kept when it clears the band by the
+# margin at every corner, otherwise the width of largest margin is taken, no
+# narrower than the area needs.
 proc gmid::size_length {tables nominal length options} {
     dict with options {}
     set result [dict create length $length pass 0 reason {}]
+    set currents [corner_currents [dict keys $tables] ${-fast} ${-lp} ${-tracking}]
 
     # Find the target width at the nominal corner
     set narrowest [on_grid [expr {${-area} / $length}] ${-grid} up]
@@ -297,7 +327,8 @@ proc gmid::size_length {tables nominal length options} {
     if {[catch {at_gmid [dict get $tables $nominal] ${-gmid}} point]} {
         dict lappend result reason "target: $point"
     } else {
-        set target [on_grid [expr {${-fast} / [dict get $point id_w]}] ${-grid} nearest]
+        set nominal_fast [dict get $currents $nominal fast]
+        set target [on_grid [expr {$nominal_fast / [dict get $point id_w]}] ${-grid} nearest]
         dict set result target $target
         if {$target >= $narrowest} {
             lappend candidates [list target $target]
@@ -305,7 +336,7 @@ proc gmid::size_length {tables nominal length options} {
     }
 
     # Add the width of widest margin and the narrowest the area allows
-    if {![catch {widest_margin $tables ${-fast} ${-lp} ${-low} ${-high}} best]} {
+    if {![catch {widest_margin $tables $currents ${-low} ${-high}} best]} {
         foreach direction {down up} {
             set width [on_grid $best ${-grid} $direction]
             if {$width >= $narrowest} {
@@ -319,12 +350,12 @@ proc gmid::size_length {tables nominal length options} {
     set chosen {}
     foreach candidate $candidates {
         lassign $candidate rule width
-        if {[catch {evaluate $tables $width ${-fast} ${-lp} ${-low} ${-high}} check]} {
+        if {[catch {evaluate $tables $width $currents ${-low} ${-high}} check]} {
             dict lappend result reason "w=[format %.2f $width]u: $check"
             continue
         }
         dict set check rule $rule
-        if {$rule eq "target" && [dict get $check margin] >= 0} {
+        if {$rule eq "target" && [dict get $check margin] >= ${-margin}} {
             set chosen $check
             break
         }
@@ -338,12 +369,12 @@ proc gmid::size_length {tables nominal length options} {
 
     set result [dict merge $result $chosen]
     dict set result area [expr {[dict get $chosen width] * $length}]
-    if {[dict get $chosen margin] >= 0} {
+    if {[dict get $chosen margin] >= ${-margin}} {
         dict set result pass 1
     } else {
         foreach mode {fast lp} {
             lassign [dict get $chosen worst_$mode] corner margin
-            if {$margin < 0} {
+            if {$margin < ${-margin}} {
                 dict lappend result reason [format "%s at %s has gm/ID %.2f S/A" \
                     $mode $corner [dict get $chosen $mode $corner]]
             }
@@ -354,10 +385,11 @@ proc gmid::size_length {tables nominal length options} {
 
 proc gmid::preamp {dir args} {
     variable lengths
+    variable tracking
     set options [dict create \
-        -fast 20e-6 -lp 5e-6 -gmid 12.0 -low 10.0 -high 20.0 -area 2.0 \
-        -grid 0.01 -nominal tt -device nmos -lengths $lengths \
-        -corners [corner_names]]
+        -fast 18.57e-6 -lp 4.81e-6 -gmid 12.0 -low 10.0 -high 20.0 -margin 0.5 \
+        -area 2.0 -grid 0.01 -nominal tt -device nmos -lengths $lengths \
+        -corners [corner_names] -tracking $tracking]
     foreach {key value} $args {
         if {![dict exists $options $key]} {
             error "gmid: unknown option $key"
@@ -386,8 +418,9 @@ proc gmid::preamp {dir args} {
 
     set chosen [best_length $margins]
     if {$chosen eq ""} {
-        set message [format "gmid: no width and length keep both modes between %g and %g S/A at every corner with W*L of at least %g um2" \
-            [dict get $options -low] [dict get $options -high] [dict get $options -area]]
+        set message [format "gmid: no width and length keep both modes %g S/A inside %g to %g S/A at every corner with W*L of at least %g um2" \
+            [dict get $options -margin] [dict get $options -low] [dict get $options -high] \
+            [dict get $options -area]]
         dict for {length result} $results {
             set text [join [dict get $result reason] "; "]
             if {[dict exists $result width]} {

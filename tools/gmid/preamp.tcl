@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] gmid.tcl]
 
 proc gmid::usage {} {
-    puts stderr "usage: preamp.tcl ?-tables DIR? ?-fast AMPS? ?-lp AMPS? ?-gmid S/A?"
+    puts stderr "usage: preamp.tcl ?-tables DIR? ?-fast AMPS? ?-lp AMPS? ?-gmid S/A? ?-margin S/A? ?-tracking {CORNER SCALE ...}?"
     exit 2
 }
 
@@ -54,7 +54,7 @@ set options {}
 foreach {key value} $argv {
     switch -- $key {
         -tables {set tables $value}
-        -fast - -lp - -gmid {lappend options $key $value}
+        -fast - -lp - -gmid - -margin - -tracking {lappend options $key $value}
         default {gmid::usage}
     }
 }

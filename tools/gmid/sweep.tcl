@@ -7,9 +7,13 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set output [file join $root build gmid]
 set runs [file join $root build run gmid]
 
-# Set the bias of the preamp input pair, ID/W is taken at 1 um and VSB is 0
-set vds 0.5
-set width 1
+# Set the bias of the preamp input pair as the macro has it at tt
+# ID/W is taken at 4 um, near the pair's width, because at 1 um the narrow-width
+# effect put gm/ID about 0.15 S/A below the pair's own. The PMOS body stays at
+# its source.
+set vds 0.4
+set vsb {nmos 0.6 pmos 0}
+set width 4
 set vstop 1.32
 set vstep 0.005
 
@@ -29,20 +33,22 @@ proc osdi {device length quantity} {
 # Write the deck for one corner
 
 proc write_deck {path corner process vdd temp} {
-    global vds width vstop vstep fprobe vprobe
+    global vds vsb width vstop vstep fprobe vprobe
     set lines [list "gm/ID sweep of sg13_lv_nmos and sg13_lv_pmos, corner $corner"]
     lappend lines ".lib cornerMOSlv.lib mos_$process"
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd"
     lappend lines "vg g 0 dc $vprobe ac 1"
     lappend lines "egp gp 0 g 0 -1"
+    lappend lines "vbn bn 0 [expr {-[dict get $vsb nmos]}]"
+    lappend lines "vbp bp 0 [dict get $vsb pmos]"
 
     set vectors {}
-    foreach device $::gmid::devices sign {1 -1} gate {g gp} {
+    foreach device $::gmid::devices sign {1 -1} gate {g gp} bulk {bn bp} {
         foreach length $::gmid::lengths {
             set name [instance $device $length]
             lappend lines "vd$name d$name 0 [expr {$sign * $vds}]"
-            lappend lines "x$name d$name $gate 0 0 sg13_lv_$device w=${width}u l=${length}u"
+            lappend lines "x$name d$name $gate 0 $bulk sg13_lv_$device w=${width}u l=${length}u"
             foreach quantity {ids gm gds cgg cgsol cgdol} {
                 lappend vectors [osdi $device $length $quantity]
             }
@@ -101,7 +107,7 @@ proc read_sweep {path} {
 # Write one table
 
 proc write_table {path data corner process vdd temp device length} {
-    global vds width
+    global vds vsb width
     set pi [expr {acos(-1)}]
     set sweep [dict get $data v-sweep]
     set drain [dict get $data i(vd[instance $device $length])]
@@ -115,7 +121,7 @@ proc write_table {path data corner process vdd temp device length} {
 
     set channel [open $path w]
     puts $channel "# sg13_lv_$device corner $corner process $process vdd $vdd temp $temp"
-    puts $channel "# w ${width}u l ${length}u |vds| $vds vsb 0"
+    puts $channel "# w ${width}u l ${length}u |vds| $vds vsb [dict get $vsb $device]"
     puts $channel "# units V, A/um, S/A, Hz, V/V, A/um"
     puts $channel "# ft uses cgg plus both overlap capacitances, leak_w is the drain current at VGS 0"
     puts $channel [join $::gmid::columns " "]

@@ -2,6 +2,7 @@
 # Checkerboard error count
 
 source [file join [file dirname [info script]] readlog.tcl]
+source [file join [file dirname [info script]] settled.tcl]
 
 # Count the bits that read back wrong; a bit never compared counts as an error
 proc checkerboard_errors {figures rows cols inverse vdd} {
@@ -36,6 +37,7 @@ if {[info exists argv0] && [file tail $argv0] eq "errors.tcl"} {
         foreach name {SIGNOFF_INVERSE SIGNOFF_VDD} {
             if {![info exists env($name)]} { error "$name is not set" }
         }
+        settled_check $log $env(SIGNOFF_VDD)
         set figures [readlog $log]
         set count [checkerboard_errors $figures 16 16 $env(SIGNOFF_INVERSE) $env(SIGNOFF_VDD)]
     } message]} {

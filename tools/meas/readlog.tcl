@@ -10,7 +10,7 @@ proc readlog {path} {
     set figures [dict create]
     set channel [open $path r]
     while {[gets $channel line] >= 0} {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S+)} $line -> name value]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)} $line -> name value]} {
             continue
         }
         dict set figures [string tolower $name] $value

@@ -26,6 +26,9 @@ proc share {offset sigma signal1 signal0 dout1 dout0 vdd} {
 }
 
 # Figures named as FIGURE:OFFSET_TAG:SIGNAL_TAG
+# rtbl1_TAG and rtbl0_TAG say whether RTBL ended the read pulse of each read.
+# A pulse that ran past it was ended by nothing the design relies on, so its
+# signal gives no share.
 proc share_figures {figures specs vdd} {
     set lines {}
     foreach spec $specs {
@@ -37,7 +40,17 @@ proc share_figures {figures specs vdd} {
         set value [share [figure $figures os_$offset_tag] [figure $figures sigma_$offset_tag] \
             [figure $figures sig1_$signal_tag] [figure $figures sig0_$signal_tag] \
             [figure $figures dout1_$signal_tag] [figure $figures dout0_$signal_tag] $vdd]
-        if {$value eq ""} {
+        set ended {}
+        foreach data {1 0} {
+            set flag [figure $figures rtbl${data}_$signal_tag]
+            if {$flag ni {0 1 0.0 1.0}} {
+                error "rtbl${data}_$signal_tag is not 0 or 1: $flag"
+            }
+            lappend ended [expr {$flag == 1}]
+        }
+        if {0 in $ended} {
+            lappend lines "$name: no number, RTBL did not end the read pulse"
+        } elseif {$value eq ""} {
             lappend lines "$name: no number, the read resolved wrong or its signal is under six offset sigmas"
         } else {
             lappend lines [format "%s = %.6g" $name $value]

@@ -1,12 +1,5 @@
-* wl_shifter_sf_cold: write-wordline shifter edges and latch ratio, sf_cold corner
+* Write-wordline shifter edges and latch ratio
 
-.lib cornerMOSlv.lib mos_sf
-.lib cornerMOShv.lib mos_sf
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.temp 0
-
-.param vdd=1.08 vpp=3.6
 .param c_wordwire=8f
 
 .include ../../spice/wl_shifter.spice
@@ -77,7 +70,7 @@ xhold hold_p 0 vpp vpp sg13_hv_pmos w=0.3u l=0.5u
 .control
 run
 echo
-echo "wl_shifter_sf_cold: 2 ns select pulses at 2 ns and 7 ns"
+echo "wl_shifter: 2 ns select pulses at 2 ns and 7 ns"
 let vdd_level = v(vdd)[0]
 let vpp_level = v(vpp)[0]
 let sel_mid = vdd_level / 2

@@ -1,14 +1,6 @@
-* column_retention_fast_hot: stored levels over a 100 us hold, fast_hot corner
+* Gain-cell column stored levels over a 100 us hold
 
-.lib cornerMOSlv.lib mos_ff
-.lib cornerMOShv.lib mos_ff
-.lib cornerCAP.lib cap_bcs
-.lib cornerRES.lib res_bcs
-.temp 85
-
-.param vdd=1.32 vpp=3.6
-
-* Levels after the write wordline falls, from column_fast_hot
+* Levels after the write wordline falls, from the column testbench at fast_hot
 .param v_one=1.198 v_zero=-0.1
 
 .include ../../spice/gc_array.spice
@@ -124,7 +116,7 @@ xread vdd gate source 0 sg13_lv_nmos w=0.15u l=1.0u
 .control
 run
 echo
-echo "column_retention_fast_hot: 100 us hold, '1' against WBL low, '0' against WBL high"
+echo "column_retention: 100 us hold, '1' against WBL low, '0' against WBL high"
 
 * Measure the stored levels
 meas tran one_20us find v(xarr.sn_5_0) at=20u

@@ -1,13 +1,8 @@
-* Sense amplifier reads in both modes, slow_cold
+* Sense amplifier reads in both modes
 
-.lib cornerMOSlv.lib mos_ss
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
-.temp 0
 .include ../../spice/bias.spice
 .include ../../spice/sense_amp.spice
 
-.param vdd=1.08
 .param ref_step=40m bl_step=80m
 .param edge=50p
 
@@ -79,7 +74,7 @@ xlow static_in static_ref vbn static_on static_off static_on static_off dout_low
 .csparam vdd={vdd}
 
 .control
-echo "sense_amp_slow_cold: pair bias with both lines from VDDS down to VDDS - 0.25 V"
+echo "sense_amp: pair bias with both lines from VDDS down to VDDS - 0.25 V"
 dc vshift 0 0.25 0.05
 meas dc sat_fast_top find @n.xfast.xminp.nsg13_lv_nmos[vsat] at=0
 meas dc sat_fast_low find @n.xfast.xminp.nsg13_lv_nmos[vsat] at=0.25
@@ -94,7 +89,7 @@ let gmid_low = gm_low/id_low
 print gmid_fast gmid_low id_fast id_low
 print sat_fast_top sat_fast_low sat_low_top sat_low_low
 
-echo "sense_amp_slow_cold: static gain with RBL 10 mV either side of RREF"
+echo "sense_amp: static gain with RBL 10 mV either side of RREF"
 dc vdiff -10m 10m 20m
 let split_fast = v(xfast.out_bl)-v(xfast.out_ref)
 let split_low = v(xlow.out_bl)-v(xlow.out_ref)
@@ -102,7 +97,7 @@ let dc_gain_fast = (split_fast[1]-split_fast[0])/20e-3
 let dc_gain_low = (split_low[1]-split_low[0])/20e-3
 print dc_gain_fast dc_gain_low
 
-echo "sense_amp_slow_cold: reads fast 1, fast 0, low-power 1, low-power 0"
+echo "sense_amp: reads fast 1, fast 0, low-power 1, low-power 0"
 tran 20p 43n
 
 * Decisions just before the next read

@@ -1,10 +1,7 @@
-* control and row decoder timing at tt
-.lib cornerMOSlv.lib mos_tt
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
+* Control and row decoder timing
 .include ../../spice/control.spice
 .include ../../spice/row_decoder.spice
-.param vdd=1.2 tr=100p
+.param tr=100p
 .option method=gear reltol=1e-4
 
 VDD vdd 0 {vdd}

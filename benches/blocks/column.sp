@@ -1,12 +1,5 @@
-* column_slow_cold: gain-cell column write '1' and read rates, slow_cold corner
+* Gain-cell column write and read
 
-.lib cornerMOSlv.lib mos_ss
-.lib cornerMOShv.lib mos_ss
-.lib cornerCAP.lib cap_wcs
-.lib cornerRES.lib res_wcs
-.temp 0
-
-.param vdd=1.08 vpp=3
 .param nb=0
 
 * Hold the read pulse at 0.6 ns so that every sample falls inside it
@@ -42,8 +35,8 @@ vvdds_rref vdds_ref 0 {vdd}
 vvdds_rtbl vdds_tbl 0 {vdd}
 
 * Stimulus
-* Write '1' at 5 ns and read it at 10 ns, fast mode. The run stops at 14 ns,
-* before the later cycles of the shared stimulus. Driver inputs are inverted.
+* Write '1' at 5 ns, read it at 10 ns (fast) and 15 ns (low power),
+* write '0' at 20 ns and read it at 25 ns (fast). Driver inputs are inverted.
 .param tr=50p
 vdin din_in 0 pwl(0 {vdd} 4n {vdd} {4n+tr} 0 19n 0 {19n+tr} {vdd})
 vclk clk_in 0 pulse({vdd} 0 5n {tr} {tr} 2.5n 15n)
@@ -183,8 +176,8 @@ xwiretbl rtbl 0 cparasitic c={c_timing}
 xwiretwl rtwlb 0 cparasitic c={c_timing}
 
 * Initial state
-* The write driver holds '0', the shifter is idle and the other cells of
-* column 0 hold '0'.
+* The write driver holds '0' and the shifter is idle. The other cells of
+* column 0 hold nb, which the control loop sets to 0 and then 1.
 .ic v(xwd.ma)=0 v(xwd.mb)={vdd} v(xwd.mc)=0 v(xwd.sa)={vdd} v(xwd.sb)=0 v(xwd.sc)={vdd}
 .ic v(xwl.lata)={vpp} v(xwl.latb)=0 v(xarr.sn_5_0)=0
 .ic v(xarr.sn_0_0)={nb*vdd} v(xarr.sn_1_0)={nb*vdd} v(xarr.sn_2_0)={nb*vdd} v(xarr.sn_3_0)={nb*vdd}
@@ -259,76 +252,108 @@ xwiretwl rtwlb 0 cparasitic c={c_timing}
 .option method=gear
 .save v(vdd) v(vpp) v(wclk) v(wbl0) v(wwl5) v(rwlb5) v(preb) v(rbl0) v(rref) v(rtbl) v(xarr.sn_5_0)
 .save i(vvdds_rbl0) i(vvdds_rref) i(vvdds_rtbl)
-.tran 20p 14n
+.tran 20p 30n
 
 .control
-run
-echo
-echo "column_slow_cold: write '1' and fast read, other cells of column 0 hold 0"
-let vdd_level = v(vdd)[0]
-let vpp_level = v(vpp)[0]
-let half = vdd_level / 2
+foreach nb 0 1
+  alterparam nb=$nb
+  reset
+  run
+  echo
+  echo "column: other cells of column 0 hold {$nb}"
+  let neighbours = $nb
+  print neighbours
+  let vdd_level = v(vdd)[0]
+  let vpp_level = v(vpp)[0]
+  let half = vdd_level / 2
 
-* Measure the cell just before the wordline falls and 2 ns later
-let wwl_high = vpp_level - 0.05
-meas tran t_wwl1 when v(wwl5)=$&wwl_high fall=1
-let t_hold1 = t_wwl1 + 2e-9
-meas tran sn1_written find v(xarr.sn_5_0) at=$&t_wwl1
-meas tran sn1_held find v(xarr.sn_5_0) at=$&t_hold1
-let sn1_shortfall = vdd_level - sn1_written
-print sn1_written sn1_shortfall sn1_held
+  * Measure the cell just before the wordline falls and 2 ns later
+  let wwl_high = vpp_level - 0.05
+  let t_wwl1 = 0
+  let t_wwl0 = 0
+  meas tran t_wwl1 when v(wwl5)=$&wwl_high fall=1
+  meas tran t_wwl0 when v(wwl5)=$&wwl_high fall=2
+  let t_hold1 = t_wwl1 + 2e-9
+  let t_hold0 = t_wwl0 + 2e-9
+  meas tran sn1_written find v(xarr.sn_5_0) at=$&t_wwl1
+  meas tran sn0_written find v(xarr.sn_5_0) at=$&t_wwl0
+  meas tran sn1_held find v(xarr.sn_5_0) at=$&t_hold1
+  meas tran sn0_held find v(xarr.sn_5_0) at=$&t_hold0
+  let sn1_shortfall = vdd_level - sn1_written
+  print sn1_written sn1_shortfall sn1_held sn0_written sn0_held
 
-* Measure the write wordline and bitline
-let wwl_mid = vpp_level / 2
-meas tran t_wwl_rise when v(wwl5)=$&wwl_mid rise=1
-meas tran t_wwl_fall when v(wwl5)=$&wwl_mid fall=1
-meas tran t_clk when v(wclk)=$&half rise=1
-meas tran t_wbl when v(wbl0)=$&half rise=1
-let wwl_width_ns = (t_wwl_fall - t_wwl_rise) * 1e9
-let wbl_delay_ns = (t_wbl - t_clk) * 1e9
-print wwl_width_ns wbl_delay_ns
+  * Measure the write wordline and bitline
+  let wwl_mid = vpp_level / 2
+  meas tran t_wwl_rise when v(wwl5)=$&wwl_mid rise=1
+  meas tran t_wwl_fall when v(wwl5)=$&wwl_mid fall=1
+  meas tran t_clk when v(wclk)=$&half rise=1
+  meas tran t_wbl when v(wbl0)=$&half rise=1
+  let wwl_width_ns = (t_wwl_fall - t_wwl_rise) * 1e9
+  let wbl_delay_ns = (t_wbl - t_clk) * 1e9
+  print wwl_width_ns wbl_delay_ns
 
-* Measure the read from its RWLB edge
-meas tran t_rd when v(rwlb5)=$&half fall=1
-let t_pre = t_rd - 0.1e-9
-let t_a = t_rd + 0.2e-9
-let t_b = t_rd + 0.4e-9
-let t_c = t_rd + 0.6e-9
-let t_end = t_rd + 1.0e-9
-meas tran read1_sn_min min v(xarr.sn_5_0) from=$&t_rd to=$&t_end
-foreach line rbl0 rref rtbl
-  meas tran v_pre find v($line) at=$&t_pre
-  meas tran v_a find v($line) at=$&t_a
-  meas tran v_b find v($line) at=$&t_b
-  meas tran v_c find v($line) at=$&t_c
-  let read1_{$line}_drop_0p2 = v_pre - v_a
-  let read1_{$line}_drop_0p4 = v_pre - v_b
-  let read1_{$line}_drop_0p6 = v_pre - v_c
-  print read1_{$line}_drop_0p2 read1_{$line}_drop_0p4 read1_{$line}_drop_0p6
+  * Measure each read from its RWLB edge
+  foreach read 1 2 3
+    if $read = 1
+      set tag = "read1"
+    end
+    if $read = 2
+      set tag = "read1_lp"
+    end
+    if $read = 3
+      set tag = "read0"
+    end
+    let t_rd = 0
+    meas tran t_rd when v(rwlb5)=$&half fall=$read
+    let t_pre = t_rd - 0.1e-9
+    let t_a = t_rd + 0.2e-9
+    let t_b = t_rd + 0.4e-9
+    let t_c = t_rd + 0.6e-9
+    let t_end = t_rd + 1.0e-9
+    meas tran {$tag}_sn_min min v(xarr.sn_5_0) from=$&t_rd to=$&t_end
+    print {$tag}_sn_min
+    foreach line rbl0 rref rtbl
+      meas tran v_pre find v($line) at=$&t_pre
+      meas tran v_a find v($line) at=$&t_a
+      meas tran v_b find v($line) at=$&t_b
+      meas tran v_c find v($line) at=$&t_c
+      let {$tag}_{$line}_drop_0p2 = v_pre - v_a
+      let {$tag}_{$line}_drop_0p4 = v_pre - v_b
+      let {$tag}_{$line}_drop_0p6 = v_pre - v_c
+      print {$tag}_{$line}_drop_0p2 {$tag}_{$line}_drop_0p4 {$tag}_{$line}_drop_0p6
+    end
+  end
+
+  * Estimate line capacitances from the charge precharge puts back
+  * The window closes before PREBF rises at 12 ns, whose coupling would
+  * otherwise be counted as line charge.
+  meas tran t_rd when v(rwlb5)=$&half fall=1
+  meas tran t_on when v(preb)=$&half fall=1
+  let t_pre = t_rd - 0.1e-9
+  let t_from = t_rd - 0.5e-9
+  let t_last = t_on - 0.1e-9
+  let t_to = t_on + 0.55e-9
+  foreach line rbl0 rref rtbl
+    meas tran v_pre find v($line) at=$&t_pre
+    meas tran v_last find v($line) at=$&t_last
+    meas tran q_line integ i(vvdds_{$line}) from=$&t_from to=$&t_to
+    let c_{$line}_ff = -q_line / (v_pre - v_last) * 1e15
+    print c_{$line}_ff
+  end
+
+  * Measure bitline restore, all legs and leg 0 alone
+  foreach read 1 2
+    meas tran t_on when v(preb)=$&half fall=$read
+    let t_from = t_on - 1.2e-9
+    meas tran v_pre find v(rbl0) at=$&t_from
+    let v_back = v_pre - 0.01
+    meas tran t_back when v(rbl0)=$&v_back rise=1 from=$&t_on
+    let restore_{$read} = t_back - t_on
+  end
+  let restore_fast_ns = restore_1 * 1e9
+  let restore_leg0_ns = restore_2 * 1e9
+  print restore_fast_ns restore_leg0_ns
 end
-
-* Estimate line capacitances from the charge precharge puts back
-* The window closes before PREBF rises at 12 ns, whose coupling would
-* otherwise be counted as line charge.
-meas tran t_on when v(preb)=$&half fall=1
-let t_from = t_rd - 0.5e-9
-let t_last = t_on - 0.1e-9
-let t_to = t_on + 0.55e-9
-foreach line rbl0 rref rtbl
-  meas tran v_pre find v($line) at=$&t_pre
-  meas tran v_last find v($line) at=$&t_last
-  meas tran q_line integ i(vvdds_{$line}) from=$&t_from to=$&t_to
-  let c_{$line}_ff = -q_line / (v_pre - v_last) * 1e15
-  print c_{$line}_ff
-end
-
-* Measure bitline restore with all legs
-let t_from = t_on - 1.2e-9
-meas tran v_pre find v(rbl0) at=$&t_from
-let v_back = v_pre - 0.01
-meas tran t_back when v(rbl0)=$&v_back rise=1 from=$&t_on
-let restore_fast_ns = (t_back - t_on) * 1e9
-print restore_fast_ns
 .endc
 
 .end

@@ -1,13 +1,8 @@
-* Bias start-up and tail current, fs_hot
+* Bias start-up and tail current
 
-.lib cornerMOSlv.lib mos_fs
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 85
 .include ../../spice/bias.spice
 .include ../../spice/sense_amp.spice
 
-.param vdd=1.08
 .param tramp_fast=0.1u tramp_slow=100u
 .param tend={tramp_slow+10u}
 
@@ -47,7 +42,7 @@ xdout_slow dout_slow 0 cparasitic c=20f
 .csparam tlast={tend-1u}
 
 .control
-echo "bias_fs_hot: ramping VDDS in 0.1 us and 100 us"
+echo "bias: ramping VDDS in 0.1 us and 100 us"
 tran 10n $&tend 0 50n
 
 * Average the final values over the last microsecond
@@ -76,7 +71,7 @@ meas tran peak_slow max i(vamp_slow) from=$&ramp_end_slow to=$&tend
 let overshoot_fast = peak_fast/amp_fast - 1
 let overshoot_slow = peak_slow/amp_slow - 1
 
-echo "bias_fs_hot: a negative settle time means the tail current was within 5 % before VDDS reached 90 %"
+echo "bias: a negative settle time means the tail current was within 5 % before VDDS reached 90 %"
 print leg_fast leg_slow bias_fast bias_slow vbn_final trickle inject
 print settle_fast settle_slow overshoot_fast overshoot_slow
 .endc

@@ -1,13 +1,8 @@
-* Tail switching kick on VBN with sixteen amplifiers, slow_cold
+* Tail switching kick on VBN with sixteen amplifiers
 
-.lib cornerMOSlv.lib mos_ss
-.lib cornerRES.lib res_wcs
-.lib cornerCAP.lib cap_wcs
-.temp 0
 .include ../../spice/bias.spice
 .include ../../spice/sense_amp.spice
 
-.param vdd=1.08
 .param edge=50p
 
 * Supply amplifier 0 on its own source
@@ -66,7 +61,7 @@ xdout15 dout15 0 cparasitic c=20f
 .option method=gear reltol=1e-4
 .save v(vbn) i(vamp)
 .control
-echo "bias_kick_slow_cold: sixteen amplifiers switch their tails, fast then low-power"
+echo "bias_kick: sixteen amplifiers switch their tails, fast then low-power"
 tran 20p 16n
 meas tran vbn_idle find v(vbn) at=1.9n
 meas tran vbn_peak_fast max v(vbn) from=2n to=4n
