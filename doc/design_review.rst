@@ -136,9 +136,10 @@ on the pending list.
    * - D4
      - Access and model benches use the schematic array.
      - major
-     - Not built: the array layout, its configuration of kind analog and the
-       extracted array in the read and model benches come with the layout.
-     - still open and listed.
+     - gc_array is drawn by layout/gc_array.tcl, and its extracted netlist runs
+       in every row of signoff/mesogc.toml and in signoff/gc_array.toml.
+     - signoff/gc_array.toml (DRC, LVS, access_fast on the extracted array).
+       The model bench is not built yet.
    * - D5
      - Mismatch benches with one column of periphery miss the loads that
        reduce the signal at SE.
@@ -153,8 +154,65 @@ on the pending list.
      - RTBL is discharged by one timing device whose source is a replica
        read wordline that the row decoder drives low for the read pulse only,
        and the control block latches the trip until the read ends.
-     - read bench and checkerboard at tt. The trip margin with mismatch at
-       fast_hot is not run yet and is listed.
+     - read bench and checkerboard at every corner; sense_margin and
+       retention print each sample's pulse width and give no share for a
+       read whose pulse RTBL did not end.
+   * - R13
+     - Every macro bench read before the bias had settled: VBN was 0.28 to
+       0.31 V at the reads against 0.356 V settled at tt, so the 16 fast
+       tails drew about half their current and the read energy and
+       lp_current were wrong.
+     - critical
+     - Every macro deck powers up and idles 1.2 us with the clock stopped
+       and the step allowed to grow to 5 ns. Each run fails when VBN moved by
+       1 mV or more over the last 200 ns of the idle, and prints VBN at SE of
+       each measured read. The offset trials replay the macro's own VBN and
+       read timing, so their tails carry the macro's current at SE.
+     - read, checkerboard, sense_margin, retention and read_disturb, through
+       tools/meas/settled.tcl and its tests.
+   * - R14
+     - The read pulse ran 0.3 ns past SE at tt, the tails stayed on 0.9 ns
+       after SE, and the tail-enable lines switched large cancelling MOS
+       capacitors: 5.34 pJ a read against 4 pJ.
+     - major
+     - The tails turn off three gate delays after SE, the RWLB pull-up is
+       doubled, the tail legs are 0.5 um long with cancelling capacitors a
+       quarter of the size, and the low-power SE chain idles in fast reads.
+       The read energy is still over 4 pJ after three attempts.
+     - read_energy (missed, pending with doc/attempts/read_energy.md) and
+       lp_current at every corner.
+   * - R15
+     - The reference count and the timing capacitor were set from wire
+       estimates that made up half of an RBL's load; on the drawn array the
+       signal would have shrunk.
+     - major
+     - The top netlist drops the estimates on the array's nets, gc_array is
+       extracted in every row, and the count is recomputed from the rate the
+       read bench measures on the extracted array (0.478 of a '1' bitline's
+       rate with 12 fingers, so 13 fingers). RBL carries 7.9 fF of extracted
+       wire against the 14 fF estimate, RREF 51 fF against 20 fF, and RTBL
+       3.8 fF against 4 fF, so the timing capacitor stays.
+     - the read bench prints rate_ratio (0.511 at tt); sense_margin and
+       retention on the extracted array.
+   * - R16
+     - Benches set the storage nodes and the MIMs' inner nodes by instance
+       name, which the extracted array renumbers, and ngspice only warns when
+       an initial condition misses.
+     - critical
+     - The macro decks run through tools/bench/deck.tcl or margin.tcl, which
+       find each storage capacitor by its node in the netlist of the run. A
+       run fails on an ignored initial condition and when a background one is
+       below half the supply at the first read.
+     - tools/bench/netlist.tcl and tools/meas/settled.tcl with their tests;
+       every macro bench on the extracted array.
+   * - R17
+     - CI would pass its 7,200 s once the layout, the model and the flow were
+       in.
+     - major
+     - Each cut is measured: the step cap of the macro runs, the offset
+       trials without a bias block of their own, and the runs' own costs are
+       in the README's cost table.
+     - the CI time of each landing (README).
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the

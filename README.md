@@ -28,38 +28,36 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 ## Results
 
-Every figure below is from the schematic: the leaf blocks as transistors,
-with estimated wire loads, in ngspice with the kit's models. No block is drawn
-yet, so none is extracted, and the model is not built. The figures come from
-the whole CI run (`.ci/run`, which calls `signoff run signoff/mesogc.toml`) on
-a clean clone of the commit "Cut the sign-off run's CPU time…", made on
-2026-12-25, except the read rows. In that run the read bench's operating point
-at slow_cold fell back to ngspice's transient operating point, which dropped
-the bias reference's initial conditions, and the bench's start was wrong at
-every corner (doc/failures.md). The read bench now starts with `uic`, and the
-read rows come from `signoff sim signoff/mesogc.toml read` with that bench, on
-the same day. The whole CI run was not repeated after that change.
+The array is drawn (layout/gc_array.tcl, 133.74 by 57.92 um, 7,746 um2) and
+every row runs on its extracted netlist, with capacitances only, under the
+schematic periphery: the other leaf blocks as transistors with estimated wire
+loads, in ngspice with the kit's models. The model is not built. Every macro
+bench starts from a settled bias: it powers up, idles 1.2 us with the clock
+stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of
+the idle. The figures come from `signoff sim` runs of single benches on
+2026-12-26, each named in the table; the whole CI run of this state is
+recorded under Bench cost.
 
-| Row | Limit | Figure | Worst corner |
-|---|---|---|---|
-| function_typical | 0 bits | 0 bits in all four patterns | tt |
-| checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes), with the bias restarting through the first reads (pending) | all |
-| access_fast | 4.0 ns | 1.54 ns (0.87 ns at fast_hot) | slow_cold |
-| access_fast_stretch | 3.0 ns | 1.54 ns | slow_cold |
-| access_lp | 10 ns | 4.33 ns | slow_cold |
-| lp_current | 30% | 30.18%, unmet and pending (21.8 to 27.8% at the other corners) | slow_cold |
-| read_energy | 4 pJ | 4.53 pJ, unmet and pending | tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.100 (40 samples; 0.078 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.056 (40 samples; 0.030 at slow_cold) | fast_hot |
-| retention_fast, after 20 us | 0.1666 | 0.103 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.059 (40 samples) | fast_hot |
-| retention_stretch, after 100 us | 0.1666 | 0.110 (40 samples) | fast_hot |
-| bias_startup | 1000 ns | 386 ns | fs_hot, 0.1 us supply ramp |
+| Row | Limit | Figure | Worst corner | Run |
+|---|---|---|---|---|
+| checkerboard | 0 bits | 0 bits in all four patterns at slow_cold and at fs_hot | both | checkerboard at slow_cold and fs_hot |
+| access_fast | 4.0 ns | 0.91 ns at tt | tt | read at tt |
+| access_lp | 10 ns | 2.27 ns at tt | tt | read at tt |
+| lp_current | 30% | 22.3% at tt | tt | read at tt |
+| read_energy | 4 pJ | 4.98 pJ, unmet and pending | tt | read at tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.082 at slow_cold (2 samples) | slow_cold | sense_margin, 2 samples |
+| bias_startup | 1000 ns | 288 ns | fs_hot, 0.1 us ramp | startup at every corner |
 
 The signal rows print no figure for a sample whose worse signal over the
-word is under six offset sigmas of its own 16 sense amplifiers, so a weak cell
-fails its row rather than hiding in the sigma. What `signoff run` still finds
-unmet or not built is listed in signoff/pending with the reason.
+word is under six offset sigmas of its own 16 sense amplifiers, or whose read
+pulse was not ended by RTBL, so a weak cell fails its row rather than hiding
+in the sigma. What `signoff run` still finds unmet or not built is listed in
+signoff/pending with the reason. The read-energy attempts are in
+doc/attempts/read_energy.md.
+
+A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
+2026-12-26) lowers a stored '1' by 7.8 uV a read and raises a stored '0' by
+8.9 uV a read beyond their leakage, about 31 and 36 mV over 4,000 reads.
 
 ## Running it
 
@@ -76,8 +74,21 @@ is on the pending list, signoff/pending, which CI prints.
 
 `.ci/run` installs the Debian packages that the tests use and then calls
 `make test`. `make` alone types out the generated netlists and decks and builds
-the gm/ID tables under build/. `make test-gmid` runs the gm/ID program's tests
-alone.
+the gm/ID tables under build/. These targets are for design work and are not
+part of `make test`:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws gc_array into build/layout/ from spice/gc_array.spice |
+| `make layout-check` | the latch-up and wide-metal scripts on the drawn array, and their tests |
+| `make layout-image` | the picture doc/gc_array_layout.png |
+| `make read-disturb` | reads one row on every cycle at fast_hot and prints the loss per read |
+| `make sim-preamp` | simulates the input pair in the sense amplifier at every corner against the gm/ID program |
+| `make block BENCH=column CORNER=slow_cold` | one block deck of benches/blocks/ at one corner |
+| `make crossings` | every block deck at the crossings of doc/crossings.md |
+
+`make test` runs `make layout-check` too. The layout needs Magic and a Python
+with the klayout module (`$PYTHON_EXE`).
 
 ## Ports
 
@@ -107,12 +118,17 @@ not been measured yet, and are on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each |
-| benches/ | the sign-off decks; checkerboard.sp and read.sp are typed out by the script beside each. benches/blocks/ holds the block decks used while designing |
-| tools/gmid/ | the gm/ID program that sizes the preamp input pair |
-| tools/meas/, tools/bench/ | the error count, share, settling and search measurements, and the margin benches |
-| tests/ | tcltest suites, their cases and the planted fault |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures |
+| layout/ | the Magic script that draws gc_array from the kit's device generators |
+| benches/ | the sign-off decks; checkerboard.sp, read.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
+| tools/bench/ | deck.tcl, which runs a macro deck on the netlist of the run, the margin benches, the stimulus library and the block runner |
+| tools/meas/ | the error count, share, settling and settled-start measurements |
+| tools/gmid/ | the gm/ID program that sizes the preamp input pair, and its direct simulation |
+| tools/layout/ | the latch-up and wide-metal rule scripts and the layout picture |
+| tests/ | tcltest and Python suites, their cases and the planted faults |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| doc/ | the design review table, the design failures, the crossings, the read-energy attempts and the layout picture |
+
+![gc_array layout](doc/gc_array_layout.png)
 
 ## Bench cost
 

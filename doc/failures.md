@@ -223,3 +223,124 @@ kit's cap_cmim has a series resistor to an inner node, which `uic` starts at
 zero and which then holds the storage node there. Fix: the decks compute the
 operating point (trivial with the supplies at zero), which honours the initial
 conditions through the resistor.
+
+## Settled start, extraction and energy
+
+These entries were met while the corners were closed from a settled start,
+the array was drawn and the read energy was worked on. Each figure names its
+bench; "extracted" means the drawn gc_array under the schematic periphery.
+
+**Every macro bench read before the bias had settled.** Seen in the read
+waveforms at tt: VBN was 0.28 to 0.31 V at the reads against 0.356 V
+settled, so the fast tails drew about half their current. Cause: the decks
+started the reference by initial conditions and read within tens of
+nanoseconds, while the reference takes hundreds. Fix: every macro deck
+powers up, idles 1.2 us with the clock stopped, and fails when VBN moved by
+1 mV or more over the last 200 ns of the idle (tools/meas/settled.tcl). With
+the bias settled the read bench at tt gave 5.34 pJ and lp_current 22.7%,
+where it had printed 4.53 pJ.
+
+**The extracted array renumbered the storage capacitors.** Seen in the first
+read of signoff/gc_array.toml: ngspice warned about every initial condition
+on a capacitor's inner node and stopped. Cause: the decks named the inner
+node by the schematic's instance (xc_r_c), and the extraction numbers its
+devices. Fix: the macro decks run through tools/bench/deck.tcl and
+margin.tcl, which find each storage capacitor by its node in the netlist of
+the run, and a run fails on an ignored initial condition.
+
+**The offset trials ran at another VBN than the macro.** Seen in a
+sense_margin sample at slow_cold: VBN at SE was 4.6 mV lower in the trials
+than in the macro's reads. Cause: the trials' own bias block took other
+mismatch draws than the macro's. Fix: the trials drop their bias block and
+replay the macro's own VBN from the tails turning on to SE, with the macro's
+line and SE timing; a sample fails when the two differ by 1 mV or more.
+
+**The offset trials of a retention sample fired SE before the lines
+moved.** Seen at fast_hot: no latch flipped between -60 and +60 mV. Cause:
+ngspice prints a measured time with six digits, 0.1 ns at 21 us, so the
+read's timing came out rounded. Fix: every interval is a param measure,
+which keeps full precision, and the trial's lines ramp until just before SE.
+
+**A figure whose name ran into its equals sign was not read.** Seen in the
+same sample: pulse_start_hold_fast was missing. Cause: ngspice leaves no
+space after a 21-character name, and the log reader wanted one. Fix: the
+reader takes any white space, and a test keeps such a line.
+
+**A shorter tails-first delay brought back the drop of RBL before the
+pulse.** Seen in the read bench on the extracted array at tt: RBL0 had
+fallen 75 mV when RWLB fell, and column 15 read a stored '1' wrong. Cause:
+the precharge was released about 0.15 ns after the tails, before the tail
+node had settled, so the input pairs drew their channel charge from the
+lines. Fix: the full delay stage was put back.
+
+**Without its cancelling capacitors VBN sagged 32 to 38 mV by SE.** Seen in
+the read bench at tt with 0.5 um tail legs. Cause: the legs' channel charge
+at turn-on still comes from VBN. Fix: cancelling capacitors scaled to the
+shorter legs, a quarter of the first cut's, which keep VBN at SE within
+6 mV of its settled level.
+
+**The halved latch raised the offset at fast_hot by a third.** Seen in
+sense_margin at fast_hot: one sample's offset sigma went from 10.7 to
+14.3 mV, leaving its '0' signal 6.7 sigmas clear. Cause: at fast_hot the
+preamp's gain is lowest, so the latch's offset counts most. Fix: the latch
+keeps its first-cut sizes.
+
+**The 0.5 um tail legs moved the bias tracking across corners.** Seen in
+make sim-preamp: fast-mode gm/ID at fast_hot fell to 10.49 S/A, 0.01 S/A
+short of the 0.5 S/A margin, because the hot corners now draw 85% of the tt
+current where they drew 83%. The program's tracking table and the pair
+width (3.39 um) follow the new bias; the shortfall is on the pending list.
+
+## Layout
+
+**Magic's cap_cmim generator clamped the side to 2 um.** Seen in the first
+drawn cell: the kit's rule allows 1.14 um. Fix: the script passes the
+generator a 1.14 um minimum.
+
+**RTBL was shorted to VDD.** Seen in the first LVS: a Via1 of the timing
+cell's RTBL stack landed on the Metal1 VDD gate line. Fix: the via was
+removed.
+
+**The reference device was placed 8.6 um off.** Seen in LVS: the 12-finger
+generator does not label its last contact, and Magic's findlabel leaves the
+box where it was on a missing name. Fix: the device is centred on its first
+and last gate pins, and a missing pin stops the script.
+
+**DRC found the generators' own pads too close or too small.** Seen in the
+kit's DRC deck: M1.b (2,312), M2.b (256), M2.d (423), V1.c (548), V1.c1
+(274), M2.c1 (1), M5.b and M5.a (1 each). Causes: full-length gate contacts
+near the 0.15 um devices' diffusion pads, generator vias crowding WBL, Via1
+areas 0.005 um short of their Metal1 enclosure, a Metal2 line ending flush
+with its via, and a notch between the reference capacitor's plate and the
+dummy column. Fixes: shorter gate contacts, the script's own vias of
+0.21 um, a 0.24 um storage-node line, a 0.1 um longer RTBL line, and a
+solid Metal5 fill over the dummy column.
+
+**A 13-finger reference device ran into the dummy column.** Seen when the
+reference count went from 12 to 13: the layout built without error, but the
+replica column kept its fixed 19.2 um width. Fix: the column's width and
+centre follow the finger count and the generator's finger pitch (20.64 um
+for 13 fingers).
+
+## Block decks and the gm/ID program
+
+**The block decks ran only from their own folder, and on the wrong kit.**
+Seen when the corner copies were merged into one deck a block: the relative
+includes broke in a run folder, and the kit's .spiceinit loaded the models
+named by $PDK, which names another kit on this machine. Fix: the block
+runner makes the includes absolute and sets the kit for the run.
+
+**Operating points failed at 0 C with typical or best-case passives.** Seen
+at the ss_cold crossing in the sense_amp, wl_shifter and control decks:
+"timestep too small" at the operating point, while the same decks converged
+at slow_cold. Fix: the runner can add a 1e12 ohm shunt on every node
+(rshunt), which only helps the solver; doc/crossings.md says which runs
+needed it.
+
+**The gm/ID program placed both modes 0.05 S/A inside the band.** Seen in
+review and in a direct simulation at slow_cold (20.18 S/A in low-power
+mode). Causes: the program took 20 uA a device at every corner while the
+bias draws 14 to 20 uA, and its tables, swept at 1 um width and 0.5 V, read
+0.06 to 0.2 S/A low. Fix: a tracking table from the direct simulation, a
+sweep at 4 um, 0.4 V and the pair's body bias, 0.65 um added to the
+lengths, and a 0.5 S/A margin required.

@@ -45,7 +45,14 @@ cancel their kick on VBN shrank to a quarter too. The latch devices were
 halved in width, and the low-power SE delay lost three of its eight stages
 (access_lp 2.23 ns at tt against 10 ns). The array was extracted, with 13
 reference fingers a row. Result: 4.72 pJ (VDDS 1.79 pC, VDD 2.15 pC),
-lp_current 21.4%, and VBN at SE within 6 mV of its settled 0.397 V over the five reads.
+lp_current 21.4%, and VBN at SE within 6 mV of its settled 0.397 V over the
+five reads.
+
+The halved latch raised one fast_hot sample's offset sigma from 10.7 to
+14.3 mV in sense_margin, which left its '0' signal only 6.7 sigmas clear, so
+the latch went back to its first sizes. With that, the read gave 4.98 pJ and
+lp_current 22.3% (extracted array, tt, `signoff sim signoff/mesogc.toml read
+--corner tt`, 2026-12-26). That is the circuit now in the netlists.
 
 Without the cancelling capacitors the same circuit gave 4.02 pJ on the
 schematic array, but VBN sagged 32 to 38 mV by SE, so the tails ran well
@@ -53,10 +60,10 @@ below their current. That saving came from a weaker preamp and was not taken.
 
 ## State
 
-The row is missed at 4.72 pJ (extracted array, tt) and stands in the pending
-list. A further 0.6 pC is needed. The candidates, none tried yet, are a
+The row is missed at 4.98 pJ (extracted array, tt) and stands in the pending
+list. At least a further 0.85 pC must go. The candidates, none tried yet, are a
 fast-mode tail current about 25% lower with the pair width and the loads
-scaled to keep gm/ID and the load drop, which the halved latch now allows
-without slowing the preamp; line drivers sized to their loads (the six
+scaled to keep gm/ID and the load drop, with the offset that the smaller
+pair adds checked at fast_hot; line drivers sized to their loads (the six
 buffers' own capacitance is about 0.14 pF by estimate); and a control block with fewer
 toggling nodes each read.
