@@ -209,12 +209,15 @@ on the pending list.
      - CI would pass its 7,200 s once the layout, the model and the flow were
        in.
      - major
-     - Each cut is measured: the step cap of the macro runs, the offset
-       trials without a bias block of their own, and the runs' own costs are
-       in the README's cost table.
-     - the CI time of each landing (README).
+     - Each cut is measured: the step cap of the macro runs and the offset
+       trials without a bias block of their own. The whole CI run with the
+       drawn array took 70 min 37 s and about 540 CPU minutes, over the 60
+       minutes and 400 CPU minutes planned; the per-sample netlist cut is not
+       made yet and is listed.
+     - the CI time of each landing (README's cost table).
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the
 offset trim search runs at the common mode the macro has at SE, and the write
-level is checked at the hot crossing of 1.32 V with VPP 3.0 V (not run yet).
+level is checked at the crossings of 1.32 V with VPP 3.0 V, hot and cold
+(column deck, 3.5 to 3.9 mV short of VDD against 50 mV, doc/crossings.md).

@@ -69,5 +69,7 @@ CTF tailf 0 150f
 .control
 run
 wrdata ctl.txt v(clk) v(xc.ckg) v(xc.start) v(xc.busy) v(tailen) v(preb) v(rp) v(rwlb5) v(rtbl) v(se) v(xc.done) v(wp) v(wselb10)
+* Stop here: batch mode would run the transient a second time
+quit
 .endc
 .end

@@ -63,7 +63,9 @@ vhold hold_p 0 {vpp/2}
 xhold hold_p 0 vpp vpp sg13_hv_pmos w=0.3u l=0.5u
 
 .ic v(xwl.lata)={vpp} v(xwl.latb)=0
-.option method=gear
+* A 1e12 ohm shunt on every node lets the operating point converge at 0 C with
+* slow MOS, where the storage nodes hang on an off write device alone.
+.option method=gear rshunt=1e12
 .save v(selb) v(wwl) v(vpp) v(vdd) i(vpull) i(vhold)
 .tran 20p 12n
 
@@ -104,6 +106,8 @@ let pull_ua = -i(vpull)[0] * 1e6
 let hold_ua = i(vhold)[0] * 1e6
 let latch_ratio = pull_ua / hold_ua
 print pull_ua hold_ua latch_ratio
+* Stop here: batch mode would run the transient a second time
+quit
 .endc
 
 .end

@@ -126,3 +126,44 @@ test margin-plan-end {the last edge of a plan is the sum of its holds after the 
 test margin-capacitor-nodes {each storage node's capacitor inner node gets the same level} -body {
     stimulus::capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
 } -result {{.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.xc_3_12.1)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5 v(xmac.xarr.xc_4_0.1)=0.5} {.ic v(xmac.vbn)=0.4}}
+
+# VBN samples of one read: 0.300 V at the edge, rising 1 mV every 0.1 ns
+proc vbn_samples {name} {
+    set figures [dict create]
+    for {set step 0} {$step < 80} {incr step} {
+        dict set figures vbn_${name}_at$step [expr {0.300 + 0.001 * $step}]
+    }
+    return $figures
+}
+
+test margin-vbn-wave {VBN runs from 0.5 ns before the tails to 0.3 ns past SE, in ns after the tails} -body {
+    set wave [vbn_wave [vbn_samples r] r 1.0 0.6]
+    list [expr {[llength $wave] / 2}] [format %.3f [lindex $wave 0]] [format %.3f [lindex $wave 1]] \
+        [format %.3f [lindex $wave end-1]] [format %.3f [lindex $wave end]]
+} -result {15 -0.500 0.305 0.900 0.319}
+
+test margin-vbn-wave-missing {a missing VBN sample fails} -body {
+    vbn_wave [dict remove [vbn_samples r] vbn_r_at12] r 1.0 0.6
+} -returnCodes error -match glob -result {*vbn_r_at12 is missing*}
+
+test margin-vbn-wave-garbled {a garbled VBN sample fails} -body {
+    vbn_wave [dict replace [vbn_samples r] vbn_r_at12 0.3x] r 1.0 0.6
+} -returnCodes error -match glob -result {*not a number*}
+
+test margin-average-wave {two reads average point by point, in either order} -body {
+    set a {-0.5 0.30 -0.4 0.32 -0.3 0.34}
+    set b {-0.5 0.40 -0.4 0.42}
+    list [average_wave [list $a $b]] [average_wave [list $b $a]]
+} -result {{-0.5 0.35 -0.4 0.37} {-0.5 0.35 -0.4 0.37}}
+
+test margin-vbn-points {the replayed VBN starts at its first level and drops points at or before 0.05 ns} -body {
+    vbn_points {-0.5 0.30 -0.2 0.31 0.0 0.32 0.5 0.33}
+} -result {0 0.3 0.25e-9 0.32 0.75e-9 0.33}
+
+test margin-pulse-rtbl {a trip before the pulse ends counts as ended by RTBL, one after it does not} -body {
+    list [pulse_figures {pulse_ns_r 0.6 trip_ns_r -0.2} r] [pulse_figures {pulse_ns_r 0.9 trip_ns_r 0.1} r]
+} -result {{0.6 1} {0.9 0}}
+
+test margin-pulse-missing {a read without its trip time fails} -body {
+    pulse_figures {pulse_ns_r 0.6} r
+} -returnCodes error -match glob -result {*trip_ns_r is missing*}

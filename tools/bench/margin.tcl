@@ -12,9 +12,10 @@ source [file join $root tools meas settled.tcl]
 
 set period 5.0
 set ones_row 15
+set zeros_row 14
+
 # VBN samples of a read, every 0.1 ns from its edge
 set vbn_steps 80
-set zeros_row 14
 
 proc word {level} { return [lrepeat 16 $level] }
 
@@ -23,13 +24,12 @@ proc word {level} { return [lrepeat 16 $level] }
 # SE rises as long after them as they did in the macro's own reads of this
 # sample. The lines ramp until just before SE, as a bitline falls through the
 # read pulse, to the common mode the macro has at SE, each amplifier's trim
-# apart. VBN replays the macro's own
-# VBN from the tails turning on to SE, so the tails carry the current they
-# carry in the macro. A bias block of the trial's own would take other
-# mismatch draws than the macro's and sit a few millivolts away. The 16
-# amplifiers share the bias and the control lines, as in the macro, and their
-# spread gives the offset sigma of this sample. The deck is read once, and each
-# trial alters the line sources and runs again: the mismatch stays that of the
+# apart. VBN replays the macro's own VBN from the tails turning on to SE, so
+# the tails carry the current they carry in the macro; a bias block of the
+# trials' own would take other mismatch draws and sit a few millivolts away.
+# The 16 amplifiers share VBN and the control lines, and their spread gives
+# the offset sigma of this sample. The deck is read once, and each trial
+# alters the line sources and runs again: the mismatch stays that of the
 # sample, and the model files are not read again for every trial.
 proc session_open {dir lp vcm timing} {
     set name offset_[expr {$lp ? "lp" : "fast"}]
@@ -369,7 +369,7 @@ proc vbn_wave {figures name tail_ns se_ns} {
     set wave {}
     for {set step 0} {$step < $::vbn_steps} {incr step} {
         set time [expr {0.1 * $step - $tail_ns}]
-        if {$time < -0.5 || $time > $se_ns + 0.3} { continue }
+        if {$time < -0.5 - 1e-6 || $time > $se_ns + 0.3 + 1e-6} { continue }
         lappend wave $time [figure $figures vbn_${name}_at$step]
     }
     if {[llength $wave] < 10} {

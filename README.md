@@ -33,27 +33,36 @@ every row runs on its extracted netlist, with capacitances only, under the
 schematic periphery: the other leaf blocks as transistors with estimated wire
 loads, in ngspice with the kit's models. The model is not built. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
-stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of
-the idle. The figures come from `signoff sim` runs of single benches on
-2026-12-26, each named in the table; the whole CI run of this state is
-recorded under Bench cost.
+stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
+idle. Every figure below is extracted and comes from the whole CI run
+(`.ci/run` with an empty HOME) on a clean clone of the commit "Record the
+read-energy attempts, the review findings R13 to R17…", 2026-12-26.
 
-| Row | Limit | Figure | Worst corner | Run |
-|---|---|---|---|---|
-| checkerboard | 0 bits | 0 bits in all four patterns at slow_cold and at fs_hot | both | checkerboard at slow_cold and fs_hot |
-| access_fast | 4.0 ns | 0.91 ns at tt | tt | read at tt |
-| access_lp | 10 ns | 2.27 ns at tt | tt | read at tt |
-| lp_current | 30% | 22.3% at tt | tt | read at tt |
-| read_energy | 4 pJ | 4.98 pJ, unmet and pending | tt | read at tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.082 at slow_cold (2 samples) | slow_cold | sense_margin, 2 samples |
-| bias_startup | 1000 ns | 288 ns | fs_hot, 0.1 us ramp | startup at every corner |
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| function_typical | 0 bits | 0 bits in all four patterns | tt |
+| checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
+| access_fast | 4.0 ns | 1.42 ns (0.84 ns at fast_hot) | slow_cold |
+| access_fast_stretch | 3.0 ns | 1.42 ns | slow_cold |
+| access_lp | 10 ns | 3.37 ns (1.99 ns at fast_hot) | slow_cold |
+| lp_current | 30% | 22.3% (21.5 to 22.3% over the corners) | tt |
+| read_energy | 4 pJ | 4.98 pJ, unmet and pending after three attempts | tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.117 (40 samples; 0.092 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.083 (40 samples; 0.042 at slow_cold) | fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.120 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.082 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | no value: sample 30's '0' signal was 87.1 mV against six offset sigmas of 87.3 mV; 0.122 over the other 39 | fast_hot |
+| bias_startup | 1000 ns | 288 ns | fs_hot, 0.1 us supply ramp |
+| gc_array: access_fast | 4.0 ns | 1.42 ns; DRC clean, LVS match (788 devices) | slow_cold |
 
 The signal rows print no figure for a sample whose worse signal over the
 word is under six offset sigmas of its own 16 sense amplifiers, or whose read
 pulse was not ended by RTBL, so a weak cell fails its row rather than hiding
-in the sigma. What `signoff run` still finds unmet or not built is listed in
-signoff/pending with the reason. The read-energy attempts are in
-doc/attempts/read_energy.md.
+in the sigma. On the extracted array the stored '0' is the weaker side at
+fast_hot (87 to 96 mV against 130 to 140 mV for a '1'), which the reference
+count, set for half a '1' bitline's rate, does not balance. What `signoff
+run` still finds unmet or not built is listed in signoff/pending with the
+reason. The read-energy attempts are in doc/attempts/read_energy.md.
 
 A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
 2026-12-26) lowers a stored '1' by 7.8 uV a read and raises a stored '0' by
@@ -108,10 +117,27 @@ with the klayout module (`$PYTHON_EXE`).
 A fast read and a write take one cycle of 5 ns. A low-power read takes three,
 and REN is high for its first edge only. An edge with REN and WEN low is gated
 off in the control block, so it leaves the running operation and the registers
-alone. Each input register has a hold delay in front of it, and the decks
-change every input 0.3 ns after the rising edge, with 0.1 ns edges through
-200 ohm. The set-up and hold times of the input registers have
-not been measured yet, and are on the pending list.
+alone. Each input register has a hold delay in front of it.
+
+The set-up and hold times below were measured by benches/blocks/setup_hold.sp
+(the control block and a write driver, inputs through 200 ohm with 0.1 ns
+edges, schematic, 2026-12-26) between the 50% points of CLK and the input at
+its source. A negative hold time means that the input may change that long
+before the edge.
+
+| Input | Set-up, worst corner | Hold, worst corner |
+|---|---|---|
+| ADDR, rising | 469 ps (slow_cold) | -281 ps (fast_hot) |
+| ADDR, falling | 250 ps (slow_cold) | -141 ps (fast_hot) |
+| REN, rising | 469 ps (slow_cold) | -266 ps (fast_hot) |
+| REN, falling | 250 ps (slow_cold) | -78 ps (fast_hot) |
+| DIN, rising | 250 ps (slow_cold) | -156 ps (tt) |
+| DIN, falling | 125 ps (slow_cold) | -78 ps (tt) |
+
+The testbenches change every input 0.3 ns after the rising edge, with
+0.1 ns edges through 200 ohm, so an input crosses 50% 0.35 ns after CLK:
+428 ps clear of the hold at every corner measured, and 4.18 ns clear of the
+next edge's set-up.
 
 ## Layout of the project
 
@@ -132,23 +158,30 @@ not been measured yet, and are on the pending list.
 
 ## Bench cost
 
-The macro has about 2,550 transistors. Each ngspice run uses one thread, with
-the KLU solver. The figures below are the times of each run in the whole CI
-run named under Results, on this machine of 8 cores running 8 simulations at
-once, where one run is slower than alone.
+The macro has about 2,610 transistors, 788 of them in the extracted array
+with its split reference fingers and 66 dummies. Each ngspice run uses one
+thread, with the KLU solver, and its step may grow to 5 ns in the idle. The
+figures below are the times of each run in the whole CI run named under
+Results, on this machine of 8 cores running 8 simulations at once, where one
+run is slower than alone. Each run holds one core, so the CPU minutes are the
+sum of the runs' times.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 8.1 to 10.8 min | 10 (5 corners, 2 patterns) | 92 |
-| checkerboard, low-power | 12.4 to 14.6 min | 10 | 136 |
-| read | 3 to 6 min | 5 | 18 |
-| startup | seconds | 10 | under 2 |
-| sense_margin | 2.9 to 5.5 min a sample | 80 (40 samples, 2 corners) | 296 |
-| retention | about 5.3 min a sample; one sample ran again under the finer step control (doc/failures.md) | 40 | about 220 |
-| planted fault (access_fast) | 357 s for the five runs at once | 5 | about 20 |
+| checkerboard, fast | 6.3 to 8.3 min | 10 (5 corners, 2 patterns) | about 72 |
+| checkerboard, low-power | 8.1 to 10.7 min | 10 | about 92 |
+| read | 2.2 to 2.4 min | 5 | 12 |
+| startup | seconds | 10 | 1 |
+| sense_margin | 2.2 to 2.8 min a sample | 80 (40 samples, 2 corners) | 202 |
+| retention | 3.0 to 3.7 min a sample | 40 | 133 |
+| planted fault (access_fast) | 134 s for the five runs at once | 5 | about 11 |
+| gc_array: DRC, LVS, extraction, five reads | 148 s | 5 reads | about 12 |
+| own tests, gm/ID sweep and layout | about 5 min | | about 5 |
 
-The spec group took 5,793 s, the planted fault 357 s, and the whole
-`.ci/run` 102 min 39 s of wall time (6,159 s) against the 7,200 s that CI
-allows, with 749 CPU minutes of user time. That is far over the 150 CPU
-minutes planned, and every run of the checkerboard is over the 6 minutes planned
-for one run. Both overruns are on the pending list.
+The spec group of signoff/mesogc.toml took 3,948 s, and the whole `.ci/run`
+70 min 37 s of wall time (4,237 s) against the 7,200 s that CI allows, with
+about 540 CPU minutes. That meets neither the 60 minutes nor the 400 CPU
+minutes planned, and both overruns are on the pending list. The margin
+benches take 62% of it; each sample simulates the whole macro through its
+idle, two writes and four reads, and then two trim searches of 16 sense
+amplifiers.

@@ -42,26 +42,35 @@ The column testbench holds the read pulse at 0.6 ns, so its bitline signals are 
 
 ## Results
 
+These results were taken on the netlists of 2026-12-26 with the 0.5 um tail legs, as schematics. That circuit has the sense amplifier with 0.5 um tail legs, the smaller cancel capacitors, a 3.39/0.65 um input pair and its latch at full width, the bias with its 1u/0.5u diode, the row decoder with its 8 um RWLB pull-up, and the control that turns the tails off three gate delays after SE and holds its five-stage low-power SE chain in fast reads.
+
 | Block | Crossing | Figure | Value | Result |
 |---|---|---|---|---|
-| bias | ss_cold | settling, fast and slow ramp | 193 ns, before 90% | pass |
-| bias | ff_hot_low | settling, fast and slow ramp | 233 ns, before 90% | pass |
-| bias | ss_passives_bcs | settling, fast and slow ramp | 163 ns, before 90% | pass |
-| bias | ff_passives_wcs | settling, fast and slow ramp | 256 ns, before 90% | pass |
-| sense_amp | ss_cold | operating point | did not converge | fail (simulator) |
-| sense_amp | ff_hot_low | reads, gm/ID, SE to DOUT | correct, 11.2 and 17.3 S/A, 0.52 ns | pass |
-| sense_amp | ss_passives_bcs | reads, gm/ID, SE to DOUT | correct, 10.9 and 17.9 S/A, 0.76 ns | pass |
-| sense_amp | ff_passives_wcs | reads, gm/ID, SE to DOUT | correct, 11.3 and 17.4 S/A, 0.39 ns | pass |
-| wl_shifter | ss_cold | operating point | did not converge | fail (simulator) |
-| wl_shifter | ff_hot_low | latch ratio | 7.3 | pass |
-| wl_shifter | ss_passives_bcs | operating point | did not converge | fail (simulator) |
+| bias | ss_cold | settling, fast and slow ramp | 203 ns, before 90% | pass |
+| bias | ff_hot_low | settling, fast and slow ramp | 240 ns, before 90% | pass |
+| bias | ss_passives_bcs | settling, fast and slow ramp | 171 ns, before 90% | pass |
+| bias | ff_passives_wcs | settling, fast and slow ramp | 269 ns, before 90% | pass |
+| sense_amp | ss_cold | reads, gm/ID, SE to DOUT | correct, 11.4 and 18.6 S/A, 0.77 ns | pass |
+| sense_amp | ff_hot_low | reads, gm/ID, SE to DOUT | correct, 11.1 and 17.2 S/A, 0.52 ns | pass |
+| sense_amp | ss_passives_bcs | reads, gm/ID, SE to DOUT | correct, 11.0 and 18.0 S/A, 0.75 ns | pass |
+| sense_amp | ff_passives_wcs | reads, gm/ID, SE to DOUT | correct, 11.2 and 17.3 S/A, 0.39 ns | pass |
+| wl_shifter | ss_cold | latch ratio, with rshunt | 5.01 | pass |
+| wl_shifter | ff_hot_low | latch ratio | 7.31 | pass |
+| wl_shifter | ss_passives_bcs | latch ratio, with rshunt | 5.01 | pass |
 | wl_shifter | ff_passives_wcs | latch ratio | 9.95 | pass |
-| control | ss_cold | operating point | did not converge | fail (simulator) |
-| control | ff_hot_low | SE after RWLB, fast and low-power | 0.62 ns, 2.77 ns | pass |
-| control | ss_passives_bcs | operating point | did not converge | fail (simulator) |
-| control | ff_passives_wcs | SE after RWLB | not run yet | open |
-| column | every crossing | write '1' shortfall | not run yet | open |
+| control | ss_cold | SE after RWLB, fast and low-power | 0.64 ns, 2.56 ns | pass |
+| control | ff_hot_low | SE after RWLB, fast and low-power | 0.57 ns, 2.01 ns | pass |
+| control | ss_passives_bcs | SE after RWLB, fast and low-power | 0.64 ns, 2.56 ns | pass |
+| control | ff_passives_wcs | SE after RWLB, fast and low-power | 0.50 ns, 1.62 ns | pass |
+| column | ss_cold | write '1' shortfall | 3.7 mV | pass |
+| column | ff_hot_low | write '1' shortfall | 3.6 mV | pass |
+| column | ss_passives_bcs | write '1' shortfall | 3.9 mV | pass |
+| column | ff_passives_wcs | write '1' shortfall | 3.5 mV | pass |
+| column | write_hot | write '1' shortfall | 3.5 mV | pass |
+| column | write_cold | write '1' shortfall | 3.6 mV | pass |
 
-A negative settling time means that the tail current was within 5% of its final value before VDDS reached 90%, and the slow ramp does so at every crossing.
+Settling is given for the fast ramp. A negative settling time means that the tail current was within 5% of its final value before VDDS reached 90%, and the slow ramp does so at every crossing. The SE to DOUT delay is the worst of the four reads, which is the fast read of a '0' at every crossing. The column's shortfall is the same with the other cells of the column at '0' and at '1'.
 
-The operating points that did not converge fail with "timestep too small" at the initial time point, at 0 C with typical or best-case passives, while the same testbenches converge at slow_cold. This is a convergence failure of the simulator, not of the circuit. A rerun with `-option rshunt=1e12` (1 Tohm from every node to ground, about 1 pA at VDD) converges for wl_shifter at ss_cold, and the reruns of the other failed cases are listed under the same crossing names with the suffix _rshunt.
+The wl_shifter testbench stops with "timestep too small" at the operating point at ss_cold and ss_passives_bcs, with the trouble at the storage node sn0. The storage nodes on the shifter's wordline are held only by the write devices, which are off at the operating point, so at 0 C with slow MOS their conductance is too small for the solver. Both runs converge with `-option rshunt=1e12`, which places a 1e12 ohm resistor from every node to ground. That shunt only helps the solver, because it draws about 1 pA at VDD. At ff_hot_low, where the testbench converges without it, the shunt changed none of the printed figures. The shunted runs are kept in build/blocks/ under the crossing name with the suffix _rshunt. The wl_shifter testbench stopped in the same way at the locked corner slow_cold and converged at sf_cold, so the testbench now sets the shunt itself. Every other run, including sense_amp and control at every crossing, converged without the shunt.
+
+The control testbench contains no resistor or capacitor of the kit, so its figures are the same at ss_cold and ss_passives_bcs. When these runs were made, the control testbench ran its transient twice, once for its .tran line and once for the run in its .control block, and the second pass printed its timing differences as failed; the figures above are from the first pass. Its control block now ends with quit.

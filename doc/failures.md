@@ -344,3 +344,9 @@ bias draws 14 to 20 uA, and its tables, swept at 1 um width and 0.5 V, read
 0.06 to 0.2 S/A low. Fix: a tracking table from the direct simulation, a
 sweep at 4 um, 0.4 V and the pair's body bias, 0.65 um added to the
 lengths, and a 0.5 S/A margin required.
+
+**The control and level-shifter decks simulated twice.** Seen in the
+crossing runs: each run of the control deck took about 90 s and printed its
+timing figures a second time as failed. Cause: in batch mode ngspice ran the
+deck's transient for its `.tran` line and again for the `run` of its control
+block. Fix: both control blocks end with `quit`.
