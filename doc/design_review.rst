@@ -211,7 +211,7 @@ on the pending list.
      - major
      - Each cut is measured: the step cap of the macro runs and the offset
        trials without a bias block of their own. The whole CI run with the
-       drawn array took 70 min 37 s and about 540 CPU minutes, over the 60
+       drawn array took 66 min 30 s and about 500 CPU minutes, over the 60
        minutes and 400 CPU minutes planned; the per-sample netlist cut is not
        made yet and is listed.
      - the CI time of each landing (README's cost table).

@@ -35,8 +35,9 @@ loads, in ngspice with the kit's models. The model is not built. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
-(`.ci/run` with an empty HOME) on a clean clone of the commit "Record the
-read-energy attempts, the review findings R13 to R17…", 2026-12-26.
+(`.ci/run` with an empty HOME) on a clean clone of the commit "Print VBN at
+each checkerboard read…", 2026-12-26. The run before it, on the commit
+"Record the read-energy attempts…", gave the same figures to the last digit.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -168,20 +169,20 @@ sum of the runs' times.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 6.3 to 8.3 min | 10 (5 corners, 2 patterns) | about 72 |
-| checkerboard, low-power | 8.1 to 10.7 min | 10 | about 92 |
-| read | 2.2 to 2.4 min | 5 | 12 |
+| checkerboard, fast | 5.5 to 6.8 min | 10 (5 corners, 2 patterns) | 61 |
+| checkerboard, low-power | 7.1 to 8.2 min | 10 | 78 |
+| read | 2.0 to 2.1 min | 5 | 10 |
 | startup | seconds | 10 | 1 |
-| sense_margin | 2.2 to 2.8 min a sample | 80 (40 samples, 2 corners) | 202 |
-| retention | 3.0 to 3.7 min a sample | 40 | 133 |
-| planted fault (access_fast) | 134 s for the five runs at once | 5 | about 11 |
-| gc_array: DRC, LVS, extraction, five reads | 148 s | 5 reads | about 12 |
+| sense_margin | 2.1 to 2.7 min a sample | 80 (40 samples, 2 corners) | 187 |
+| retention | 3.0 to 3.8 min a sample | 40 | 136 |
+| planted fault (access_fast) | 148 s for the five runs at once | 5 | about 12 |
+| gc_array: DRC, LVS, extraction, five reads | 2.4 to 2.6 min a read | 5 reads | 13 |
 | own tests, gm/ID sweep and layout | about 5 min | | about 5 |
 
-The spec group of signoff/mesogc.toml took 3,948 s, and the whole `.ci/run`
-70 min 37 s of wall time (4,237 s) against the 7,200 s that CI allows, with
-about 540 CPU minutes. That meets neither the 60 minutes nor the 400 CPU
+The spec group of signoff/mesogc.toml took 3,661 s, and the whole `.ci/run`
+66 min 30 s of wall time (3,990 s) against the 7,200 s that CI allows, with
+about 500 CPU minutes. That meets neither the 60 minutes nor the 400 CPU
 minutes planned, and both overruns are on the pending list. The margin
-benches take 62% of it; each sample simulates the whole macro through its
+benches take 64% of it; each sample simulates the whole macro through its
 idle, two writes and four reads, and then two trim searches of 16 sense
 amplifiers.
