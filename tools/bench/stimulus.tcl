@@ -16,9 +16,8 @@ namespace eval stimulus {
     variable vbn 0.356
     # End of the idle after power-up (ns); the first edge comes one period later
     variable idle_end 1200.0
-    # Window over which VBN must be flat at the end of the idle (ns, mV)
+    # Window over which VBN must be flat at the end of the idle (ns)
     variable flat_window 200.0
-    variable flat_mv 1.0
     # Step cap of the macro runs (ns)
     # The breakpoints of the inputs and the error control set the step through
     # each operation; the cap matters in the idle. Against a 1 ns cap, 5 ns

@@ -1,8 +1,6 @@
-#!/usr/bin/env tclsh
 # Checkerboard error count
 
 source [file join [file dirname [info script]] readlog.tcl]
-source [file join [file dirname [info script]] settled.tcl]
 
 # Count the bits that read back wrong; a bit never compared counts as an error
 proc checkerboard_errors {figures rows cols inverse vdd} {
@@ -28,21 +26,4 @@ proc checkerboard_errors {figures rows cols inverse vdd} {
         }
     }
     return $errors
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "errors.tcl"} {
-    if {[catch {
-        set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-        set log [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $dir run.log]}]
-        foreach name {SIGNOFF_INVERSE SIGNOFF_VDD} {
-            if {![info exists env($name)]} { error "$name is not set" }
-        }
-        settled_check $log $env(SIGNOFF_VDD)
-        set figures [readlog $log]
-        set count [checkerboard_errors $figures 16 16 $env(SIGNOFF_INVERSE) $env(SIGNOFF_VDD)]
-    } message]} {
-        puts stderr "errors.tcl: $message"
-        exit 1
-    }
-    puts "errors = $count"
 }

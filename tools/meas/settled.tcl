@@ -1,4 +1,3 @@
-#!/usr/bin/env tclsh
 # Settled-start check of a macro run
 
 source [file join [file dirname [file normalize [info script]]] readlog.tcl]
@@ -35,17 +34,4 @@ proc settled_check {log vdd {limit_mv 1.0}} {
         }
     }
     return $drift
-}
-
-if {[info exists argv0] && [file tail $argv0] eq "settled.tcl"} {
-    if {[catch {
-        set dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
-        set log [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $dir run.log]}]
-        if {![info exists env(SIGNOFF_VDD)]} { error "SIGNOFF_VDD is not set" }
-        settled_check $log $env(SIGNOFF_VDD)
-    } message]} {
-        puts stderr "settled.tcl: $message"
-        exit 1
-    }
-    puts stderr "settled.tcl: VBN moved by $message mV over the end of the idle"
 }
