@@ -191,7 +191,11 @@ on the pending list.
        read bench measures on the extracted array (0.478 of a '1' bitline's
        rate with 12 fingers, so 13 fingers). RBL carries 7.9 fF of extracted
        wire against the 14 fF estimate, RREF 51 fF against 20 fF, and RTBL
-       3.8 fF against 4 fF, so the timing capacitor stays.
+       3.8 fF against 4 fF. The timing capacitor was kept because RTBL's own
+       wire matched its estimate, but the timing line must track a bitline
+       that is now a quarter lighter: a '1' RBL swings 0.45 V in a fast read
+       at tt and the pulse ends 0.36 ns after SE. It is not recomputed yet
+       and is listed.
      - the read bench prints rate_ratio (0.511 at tt); sense_margin and
        retention on the extracted array.
    * - R16

@@ -350,3 +350,10 @@ crossing runs: each run of the control deck took about 90 s and printed its
 timing figures a second time as failed. Cause: in batch mode ngspice ran the
 deck's transient for its `.tran` line and again for the `run` of its control
 block. Fix: both control blocks end with `quit`.
+
+**The read pulse still runs past SE on the extracted array.** Seen in the
+waveforms of a read at tt after the last circuit change: RWLB returns
+0.36 ns after SE, and a '1' RBL falls 0.45 V in a fast read and 0.54 V in a
+low-power read. Cause: the RTBL capacitor was kept when the array was
+extracted, because RTBL's own wire matched its estimate, while the bitline it
+must track became a quarter lighter. No fix yet; it is on the pending list.
