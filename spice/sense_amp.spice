@@ -8,9 +8,9 @@
 * other corners as the bias does. The width keeps both modes 0.5 S/A inside
 * 10 to 20 S/A at every corner, and W*L stays above 2 um2 for the offset.
 * tools/gmid/direct.tcl simulates the pair here to confirm both.
-* gmid preamp: id_fast=18.57u id_lp=4.81u gmid_fast=12 -> w=3.39u l=0.65u
-XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.39u l=0.65u   ; gm/ID program's width
-XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.39u l=0.65u  ; matched to XMINP
+* gmid preamp: id_fast=16.5u id_lp=4.81u gmid_fast=12 -> w=3.23u l=0.65u
+XMINP out_bl RBL tail VSS sg13_lv_nmos w=3.23u l=0.65u   ; gm/ID program's width
+XMINN out_ref RREF tail VSS sg13_lv_nmos w=3.23u l=0.65u  ; matched to XMINP
 
 * Load each side with R plus 3R, bypass 3R in fast mode
 XRBL1 VDDS bl3 VSS rppd w=0.5u l=57u b=0      ; 3R, three 19 um squares' worth in one strip
@@ -25,12 +25,12 @@ XMBYREF ref3 LPQ VDDS VDDS sg13_lv_pmos w=1.8u l=0.13u
 * capacitor on its enable line returns that charge. The legs are 0.5 um long,
 * a quarter of the gate area of 1 um legs, so the capacitors that cancel their
 * kick are a quarter too, and so is the charge that the enable lines switch.
-XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=2u l=0.5u ng=2   ; 10 uA a leg, four legs in fast mode
+XMLEG0 tail VBN leg0 VSS sg13_lv_nmos w=2u l=0.5u ng=2   ; 10 uA a leg, three and a half in fast mode
 XMSW0 leg0 TAILEN VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMCANCEL0 TAILEN VBN TAILEN VSS sg13_lv_nmos w=1.2u l=0.5u
-XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=6u l=0.5u ng=6   ; legs 1 to 3, switched together by TAILF
+XMLEG1 tail VBN leg1 VSS sg13_lv_nmos w=5u l=0.5u ng=5   ; legs 1 to 3, switched together by TAILF
 XMSW1 leg1 TAILF VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3
-XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=1.9u l=0.5u ng=3
+XMCANCEL1 TAILF VBN TAILF VSS sg13_lv_nmos w=1.6u l=0.5u ng=3
 
 * Fire the latch on SE, reset it while SE is low
 XMCLK latch_tail SE VSS VSS sg13_lv_nmos w=0.5u l=0.13u

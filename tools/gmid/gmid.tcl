@@ -19,9 +19,9 @@ namespace eval gmid {
     # less than tt. The program would otherwise take the tt current everywhere.
     variable tracking {
         tt        1.0
-        slow_cold 0.994
-        fast_hot  0.854
-        sf_cold   1.054
+        slow_cold 0.997
+        fast_hot  0.852
+        sf_cold   1.057
         fs_hot    0.748
     }
 }
@@ -387,7 +387,7 @@ proc gmid::preamp {dir args} {
     variable lengths
     variable tracking
     set options [dict create \
-        -fast 18.57e-6 -lp 4.81e-6 -gmid 12.0 -low 10.0 -high 20.0 -margin 0.5 \
+        -fast 16.5e-6 -lp 4.81e-6 -gmid 12.0 -low 10.0 -high 20.0 -margin 0.5 \
         -area 2.0 -grid 0.01 -nominal tt -device nmos -lengths $lengths \
         -corners [corner_names] -tracking $tracking]
     foreach {key value} $args {

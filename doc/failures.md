@@ -289,7 +289,12 @@ keeps its first-cut sizes.
 make sim-preamp: fast-mode gm/ID at fast_hot fell to 10.49 S/A, 0.01 S/A
 short of the 0.5 S/A margin, because the hot corners now draw 85% of the tt
 current where they drew 83%. The program's tracking table and the pair
-width (3.39 um) follow the new bias; the shortfall is on the pending list.
+width (3.39 um) followed the new bias, but the shortfall remained. Fix: the
+fast tail lost half a leg (legs 1 to 3 together are 5 um wide, where they
+were 6 um), so fast mode draws 3.4 times the low-power current instead of
+3.9 times. The program then gives a 3.23 um pair, and the direct simulation
+puts fast mode at 10.76 S/A (fast_hot) and low-power mode at 19.16 S/A
+(slow_cold), both inside the band by more than 0.5 S/A.
 
 ## Layout
 
