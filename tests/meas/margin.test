@@ -88,9 +88,9 @@ test margin-fill {every row the plan does not write is filled with ones} -body {
 } -result {14 0 16}
 
 
-test margin-step-short {a run without holds caps the step at the macro runs' 5 ns} -body {
+test margin-step-short {a run without holds caps the step at the macro runs' 50 ns} -body {
     step_control 1249.0 0
-} -result {{.tran 50p 1249.0n 0 5.0n uic}}
+} -result {{.tran 50p 1249.0n 0 50.0n uic}}
 
 test margin-step-long {a run with holds lets the step grow to 2 us} -body {
     step_control 201280.0 1
@@ -100,9 +100,9 @@ test margin-step-fine {a run with holds run again takes trtol=1 and a 200 ns cap
     step_control 201280.0 1 1
 } -result {{.option trtol=1} {.tran 50p 201280.0n 0 200n uic}}
 
-test margin-step-fine-short {a run without holds has no finer control; it keeps the 5 ns cap} -body {
+test margin-step-fine-short {a run without holds has no finer control; it keeps the 50 ns cap} -body {
     step_control 1249.0 0 1
-} -result {{.tran 50p 1249.0n 0 5.0n uic}}
+} -result {{.tran 50p 1249.0n 0 50.0n uic}}
 
 test margin-timestep-failure {a log with the abort line is a timestep failure, one without is not} -body {
     set cases [file join $root tests cases]

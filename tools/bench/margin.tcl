@@ -19,7 +19,7 @@ set vbn_steps 80
 
 proc word {level} { return [lrepeat 16 $level] }
 
-# Offset trials of the 16 amplifiers, one ngspice process a search
+# Offset trials of the 16 amplifiers, one ngspice process for both modes
 # The tails turn on at 0.25 ns, and RBL and RREF leave the precharge level and
 # SE rises as long after them as they did in the macro's own reads of this
 # sample. The lines ramp until just before SE, as a bitline falls through the
@@ -28,43 +28,59 @@ proc word {level} { return [lrepeat 16 $level] }
 # the tails carry the current they carry in the macro; a bias block of the
 # trials' own would take other mismatch draws and sit a few millivolts away.
 # The 16 amplifiers share VBN and the control lines, and their spread gives
-# the offset sigma of this sample. The deck is read once, and each trial
-# alters the line sources and runs again: the mismatch stays that of the
-# sample, and the model files are not read again for every trial.
-proc session_open {dir lp vcm timing} {
-    set name offset_[expr {$lp ? "lp" : "fast"}]
+# the offset sigma of this sample. The deck is read once, since reading the
+# kit's models takes about 11 s: each mode alters the control sources, and
+# each trial alters the line sources and runs again, so the mismatch stays
+# that of the sample in both modes.
+proc session_open {dir} {
+    set name offset
     set deck [file join $dir $name.sp]
-    set start [expr {0.25 + [dict get $timing lines]}]
-    set se [expr {0.25 + [dict get $timing se]}]
-    set stop [expr {$se - 0.05}]
+    set vdd $::env(SIGNOFF_VDD)
     set lines [header "offset trial"]
     lappend lines \
         "VDDS vdds 0 {vdd}" \
-        "VVBN vbn_s 0 pwl([vbn_points [dict get $timing vbn]])" "RVBN vbn_s vbn 20" \
+        "VVBN vbn_s 0 pwl(0 0 1n 0)" "RVBN vbn_s vbn 20" \
         "VTAIL tail_s 0 pwl(0 0 0.2n 0 0.3n {vdd})" "RTAIL tail_s tailen 200" \
-        "VTAILF tailf_s 0 pwl(0 0 0.2n 0 0.3n {vdd*[expr {1 - $lp}]})" "RTAILF tailf_s tailf 200" \
-        "VLPQ lpq_s 0 {vdd*$lp}" "RLPQ lpq_s lpq 200" \
-        "VSE se_s 0 pwl(0 0 [expr {$se - 0.05}]n 0 [expr {$se + 0.05}]n {vdd})" "RSE se_s se 200"
+        "VTAILF tailf_s 0 pwl(0 0 1n 0)" "RTAILF tailf_s tailf 200" \
+        "VLPQ lpq_s 0 0" "RLPQ lpq_s lpq 200" \
+        "VSE se_s 0 pwl(0 0 1n 0)" "RSE se_s se 200"
     for {set amp 0} {$amp < 16} {incr amp} {
         lappend lines \
-            "VRBL$amp rbl_s$amp 0 pwl([line_points $vcm $start $stop])" \
-            "VRREF$amp rref_s$amp 0 pwl([line_points $vcm $start $stop])" \
+            "VRBL$amp rbl_s$amp 0 pwl(0 $vdd 1n $vdd)" \
+            "VRREF$amp rref_s$amp 0 pwl(0 $vdd 1n $vdd)" \
             "RRBL$amp rbl_s$amp rbl$amp 200" "CRBL$amp rbl$amp 0 30f" \
             "RRREF$amp rref_s$amp rref$amp 20" "CRREF$amp rref$amp 0 600f" \
             "XSA$amp rbl$amp rref$amp vbn tailen tailf lpq se dout$amp vdds vdds 0 sense_amp" \
             "CDOUT$amp dout$amp 0 20f" \
-            ".ic v(xsa$amp.q)=0 v(xsa$amp.qn)={vdd}" \
-            ".meas tran decision$amp find v(dout$amp) at=[expr {$se + 0.9}]n"
+            ".ic v(xsa$amp.q)=0 v(xsa$amp.qn)={vdd}"
     }
-    lappend lines ".meas tran vbn_se find v(vbn) at=${se}n"
-    lappend lines ".tran 20p [expr {$se + 1.0}]n" ".end"
+    lappend lines ".end"
     write_deck $deck $lines
     set log [file join $dir $name.log]
     set channel [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $channel -buffering line
-    set session [dict create channel $channel log $log dir $dir name $name vcm $vcm start $start stop $stop]
+    set session [dict create channel $channel log $log dir $dir name $name]
     # Read the start-up output, so that a deck ngspice cannot read fails here
     session_command $session {}
+    return $session
+}
+
+# Set the control sources of one mode and return the session with its timing
+proc session_mode {session lp vcm timing} {
+    set vdd $::env(SIGNOFF_VDD)
+    set start [expr {0.25 + [dict get $timing lines]}]
+    set se [expr {0.25 + [dict get $timing se]}]
+    set tailf [expr {$vdd * (1 - $lp)}]
+    session_command $session [list \
+        "alter @vvbn\[pwl\] = \[ [vbn_points [dict get $timing vbn]] \]" \
+        "alter @vtailf\[pwl\] = \[ 0 0 0.2e-9 0 0.3e-9 $tailf \]" \
+        "alter @vlpq\[dc\] = [expr {$vdd * $lp}]" \
+        [format "alter @vse\[pwl\] = \[ 0 0 %.4ge-9 0 %.4ge-9 %s \]" [expr {$se - 0.05}] [expr {$se + 0.05}] $vdd]]
+    dict set session mode [expr {$lp ? "lp" : "fast"}]
+    dict set session vcm $vcm
+    dict set session start $start
+    dict set session se $se
+    dict set session stop [expr {$se - 0.05}]
     return $session
 }
 
@@ -121,6 +137,7 @@ proc session_trial {session trims} {
     set vcm [dict get $session vcm]
     set start [dict get $session start]
     set stop [dict get $session stop]
+    set se [dict get $session se]
     set commands {}
     set amp 0
     foreach trim $trims {
@@ -129,15 +146,22 @@ proc session_trial {session trims} {
             "alter @vrref$amp\[pwl\] = \[ [line_points [expr {$vcm + $trim / 2.0}] $start $stop] \]"
         incr amp
     }
-    lappend commands run "destroy all"
+    # A 50 ps step against 20 ps took a third off the searches at fast_hot and
+    # moved single amplifiers by one bisection step (0.94 mV), amplifier 0 of
+    # either sample in neither mode.
+    lappend commands [format "tran 50p %.4gn" [expr {$se + 1.0}]]
+    for {set amp 0} {$amp < [llength $trims]} {incr amp} {
+        lappend commands [format "meas tran decision$amp find v(dout$amp) at=%.4gn" [expr {$se + 0.9}]]
+    }
+    lappend commands [format "meas tran vbn_se find v(vbn) at=%.4gn" $se] "destroy all"
     set output [session_command $session $commands]
     # Keep this trial's figures in a file of its own and read them as a run log
-    set path [file join [dict get $session dir] [dict get $session name]_trial.log]
+    set path [file join [dict get $session dir] [dict get $session name]_[dict get $session mode]_trial.log]
     set channel [open $path w]
     puts $channel [join $output \n]
     close $channel
     set figures [readlog $path]
-    set ::trial_vbn([dict get $session name]) [figure $figures vbn_se]
+    set ::trial_vbn([dict get $session mode]) [figure $figures vbn_se]
     set result {}
     for {set amp 0} {$amp < [llength $trims]} {incr amp} {
         lappend result [expr {[figure $figures decision$amp] > $vdd / 2.0}]
@@ -335,14 +359,15 @@ proc macro_run {dir plan stop} {
 # Offsets at the macro's common mode in each mode: amplifier 0's, and the sigma of all 16
 proc offsets {dir vcm_fast vcm_lp timing} {
     set result {}
+    set session [session_open $dir]
     foreach {mode lp vcm} [list fast 0 $vcm_fast lp 1 $vcm_lp] {
-        set session [session_open $dir $lp $vcm [dict get $timing $mode]]
-        set found [bisect_all [list session_trial $session] 16 -0.06 0.06 7]
-        session_close $session
+        set moded [session_mode $session $lp $vcm [dict get $timing $mode]]
+        set found [bisect_all [list session_trial $moded] 16 -0.06 0.06 7]
         dict set result os_$mode [lindex $found 0]
         dict set result sigma_$mode [sigma $found]
-        dict set result vbn_trial_$mode $::trial_vbn(offset_$mode)
+        dict set result vbn_trial_$mode $::trial_vbn($mode)
     }
+    session_close $session
     return $result
 }
 

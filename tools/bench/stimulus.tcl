@@ -20,10 +20,10 @@ namespace eval stimulus {
     variable flat_window 200.0
     # Step cap of the macro runs (ns)
     # The breakpoints of the inputs and the error control set the step through
-    # each operation; the cap matters in the idle. Against a 1 ns cap, 5 ns
-    # moved no figure of the read bench at tt by more than 0.5% and took 18%
-    # off the run.
-    variable tmax 5.0
+    # each operation; the cap matters in the idle. Against a 5 ns cap, 50 ns
+    # moved no figure of the read bench at tt by more than 0.54% (the
+    # wordline charge, 6e-18 C) and took 8% off the run.
+    variable tmax 50.0
 }
 
 # Type out one input as a PWL source behind its source resistance
