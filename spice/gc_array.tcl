@@ -42,7 +42,23 @@ set c_precharge_drain 0.6
 # '1' bitline's rate with 12 reference fingers a row.
 set measured_fingers 12
 set measured_ratio 0.478
-set ref_per_row [expr {int(round($measured_fingers * 0.5 / $measured_ratio))}]
+set half_rate_fingers [expr {int(round($measured_fingers * 0.5 / $measured_ratio))}]
+
+# Balance the two signals at fast_hot
+# A '0' bitline still droops at fast_hot, so RREF at half a '1' bitline's rate
+# left the '0' signal weaker. sense_margin at fast_hot (two samples each) gave
+# 145 mV for a '1' and 97 mV for a '0' with those 13 fingers, and 132 and
+# 112 mV with 15, so the signals meet at about 16.5 fingers. Rounding down
+# leaves the '1' about 7 mV the stronger.
+set balance [list 13 145.3 97.3 15 132.4 111.7]
+lassign $balance low_count low_one low_zero high_count high_one high_zero
+set one_slope [expr {($high_one - $low_one) / ($high_count - $low_count)}]
+set zero_slope [expr {($high_zero - $low_zero) / ($high_count - $low_count)}]
+set balanced [expr {$low_count + ($low_zero - $low_one) / ($one_slope - $zero_slope)}]
+if {$half_rate_fingers != $low_count} {
+    error "the balance was measured from $low_count fingers, the half-rate count is $half_rate_fingers"
+}
+set ref_per_row [expr {int(floor($balanced))}]
 
 # Count the RREF precharge blocks
 # RREF swings half as far as a '1' bitline, so half its capacitance ratio to

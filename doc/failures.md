@@ -356,6 +356,16 @@ timing figures a second time as failed. Cause: in batch mode ngspice ran the
 deck's transient for its `.tran` line and again for the `run` of its control
 block. Fix: both control blocks end with `quit`.
 
+**The stored '0' gave the weaker signal at fast_hot.** Seen in the whole CI
+runs on the extracted array: 87 to 96 mV for a '0' against 130 to 140 mV for
+a '1', and one retention_stretch sample at 87.1 mV against six offset sigmas
+of 87.3 mV. Cause: a '0' bitline still droops at fast_hot, and RREF fell at
+half a '1' bitline's rate, which assumes a '0' bitline that stays put. Fix:
+the reference count comes from two sense_margin runs at fast_hot (13 and 15
+fingers) and is rounded down from where the signals meet, 16 fingers a row.
+Two samples at fast_hot then gave 126 and 127 mV for a '1' and 117 and
+120 mV for a '0'.
+
 **The read pulse still runs past SE on the extracted array.** Seen in the
 waveforms of a read at tt after the last circuit change: RWLB returns
 0.36 ns after SE, and a '1' RBL falls 0.45 V in a fast read and 0.54 V in a
