@@ -3,7 +3,8 @@
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := signoff/mesogc.toml signoff/gc_array.toml
-GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/mesogc.spice benches/checkerboard.sp benches/read.sp benches/read_disturb.sp
+GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/row_decoder_margin.spice
+GENERATED += spice/mesogc.spice spice/mesogc_margin.spice benches/checkerboard.sp benches/read.sp benches/read_disturb.sp
 
 include mk/gmid.mk
 include mk/layout.mk

@@ -127,6 +127,27 @@ test margin-capacitor-nodes {each storage node's capacitor inner node gets the s
     stimulus::capacitor_nodes [list {.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5} {.ic v(xmac.vbn)=0.4}]
 } -result {{.ic v(xmac.xarr.sn_3_12)={0.73*vdd} v(xmac.xarr.xc_3_12.1)={0.73*vdd} v(xmac.xarr.sn_4_0)=0.5 v(xmac.xarr.xc_4_0.1)=0.5} {.ic v(xmac.vbn)=0.4}}
 
+test margin-macro-name {the macro instance takes the cut's name, and mesogc by default} -body {
+    list [lindex [stimulus::macro] 0 end] [lindex [stimulus::macro mesogc_margin] 0 end]
+} -result {mesogc mesogc_margin}
+
+# The ports of a top netlist, over its continued .subckt line
+proc subckt_line {name} {
+    set channel [open [file join $::root spice $name.spice] r]
+    set text [string map {"\n+" " "} [read $channel]]
+    close $channel
+    regexp -line "^\\.subckt $name (.*)\$" $text -> ports
+    return [regexp -all -inline {\S+} $ports]
+}
+
+test margin-cut-ports {the cut macro has the ports of mesogc in the same order} -body {
+    expr {[subckt_line mesogc_margin] eq [subckt_line mesogc]}
+} -result 1
+
+test margin-cut-row {a plan on a row the cut does not drive fails before any run} -body {
+    macro_run /nonexistent {{5.0 write 15 1 0 ""} {5.0 read 3 1 0 fast}} 1220.0
+} -returnCodes error -result {row 3 has no driver in mesogc_margin.spice}
+
 # VBN samples of one read: 0.300 V at the edge, rising 1 mV every 0.1 ns
 proc vbn_samples {name} {
     set figures [dict create]

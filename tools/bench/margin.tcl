@@ -254,11 +254,13 @@ proc pulse_figures {figures name} {
 # Time step of a macro run
 # The step may grow to stimulus::tmax in the idle and between edges; a run
 # with holds lets it grow to 2 us through them, where the holds alone took 40%
-# of the steps under a cap of 200 ns and the signals after the holds moved by
-# less than 0.1 mV. The edges set their own breakpoints, and the supply ramps
-# keep the step at 0.05 ns while every node comes up (stimulus::supplies).
-# A run with holds that still stops there is run again with fine set, under
-# the first cut's control: trtol=1 and a 200 ns cap, about 40% dearer.
+# of the steps under a cap of 200 ns. The edges set their own breakpoints, and
+# the supply ramps keep the step at 0.05 ns while every node comes up
+# (stimulus::supplies). A run with holds that still stops there is run again
+# with fine set, under the first cut's control: trtol=1 and a 200 ns cap,
+# about 50% dearer. The two controls differ by a few percent in a signal
+# after a hold: one retention sample at fast_hot gave a '0' 3.9 mV (4.3%)
+# apart after the 20 us hold.
 proc step_control {stop holds {fine 0}} {
     if {$holds} {
         if {$fine} {
@@ -291,6 +293,17 @@ proc plan_end {plan} {
 # Each entry of plan is {hold_ns kind row data lp name}: the clock edge comes
 # hold_ns after the last one, and reads with a name are measured.
 proc macro_run {dir plan stop} {
+    # Run the macro cut to the rows that its title names as driven
+    # Its other rows keep their cells with the wordlines tied idle, so an
+    # operation on one of them would silently do nothing.
+    set top [file join $::root spice mesogc_margin.spice]
+    set channel [open $top r]
+    set title [gets $channel]
+    close $channel
+    if {![regexp {rows ([0-9 ]+) driven} $title -> driven]} {
+        error "[file tail $top] does not name its driven rows"
+    }
+
     set time $stimulus::idle_end
     set ops {}
     set measures {}
@@ -299,6 +312,9 @@ proc macro_run {dir plan stop} {
     set first ""
     foreach step $plan {
         lassign $step hold kind row data lp name
+        if {$kind ne "nop" && $row ni $driven} {
+            error "row $row has no driver in [file tail $top]"
+        }
         set time [expr {$time + $hold}]
         if {$hold > 1000} { set holds 1 }
         if {$first eq ""} { set first $time }
@@ -313,8 +329,9 @@ proc macro_run {dir plan stop} {
     }
     set deck [file join $dir macro.sp]
     set lines [header "macro reads"]
-    lappend lines ".include [file join $::root spice mesogc.spice]"
-    lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro]
+    lappend lines ".include [file join $::root spice row_decoder_margin.spice]"
+    lappend lines ".include $top"
+    lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro mesogc_margin]
     set map [capacitor_map $::env(SIGNOFF_NETLIST)]
     foreach line [stimulus::capacitor_nodes [column_fill $plan]] {
         lappend lines [rename_capacitor_nodes $line $map]

@@ -103,11 +103,11 @@ proc stimulus::inputs {ops} {
 }
 
 # The macro instance with its DOUT loads
-proc stimulus::macro {} {
+proc stimulus::macro {{name mesogc}} {
     set ports "vdd vdds vpp 0 clk a0 a1 a2 a3 ren wen lp"
     for {set col 0} {$col < 16} {incr col} { append ports " din$col" }
     for {set col 0} {$col < 16} {incr col} { append ports " dout$col" }
-    set lines [list "XMAC $ports mesogc"]
+    set lines [list "XMAC $ports $name"]
     for {set col 0} {$col < 16} {incr col} { lappend lines "CDOUT$col dout$col 0 20f" }
     return $lines
 }

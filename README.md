@@ -144,7 +144,7 @@ next edge's set-up.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each |
+| spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each, and the last two also type out the macro of the margin benches, row_decoder_margin.spice and mesogc_margin.spice |
 | layout/ | the Magic script that draws gc_array from the kit's device generators |
 | benches/ | the sign-off decks; checkerboard.sp, read.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
 | tools/bench/ | deck.tcl, which runs a macro deck on the netlist of the run, the margin benches, the stimulus library and the block runner |
@@ -186,3 +186,22 @@ minutes planned, and both overruns are on the pending list. The margin
 benches take 64% of it; each sample simulates the whole macro through its
 idle, two writes and four reads, and then two trim searches of 16 sense
 amplifiers.
+
+The margin benches run the macro as mesogc_margin, which keeps the row
+drivers and level shifters of rows 12 to 15 only, the rows that the benches
+write and read. The other twelve rows keep their cells, with RWLB tied to VDD
+and WWL to VSS, the levels at which their drivers hold them when idle. Their
+decoder gates leave their input load on the predecode and enable lines as
+capacitors, and each transistor left out leaves its mismatch draws, so a
+sample keeps the draws of the whole macro. That takes out 288 transistors and
+about 10% of a macro run's CPU time: side by side at fast_hot, a
+sense_margin macro run took 111 s against 124 s, and a retention run under
+the fine step control 333 s against 369 s (2026-12-26). Two samples of each
+bench at fast_hot moved no signal, share, timing, VBN or pulse figure by more
+than 1.6%, except one retention sample's '0' signal after the 20 us hold,
+by 2.8%. That signal moved by 4.3% in the whole macro alone between the
+bench's two step controls, and by 0.3% between the two macros under the fine
+control. Two sense_margin samples at slow_cold moved no signal, share, timing
+or VBN figure by more than 1.6%, and the macro run took 109 s against 131 s.
+The offset sigmas that the samples print beside their shares moved by up to
+3.6%, where one amplifier's offset crossed one bisection step of 0.94 mV.

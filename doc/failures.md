@@ -224,6 +224,26 @@ zero and which then holds the storage node there. Fix: the decks compute the
 operating point (trivial with the supplies at zero), which honours the initial
 conditions through the resistor.
 
+**The holds' step control was taken as exact to 0.1 mV.** Seen while the
+cut macro was compared with the whole one: one retention sample at fast_hot
+gave a '0' signal after the 20 us hold of 92.0 mV under the bench's step
+control and 95.9 mV under the finer control of its retry (trtol=1, 200 ns
+cap). Cause: the 0.1 mV was measured when the step cap alone changed, and
+trtol also moves the edges after a hold. Fix: the comment at step_control
+gives the measured spread. The rows keep the cheaper control, whose shares stood
+0.04 or more under their limit at fast_hot in the last whole CI run.
+
+**The margin benches' cut macro drew other mismatch than the whole macro.**
+Seen in the first sense_margin run of mesogc_margin at fast_hot, two samples
+(2026-12-26): VBN at SE was 6 to 9 mV lower and the '1' signal 4 to 6.5%
+larger than the whole macro's at the same seeds. Cause: an instance of the
+kit's MOS subcircuits takes 24 agauss draws, all that its text holds over its
+.if branches, in netlist order, so each of the 288 transistors left out gave
+every later device another draw. Fix: each transistor left out leaves
+mos_draws in its place, a resistor from VSS to VSS whose value takes the same
+24 draws, and tests/meas/cut.test checks that every device of the cut has as
+many draws before it as in the whole macro. VBN then agreed within 0.03%.
+
 ## Settled start, extraction and energy
 
 These entries were met while the corners were closed from a settled start,
