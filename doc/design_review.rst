@@ -164,7 +164,7 @@ on the pending list.
        lp_current were wrong.
      - critical
      - Every macro deck powers up and idles 1.2 us with the clock stopped
-       and the step allowed to grow to 5 ns. Each run fails when VBN moved by
+       and the step allowed to grow to 50 ns. Each run fails when VBN moved by
        1 mV or more over the last 200 ns of the idle, and prints VBN at SE of
        each measured read. The offset trials replay the macro's own VBN and
        read timing, so their tails carry the macro's current at SE.
@@ -189,15 +189,18 @@ on the pending list.
      - The top netlist drops the estimates on the array's nets, gc_array is
        extracted in every row, and the count is recomputed from the rate the
        read bench measures on the extracted array (0.478 of a '1' bitline's
-       rate with 12 fingers, so 13 fingers). RBL carries 7.9 fF of extracted
-       wire against the 14 fF estimate, RREF 51 fF against 20 fF, and RTBL
-       3.8 fF against 4 fF. The timing capacitor was kept because RTBL's own
-       wire matched its estimate, but the timing line must track a bitline
-       that is now a quarter lighter: a '1' RBL swings 0.45 V in a fast read
-       at tt and the pulse ends 0.36 ns after SE. It is not recomputed yet
-       and is listed.
-     - the read bench prints rate_ratio (0.511 at tt); sense_margin and
-       retention on the extracted array.
+       rate with 12 fingers, so 13 fingers for half the rate). A '0' bitline
+       still droops at fast_hot, so the count was then raised to 16 fingers,
+       where two sense_margin runs at fast_hot put the '1' and '0' signals
+       within 10 mV of each other. RBL carries 7.9 fF of extracted wire
+       against the 14 fF estimate, RREF 51 fF against 20 fF, and RTBL 3.8 fF
+       against 4 fF. The timing capacitor stays: a '1' RBL has fallen the
+       planned 0.25 V at SE at tt, but the pulse ends 0.36 ns after SE, and
+       a smaller capacitor can't change that, because SE follows the start
+       of the pulse by a fixed chain of about 0.45 ns while the loop from
+       RTBL back to RWLB takes 0.4 to 0.6 ns. That is listed as read_pulse.
+     - the read bench prints rate_ratio; sense_margin and retention on the
+       extracted array.
    * - R16
      - Benches set the storage nodes and the MIMs' inner nodes by instance
        name, which the extracted array renumbers, and ngspice only warns when
@@ -213,11 +216,15 @@ on the pending list.
      - CI would pass its 7,200 s once the layout, the model and the flow were
        in.
      - major
-     - Each cut is measured: the step cap of the macro runs and the offset
-       trials without a bias block of their own. The whole CI run with the
-       drawn array took 66 min 30 s and about 500 CPU minutes, over the 60
-       minutes and 400 CPU minutes planned; the per-sample netlist cut is not
-       made yet and is listed.
+     - Each cut is measured: the step cap of the macro runs, the offset
+       trials without a bias block of their own, one offset process at a
+       50 ps step, and the margin benches' macro cut to the rows that they
+       write and read, with the left-out gates' load and mismatch draws
+       kept. The whole CI run on 2026-12-26 took 79 min 34 s and about 615
+       CPU minutes on a day when the machine ran the untouched benches about
+       1.4 times slower than in the previous run; at that run's speed it
+       comes to about 56 minutes. The 60 minutes and 400 CPU minutes were not
+       measured, and the row is listed.
      - the CI time of each landing (README's cost table).
 
 Minor points taken into the plan without a row: the preamp headroom is

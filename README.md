@@ -28,46 +28,50 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 ## Results
 
-The array is drawn (layout/gc_array.tcl, 133.74 by 57.92 um, 7,746 um2) and
+The array is drawn (layout/gc_array.tcl, 138.06 by 57.92 um, 7,996 um2) and
 every row runs on its extracted netlist, with capacitances only, under the
 schematic periphery: the other leaf blocks as transistors with estimated wire
 loads, in ngspice with the kit's models. The model is not built. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
-(`.ci/run` with an empty HOME) on a clean clone of the commit "Print VBN at
-each checkerboard read…", 2026-12-26. The run before it, on the commit
-"Record the read-energy attempts…", gave the same figures to the last digit.
+(`.ci/run` with an empty HOME) on a clean clone of the commit "Run the margin
+benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | function_typical | 0 bits | 0 bits in all four patterns | tt |
 | checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
-| access_fast | 4.0 ns | 1.42 ns (0.84 ns at fast_hot) | slow_cold |
-| access_fast_stretch | 3.0 ns | 1.42 ns | slow_cold |
-| access_lp | 10 ns | 3.37 ns (1.99 ns at fast_hot) | slow_cold |
-| lp_current | 30% | 22.3% (21.5 to 22.3% over the corners) | tt |
-| read_energy | 4 pJ | 4.98 pJ, unmet and pending after three attempts | tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.117 (40 samples; 0.092 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.083 (40 samples; 0.042 at slow_cold) | fast_hot |
-| retention_fast, after 20 us | 0.1666 | 0.120 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.082 (40 samples) | fast_hot |
-| retention_stretch, after 100 us | 0.1666 | no value: sample 30's '0' signal was 87.1 mV against six offset sigmas of 87.3 mV; 0.122 over the other 39 | fast_hot |
-| bias_startup | 1000 ns | 288 ns | fs_hot, 0.1 us supply ramp |
-| gc_array: access_fast | 4.0 ns | 1.42 ns; DRC clean, LVS match (788 devices) | slow_cold |
+| access_fast | 4.0 ns | 1.41 ns (0.83 ns at fast_hot) | slow_cold |
+| access_fast_stretch | 3.0 ns | 1.41 ns | slow_cold |
+| access_lp | 10 ns | 3.35 ns (1.98 ns at fast_hot) | slow_cold |
+| lp_current | 30% | 23.7% (22.8 to 23.7% over the corners) | tt |
+| read_energy | 4 pJ | 4.89 pJ, unmet and pending after three attempts | tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.098 (40 samples; 0.080 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.069 (40 samples; 0.033 at slow_cold) | fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.100 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.068 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | 0.102 (40 samples) | fast_hot |
+| bias_startup | 1000 ns | 283 ns | fs_hot, 0.1 us supply ramp |
+| gc_array: access_fast | 4.0 ns | 1.41 ns; DRC clean, LVS match (856 devices) | slow_cold |
 
 The signal rows print no figure for a sample whose worse signal over the
 word is under six offset sigmas of its own 16 sense amplifiers, or whose read
 pulse was not ended by RTBL, so a weak cell fails its row rather than hiding
-in the sigma. On the extracted array the stored '0' is the weaker side at
-fast_hot (87 to 96 mV against 130 to 140 mV for a '1'), which the reference
-count, set for half a '1' bitline's rate, does not balance. What `signoff
-run` still finds unmet or not built is listed in signoff/pending with the
-reason. The read-energy attempts are in doc/attempts/read_energy.md.
+in the sigma. In that run RTBL ended every read of every sample, with pulses
+of 0.58 to 0.62 ns at fast_hot and 1.21 to 1.32 ns at slow_cold. The
+reference count balances the two stored values at fast_hot: the worst
+fast-mode signal over the word was 114 to 140 mV for a '1' and 110 to 128 mV
+for a '0' over the 40 samples, and 113 to 145 mV and 107 to 126 mV after the
+20 us hold. At slow_cold the fast-mode signals are 70 to 95 mV for a '1' and
+62 to 82 mV for a '0'. What `signoff run` still finds unmet or not built is
+listed in signoff/pending with the reason. The read-energy attempts are in
+doc/attempts/read_energy.md.
 
 A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
-2026-12-26) lowers a stored '1' by 7.8 uV a read and raises a stored '0' by
-8.9 uV a read beyond their leakage, about 31 and 36 mV over 4,000 reads.
+on the commit of that run, 2026-12-26) lowers a stored '1' by 7.4 uV a read
+and raises a stored '0' by 8.8 uV a read beyond their leakage, about 30 and
+35 mV over 4,000 reads.
 
 ## Running it
 
@@ -159,9 +163,9 @@ next edge's set-up.
 
 ## Bench cost
 
-The macro has about 2,610 transistors, 788 of them in the extracted array
-with its split reference fingers and 66 dummies. Each ngspice run uses one
-thread, with the KLU solver, and its step may grow to 5 ns in the idle. The
+The macro has about 2,860 transistors, 836 of them in the extracted array
+with its split reference fingers and dummies. Each ngspice run uses one
+thread, with the KLU solver, and its step may grow to 50 ns in the idle. The
 figures below are the times of each run in the whole CI run named under
 Results, on this machine of 8 cores running 8 simulations at once, where one
 run is slower than alone. Each run holds one core, so the CPU minutes are the
@@ -169,23 +173,44 @@ sum of the runs' times.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 5.5 to 6.8 min | 10 (5 corners, 2 patterns) | 61 |
-| checkerboard, low-power | 7.1 to 8.2 min | 10 | 78 |
-| read | 2.0 to 2.1 min | 5 | 10 |
+| checkerboard, fast | 7.8 to 9.4 min | 10 (5 corners, 2 patterns) | 87 |
+| checkerboard, low-power | 10.3 to 12.3 min | 10 | 112 |
+| read | 2.8 to 3.2 min | 5 | 15 |
 | startup | seconds | 10 | 1 |
-| sense_margin | 2.1 to 2.7 min a sample | 80 (40 samples, 2 corners) | 187 |
-| retention | 3.0 to 3.8 min a sample | 40 | 136 |
-| planted fault (access_fast) | 148 s for the five runs at once | 5 | about 12 |
-| gc_array: DRC, LVS, extraction, five reads | 2.4 to 2.6 min a read | 5 reads | 13 |
-| own tests, gm/ID sweep and layout | about 5 min | | about 5 |
+| sense_margin | 2.3 to 3.2 min a sample | 80 (40 samples, 2 corners) | 215 |
+| retention | 3.3 to 4.1 min a sample | 40 | 150 |
+| planted fault (access_fast) | 174 s for the five runs at once | 5 | about 15 |
+| gc_array: DRC, LVS, extraction, five reads | 164 s for the five reads at once | 5 reads | about 14 |
+| own tests, gm/ID sweep and layout | not timed apart in this run | | about 5 |
 
-The spec group of signoff/mesogc.toml took 3,661 s, and the whole `.ci/run`
-66 min 30 s of wall time (3,990 s) against the 7,200 s that CI allows, with
-about 500 CPU minutes. That meets neither the 60 minutes nor the 400 CPU
-minutes planned, and both overruns are on the pending list. The margin
-benches take 64% of it; each sample simulates the whole macro through its
-idle, two writes and four reads, and then two trim searches of 16 sense
-amplifiers.
+The whole `.ci/run` took 79 min 34 s of wall time (4,774 s) against the
+7,200 s that CI allows, with about 615 CPU minutes, and the spec group of
+signoff/mesogc.toml 4,412 s of it. The machine ran slower that day than in
+the previous whole run: a fast checkerboard run, which none of the cuts
+below touched apart from its idle, took 8.7 min on average against 6.1 min
+then, so at that run's speed this one comes to about 56 minutes and 435 CPU
+minutes. Neither the 60 minutes nor the 400 CPU minutes planned was measured,
+and both stand in the pending list.
+
+These cuts were measured and taken. Each keeps every sample's reads in both
+modes with their real timing path.
+
+| Cut | Saving | What it moved |
+|---|---|---|
+| the step may grow to 50 ns in the idle, where it was capped at 5 ns | 8% of a read run at tt | no figure of the read bench at tt by more than 0.54% (the wordline charge, 6e-18 C) |
+| both modes' offset searches in one ngspice process | 3 to 5 s a sample | no share, in two samples at fast_hot; one sample's low-power offset sigma by 1.1% |
+| the offset trials' step at 50 ps, where it was 20 ps | about a third of the searches | single amplifiers by one bisection step (0.94 mV); amplifier 0, whose offset makes the share, in neither sample nor mode |
+| the margin benches' macro cut to rows 12 to 15 (below) | about 10% of a macro run, 13 to 22 s a sample | no share or signal by more than 1.6%, but for one retention '0' signal by 2.8% |
+
+These were tried on the read bench at tt and not taken. A Newton limit of
+40 iterations a time point in place of 10 saved nothing (the same 7,057
+iterations and 312 rejected points, so the rejections come from the
+truncation error), and neither did supply ramps ten times slower (246 points
+in the idle against 235). A truncation-error tolerance twice as loose
+(trtol=14) took 28% off but moved access_fast by 3.6%, and trapezoidal
+integration stopped with 'timestep too small' at 1,248 ns, during the reads. Every run of a bench is dominated by its operations, about
+23 s of CPU a read and 16 s a write at fast_hot, and the count of runs,
+samples, reads and writes is set by the locked rows.
 
 The margin benches run the macro as mesogc_margin, which keeps the row
 drivers and level shifters of rows 12 to 15 only, the rows that the benches

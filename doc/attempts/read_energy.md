@@ -67,3 +67,13 @@ scaled to keep gm/ID and the load drop, with the offset that the smaller
 pair adds checked at fast_hot; line drivers sized to their loads (the six
 buffers' own capacitance is about 0.14 pF by estimate); and a control block with fewer
 toggling nodes each read.
+
+## After the attempts
+
+The fast tail then lost half a leg so that the preamp pair clears the gm/ID
+band by 0.5 S/A at every corner, with the pair at 3.23 um, and the reference
+count went to 16 fingers a row. The read gave 4.89 pJ and lp_current 23.7% at
+tt in the whole CI run on the commit "Run the margin benches' macro with the
+drivers of rows 12 to 15 only…" (2026-12-26). That change was made for the
+gm/ID band, not counted as an attempt, and the row stays missed.
+
