@@ -189,8 +189,11 @@ signoff/mesogc.toml 4,412 s of it. The machine ran slower that day than in
 the previous whole run: a fast checkerboard run, which none of the cuts
 below touched apart from its idle, took 8.7 min on average against 6.1 min
 then, so at that run's speed this one comes to about 56 minutes and 435 CPU
-minutes. Neither the 60 minutes nor the 400 CPU minutes planned was measured,
-and both stand in the pending list.
+minutes. A second whole run, on the commit "Take the results, bench costs and
+read-disturb figures from the whole CI run on the row cut…", which changed
+documents only, gave every figure again to the last digit in 73 min 23 s
+(4,403 s) and about 570 CPU minutes. Neither the 60 minutes nor the 400 CPU
+minutes planned was measured, and both stand in the pending list.
 
 These cuts were measured and taken. Each keeps every sample's reads in both
 modes with their real timing path.
