@@ -53,6 +53,19 @@ proc transistors {name} {
     return $count
 }
 
+# Type out one gate a row on the predecoded selects and an enable
+# A row outside driven gets the gate's stand-in, which has no output.
+proc row_gates {out prefix enable output cell driven} {
+    for {set row 0} {$row < 16} {incr row} {
+        set selects "PL[expr {$row % 4}] PH[expr {$row / 4}] $enable"
+        if {$row in $driven} {
+            puts $out "$prefix$row $selects $output$row VDD VSS $cell"
+        } else {
+            puts $out "$prefix$row $selects VSS ${cell}_idle"
+        }
+    }
+}
+
 # Type out a decoder that drives the given rows
 # The gates of every other row become stand-ins that keep their input load
 # and their mismatch draws, and the row has no outputs.
@@ -82,25 +95,11 @@ proc decoder {out name driven} {
 
     # Read and write row gates
     puts $out "\n* read wordline drivers"
-    for {set row 0} {$row < 16} {incr row} {
-        set selects "PL[expr {$row % 4}] PH[expr {$row / 4}] RP"
-        if {$row in $driven} {
-            puts $out "XRW$row $selects RWLB$row VDD VSS dec_rwl"
-        } else {
-            puts $out "XRW$row $selects VSS dec_rwl_idle"
-        }
-    }
+    row_gates $out XRW RP RWLB dec_rwl $driven
     puts $out "\n* replica read wordline, the same driver with its selects tied high"
     puts $out "XRWT VDD VDD RP RTWLB VDD VSS dec_rwl"
     puts $out "\n* write selects to the level shifters"
-    for {set row 0} {$row < 16} {incr row} {
-        set selects "PL[expr {$row % 4}] PH[expr {$row / 4}] WP"
-        if {$row in $driven} {
-            puts $out "XWS$row $selects WSELB$row VDD VSS dec_nand3"
-        } else {
-            puts $out "XWS$row $selects VSS dec_nand3_idle"
-        }
-    }
+    row_gates $out XWS WP WSELB dec_nand3 $driven
     puts $out ".ends $name"
 }
 
