@@ -167,6 +167,11 @@ module mesogc_model #(
                + 1.0e-6 * disturb_zero_uv * reads;
     endfunction
 
+    // Stands in for $isunknown, which reports a concatenation of known bits as unknown in Icarus 13
+    function automatic bit unknown(input logic [15:0] value);
+        return (^value) === 1'bx;
+    endfunction
+
     function automatic logic read_bit(input logic value, input realtime written_ns,
                                       input int reads, input realtime now_ns);
         real level;
@@ -394,7 +399,7 @@ module mesogc_model #(
 
     task automatic read_row(input logic [3:0] row, input bit low_power);
         logic [15:0] data;
-        if ($isunknown(row)) begin
+        if (unknown(row)) begin
             data = 'x;
         end else if (!row_written[row]) begin
             data = 'x;
@@ -410,8 +415,9 @@ module mesogc_model #(
         join_none
     endtask
 
+    // A write to an unknown address may have hit any row, so every row reads X after it
     task automatic write_row(input logic [3:0] row, input logic [15:0] data);
-        if ($isunknown(row)) begin
+        if (unknown(row)) begin
             for (int index = 0; index < 16; index++)
                 row_written[index] = 0;
             return;
@@ -435,7 +441,7 @@ module mesogc_model #(
                 busy_edges--;
                 if (REN !== 1'b0 || WEN !== 1'b0)
                     violation("REN or WEN high during a low-power read");
-            end else if ($isunknown({REN, WEN}) || (REN === 1'b1 && $isunknown(LP))) begin
+            end else if (unknown({REN, WEN}) || (REN === 1'b1 && unknown(LP))) begin
                 violation("REN, WEN or LP unknown");
             end else if (REN) begin
                 read_row(ADDR, LP);
