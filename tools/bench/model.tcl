@@ -1,0 +1,644 @@
+#!/usr/bin/env tclsh
+# Macro model testbench
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tools bench stimulus.tcl]
+source [file join $root tools bench run.tcl]
+source [file join $root tools bench netlist.tcl]
+source [file join $root tools meas readlog.tcl]
+source [file join $root tools model fit.tcl]
+source [file join $root tools model icarus.tcl]
+
+set period 5.0
+
+# Sense amplifier trials: mode, line stepped, step (V)
+# A '1' steps RBL down and a '0' steps RREF down, so DOUT moves on every
+# trial. The two steps of each polarity differ by four, so the latch fit spans
+# a decade of preamp output; the polarities are fitted apart because the
+# output latch falls slower than it rises.
+set trials {
+    fast rbl 0.02
+    fast rref 0.02
+    fast rbl 0.08
+    fast rref 0.08
+    lp rbl 0.02
+    lp rref 0.02
+    lp rbl 0.08
+    lp rref 0.08
+}
+set trial_start 600.0
+set trial_spacing 20.0
+
+proc ramped {name node} {
+    return "V$name $node 0 pwl([stimulus::ramp 0 1 {vdd}])"
+}
+
+proc pwl_source {name node points} {
+    return [list "V$name ${node}_s 0 pwl($points)" "R$name ${node}_s $node 200"]
+}
+
+proc bias_start {prefix} {
+    return [list \
+        ".ic v(${prefix}vbn)=$stimulus::vbn v(${prefix}xbias.pgate)=0.757 v(${prefix}xbias.ref)=0.544 v(${prefix}xbias.vgs)=0.283" \
+        ".ic v(${prefix}xbias.xcvbn.1)=$stimulus::vbn"]
+}
+
+# Sense amplifier and bias: input and control loads, preamp, latch
+proc sense_deck {dir} {
+    set vdd $::env(SIGNOFF_VDD)
+    set tail {}; set fast {}; set lpq {}; set se {}; set rbl {}; set rref {}
+    foreach line {tail fast lpq se} { set $line "0 0" }
+    set rbl "0 0 1n $vdd"
+    set rref "0 0 1n $vdd"
+    set index 0
+    foreach {mode line step} $::trials {
+        set start [expr {$::trial_start + $index * $::trial_spacing}]
+        set on [format %.3fn $start]; set on_end [format %.3fn [expr {$start + 0.1}]]
+        set off [format %.3fn [expr {$start + 10.2}]]; set off_end [format %.3fn [expr {$start + 10.3}]]
+        append tail " $on 0 $on_end $vdd $off $vdd $off_end 0"
+        if {$mode eq "fast"} {
+            append fast " $on 0 $on_end $vdd $off $vdd $off_end 0"
+        } else {
+            append lpq " $on 0 $on_end $vdd $off $vdd $off_end 0"
+        }
+        set fire [expr {$start + 8.0}]
+        append se [format " %.3fn 0 %.3fn %s %.3fn %s %.3fn 0" $fire [expr {$fire + 0.1}] $vdd \
+            [expr {$fire + 2.0}] $vdd [expr {$fire + 2.1}]]
+        set low [expr {$vdd - $step}]
+        set points [format " %.3fn %s %.3fn %s %.3fn %s %.3fn %s" [expr {$start + 2.0}] $vdd \
+            [expr {$start + 2.02}] $low [expr {$start + 10.2}] $low [expr {$start + 10.3}] $vdd]
+        if {$line eq "rbl"} { append rbl $points } else { append rref $points }
+        incr index
+    }
+    set stop [expr {$::trial_start + $index * $::trial_spacing}]
+    set lines [header "sense amplifier block run"]
+    lappend lines \
+        [ramped DD vdd] [ramped DDS vdds] \
+        "XBIAS vbn vdds 0 bias" \
+        {*}[pwl_source TAILEN tailen $tail] {*}[pwl_source TAILF tailf $fast] \
+        {*}[pwl_source LPQ lpq $lpq] {*}[pwl_source SE se $se] \
+        {*}[pwl_source RBL rbl $rbl] {*}[pwl_source RREF rref $rref] \
+        "XSA rbl rref vbn tailen tailf lpq se dout vdds vdd 0 sense_amp" \
+        "CDOUT dout 0 20f" \
+        ".ic v(xsa.q)=0 v(xsa.qn)={vdd}" \
+        {*}[bias_start ""] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
+        "wrdata [file join $dir sense.dat] v(vbn) v(xsa.out_bl) v(xsa.out_ref) v(se) v(dout) v(xsa.set) v(xsa.reset) i(vtailen) i(vtailf) i(vlpq) i(vse) i(vrref)" \
+        ".endc" ".end"
+    set deck [file join $dir sense.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Fit the sense amplifier's loads and its preamp and latch in each mode
+proc sense_fit {path vdd} {
+    set data [wrdata_read $path]
+    set time [column $data scale]
+    set ns [lmap t $time { expr {$t * 1e9} }]
+    vbn_flat $ns [column $data v(vbn)] $::trial_start
+
+    set difference [lmap a [column $data v(xsa.out_bl)] b [column $data v(xsa.out_ref)] { expr {$a - $b} }]
+    set dout [column $data v(dout)]
+    set set_node [column $data v(xsa.set)]
+    set reset_node [column $data v(xsa.reset)]
+    set half [expr {$vdd / 2.0}]
+
+    # Loads on the control lines and the inputs
+    set first $::trial_start
+    set loads [dict create]
+    foreach {name vector at} [list tailen i(vtailen) $first tailf i(vtailf) $first \
+            lpq i(vlpq) [expr {$first + 4 * $::trial_spacing}] se i(vse) [expr {$first + 8.0}]] {
+        set charge [integral $time [column $data $vector] [expr {($at - 0.1) * 1e-9}] [expr {($at + 1.5) * 1e-9}]]
+        dict set loads $name [expr {-$charge / $vdd}]
+    }
+    set step_at [expr {$first + 3 * $::trial_spacing + 2.0}]
+    set charge [integral $time [column $data i(vrref)] [expr {($step_at - 0.1) * 1e-9}] [expr {($step_at + 2.0) * 1e-9}]]
+    dict set loads input [expr {$charge / 0.08}]
+
+    # Preamp step response and latch delays of each trial
+    set fits [dict create]
+    set index 0
+    foreach {mode line step} $::trials {
+        set start [expr {$::trial_start + $index * $::trial_spacing}]
+        set response [step_fit $ns $difference [expr {$start + 2.0}] [expr {$start + 7.95}]]
+        set output [expr {abs([dict get $response final])}]
+        set gain [expr {$output / $step}]
+        set fire [crossing $ns [column $data v(se)] $half rise $start [expr {$start + 10}]]
+        set edge [expr {$line eq "rbl" ? "rise" : "fall"}]
+        set out_time [crossing $ns $dout $half $edge $fire [expr {$fire + 2.0}]]
+        set decided [expr {min([first_rise $ns $set_node $half $fire], [first_rise $ns $reset_node $half $fire])}]
+        dict lappend fits $mode,$line [dict create gain $gain tau [dict get $response tau] \
+            output $output latch [expr {$decided - $fire}] output_delay [expr {$out_time - $decided}]]
+        incr index
+    }
+    return [dict create loads $loads fits $fits]
+}
+
+proc first_rise {times values level from} {
+    if {[catch {crossing $times $values $level rise $from [expr {$from + 2.0}]} at]} {
+        return 1e9
+    }
+    return $at
+}
+
+proc vbn_flat {ns vbn settled} {
+    set drift [expr {1e3 * abs([value_at $ns $vbn $settled] - [value_at $ns $vbn [expr {$settled - 200.0}]])}]
+    if {$drift >= 1.0} {
+        error "VBN moved by [format %.3f $drift] mV over the 200 ns before the first trial"
+    }
+}
+
+# Model parameters of the sense amplifier in each mode
+# The preamp's gain and time constant are the mean of its four trials. The
+# latch and the output stage are taken from the polarity that is slower at
+# the small step, since the access row takes the worse of both DOUT edges.
+proc sense_params {fit} {
+    set params [dict create]
+    set outputs {}
+    foreach mode {fast lp} {
+        set trials [concat [dict get $fit fits $mode,rbl] [dict get $fit fits $mode,rref]]
+        set gain [expr {[tcl::mathop::+ {*}[lmap trial $trials { dict get $trial gain }]] / [llength $trials]}]
+        set tau [expr {[tcl::mathop::+ {*}[lmap trial $trials { dict get $trial tau }]] / [llength $trials]}]
+        set worst ""
+        foreach line {rbl rref} {
+            lassign [dict get $fit fits $mode,$line] small large
+            set total [expr {[dict get $small latch] + [dict get $small output_delay]}]
+            if {$worst eq "" || $total > [lindex $worst 0]} {
+                set worst [list $total $small $large]
+            }
+        }
+        lassign $worst - small large
+        set latch [latch_fit [dict get $small output] [dict get $small latch] \
+            [dict get $large output] [dict get $large latch] 0.0]
+        dict set params preamp_gain_$mode $gain
+        dict set params preamp_tau_${mode}_ns $tau
+        dict set params latch_tau_${mode}_ns [dict get $latch tau]
+        dict set params latch_swing_${mode}_mv [expr {1e3 * [dict get $latch swing]}]
+        lappend outputs [expr {([dict get $small output_delay] + [dict get $large output_delay]) / 2.0}]
+    }
+    dict set params output_delay_ns [expr {([lindex $outputs 0] + [lindex $outputs 1]) / 2.0}]
+    return $params
+}
+
+# Read path without the sense amplifiers: control, decoder, shifters, write
+# drivers, the array and its precharge, with the amplifiers' measured loads
+# The top netlist's amplifier and bias instances are left out and RBL0's
+# precharge gets a supply of its own, so the restore charge gives RBL0's
+# capacitance.
+proc path_netlist {path loads} {
+    set channel [open [file join $::root spice mesogc.spice] r]
+    set text [read $channel]
+    close $channel
+    set out {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string toupper [lindex $words 0]]
+        if {$first eq ".SUBCKT" && [string tolower [lindex $words 1]] eq "mesogc"} {
+            lappend out ".subckt mesogc_path [join [lrange $words 2 end]] VDDS_RBL0"
+            set inside 1
+            continue
+        }
+        if {!$inside} { continue }
+        if {[string match XSA* $first] || $first eq "XBIAS" || $first eq "XCW_VBN"} { continue }
+        if {$first eq "XPRE0"} {
+            set line [regsub {\mVDDS\M} $line VDDS_RBL0]
+        }
+        if {$first eq ".ENDS"} {
+            set input [dict get $loads input]
+            for {set col 0} {$col < 16} {incr col} {
+                lappend out "CSA_RBL$col RBL$col VSS [format %.4g $input]" "RDOUT$col DOUT$col VSS 1e6"
+            }
+            lappend out "CSA_RREF RREF VSS [format %.4g [expr {16 * $input}]]"
+            foreach {net name} {SE se TAILEN tailen TAILF tailf LPQ lpq} {
+                lappend out "CSA_$net $net VSS [format %.4g [expr {16 * [dict get $loads $name]}]]"
+            }
+            lappend out $line
+            set inside 0
+            continue
+        }
+        lappend out $line
+    }
+    if {[llength $out] < 10} {
+        error "no mesogc subcircuit in spice/mesogc.spice"
+    }
+    write_deck $path $out
+}
+
+# Operations of the path run: two writes, two fast reads, one low-power read
+set path_first 100.0
+proc path_ops {} {
+    set ones [lrepeat 16 vdd]
+    set zeros [lrepeat 16 0]
+    set time $::path_first
+    set ops {}
+    foreach {kind row din lp} [list write 15 $ones 0 write 14 $zeros 0 read 15 {} 0 \
+            read 14 {} 0 read 15 {} 1 nop 0 {} 0 nop 0 {} 0 read 14 {} 0] {
+        lappend ops [list $time $kind $row $din $lp]
+        set time [expr {$time + $::period}]
+    }
+    return $ops
+}
+
+proc path_deck {dir loads} {
+    set macro [file join $dir path.spice]
+    path_netlist $macro $loads
+    set map [capacitor_map $::env(SIGNOFF_NETLIST)]
+    set ops [path_ops]
+    set stop [expr {[lindex $ops end 0] + $::period}]
+    set ports "vdd vdds vpp 0 clk a0 a1 a2 a3 ren wen lp"
+    for {set col 0} {$col < 16} {incr col} { append ports " din$col" }
+    for {set col 0} {$col < 16} {incr col} { append ports " dout$col" }
+    set lines [header "read path block run"]
+    lappend lines ".include $macro" \
+        {*}[stimulus::supplies] [ramped DDS_RBL0 vdds_rbl0] \
+        {*}[stimulus::inputs $ops] \
+        "XMAC $ports vdds_rbl0 mesogc_path" \
+        ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}"
+    foreach line [stimulus::capacitor_nodes [stimulus::ones {14 15}]] {
+        lappend lines [rename_capacitor_nodes $line $map]
+    }
+    lappend lines \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
+        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0)" \
+        ".endc" ".end"
+    set deck [file join $dir path.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Timing, bitline and written levels from the path run
+proc path_fit {path vdd} {
+    set data [wrdata_read $path]
+    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set half [expr {$vdd / 2.0}]
+    set wordline [column $data v(xmac.rwlb15)]
+    set se [column $data v(xmac.se)]
+    set rbl [column $data v(xmac.rbl0)]
+    set rref [column $data v(xmac.rref)]
+
+    # Fast read of the ones and low-power read of the ones
+    set fast_edge [expr {$::path_first + 2 * $::period}]
+    set lp_edge [expr {$::path_first + 4 * $::period}]
+    set clock [crossing $ns [column $data v(clk)] $half rise [expr {$fast_edge - 1}] [expr {$fast_edge + 1}]]
+    set fall [crossing $ns $wordline $half fall $clock [expr {$clock + $::period}]]
+    set rise [crossing $ns $wordline $half rise $fall [expr {$clock + $::period}]]
+    set fire [crossing $ns $se $half rise $clock [expr {$clock + $::period}]]
+    set lp_clock [crossing $ns [column $data v(clk)] $half rise [expr {$lp_edge - 1}] [expr {$lp_edge + 1}]]
+    set lp_fall [crossing $ns $wordline $half fall $lp_clock [expr {$lp_clock + 3 * $::period}]]
+    set lp_fire [crossing $ns $se $half rise $lp_clock [expr {$lp_clock + 3 * $::period}]]
+
+    # Bitline slew up to SE or the end of the pulse, and RREF against it
+    set develop [expr {min($fire, $rise) - $fall}]
+    set rbl_start [value_at $ns $rbl $fall]
+    set rbl_drop [expr {$rbl_start - [value_at $ns $rbl [expr {$fall + $develop}]]}]
+    set rref_drop [expr {[value_at $ns $rref $fall] - [value_at $ns $rref [expr {$fall + $develop}]]}]
+    if {$rbl_drop <= 0} {
+        error "RBL0 did not fall in the fast read of a one"
+    }
+
+    # Bitline capacitance from the restore charge of RBL0's own precharge
+    set window_end [expr {$clock + $::period}]
+    set bottom [tcl::mathfunc::min {*}[lmap t $ns v $rbl { expr {$t >= $fall && $t <= $window_end ? $v : 1e9} }]]
+    set charge [expr {-[integral [column $data scale] [column $data i(vdds_rbl0)] [expr {$fall * 1e-9}] [expr {$window_end * 1e-9}]]}]
+    set capacitance [expr {$charge / ($rbl_start - $bottom)}]
+    set slew [expr {$rbl_drop / $develop}]
+
+    return [dict create \
+        clk_to_rwl_ns [expr {$fall - $clock}] \
+        se_delay_fast_ns [expr {$fire - $fall}] \
+        se_delay_lp_ns [expr {$lp_fire - $lp_fall}] \
+        pulse_ns [expr {$rise - $fall}] \
+        cell_current_ua [expr {$slew * $capacitance * 1e15}] \
+        bitline_ff [expr {$capacitance * 1e15}] \
+        reference_ratio [expr {$rref_drop / $rbl_drop}] \
+        written_one_v [value_at $ns [column $data v(xmac.xarr.sn_15_0)] [expr {$fall - 0.5}]] \
+        written_zero_v [value_at $ns [column $data v(xmac.xarr.sn_14_0)] [expr {$fall - 0.5}]]]
+}
+
+# Offset sigma of 16 amplifiers with mismatch, each mode
+# The sign-off runs this bench without samples, so its header loads the
+# corner's MOS sections without mismatch. This run loads their mismatch
+# sections in its place, with the header's fixed seed, and holds VBN at the
+# level that the bias settled to in the sense amplifier run.
+proc mismatch_header {path} {
+    set channel [open $::env(SIGNOFF_HEADER) r]
+    set text [read $channel]
+    close $channel
+    set count 0
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^(\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+mos_[a-z]+)\s*$} $line -> head]} {
+            set line ${head}_mismatch
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count != 2} {
+        error "expected the two MOS corner sections in the header, found $count"
+    }
+    write_deck $path $lines
+}
+
+proc offset_deck {dir vbn} {
+    set vdd $::env(SIGNOFF_VDD)
+    set header [file join $dir mismatch_header.spice]
+    mismatch_header $header
+    set lines [list "* sense amplifier offsets with mismatch" ".include $header" ".include $::env(SIGNOFF_NETLIST)" \
+        "VDD vdd 0 {vdd}" "VDDS vdds 0 {vdd}" "VVBN vbn 0 $vbn" \
+        "VTAILEN tailen 0 {vdd}" "VTAILF tailf 0 {vdd}" "VLPQ lpq 0 0" "VSE se 0 0" \
+        "VRBL rbl 0 {vdd}" "VRREF rref 0 {vdd}"]
+    set vectors {}
+    for {set amp 0} {$amp < 16} {incr amp} {
+        lappend lines "XSA$amp rbl rref vbn tailen tailf lpq se dout$amp vdds vdd 0 sense_amp"
+        lappend vectors "v(xsa$amp.out_bl)-v(xsa$amp.out_ref)"
+    }
+    set low [expr {$vdd - 0.04}]
+    set high [expr {$vdd + 0.04}]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "dc vrbl $low $high 0.0005" "wrdata [file join $dir offset_fast.dat] $vectors" \
+        "alter vtailf dc=0" "alter vlpq dc=$vdd" \
+        "dc vrbl $low $high 0.0005" "wrdata [file join $dir offset_lp.dat] $vectors" \
+        ".endc" ".end"
+    set deck [file join $dir offset.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Offsets: the RBL level where each amplifier's outputs cross, less RREF
+proc offset_sigma {path vdd} {
+    set data [wrdata_read $path]
+    set sweep [column $data scale]
+    set offsets {}
+    foreach name [lrange [dict keys $data] 1 end] {
+        lappend offsets [expr {[crossing $sweep [dict get $data $name] 0.0 either [lindex $sweep 0] [lindex $sweep end]] - $vdd}]
+    }
+    if {[llength $offsets] != 16} {
+        error "$path: [llength $offsets] amplifiers, not 16"
+    }
+    return [sigma $offsets]
+}
+
+# One storage cell as extracted
+# The devices and capacitors on SN_14_0 come from the array netlist of the
+# run, with the nets of its row and column renamed to the cell's ports.
+# Coupling capacitors to other lines go to ground.
+proc cell_subcircuit {} {
+    set channel [open $::env(SIGNOFF_NETLIST) r]
+    set text [read $channel]
+    close $channel
+    set rename {sn_14_0 sn wwl14 wwl wbl0 wbl rbl0 rbl rwlb14 rwlb vss vss}
+    set out [list ".subckt model_cell sn wwl wbl rbl rwlb vss"]
+    set inside 0
+    set devices 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set lower [string tolower [lindex $words 0]]
+        if {$lower eq ".subckt"} { set inside [expr {[string tolower [lindex $words 1]] eq "gc_array"}]; continue }
+        if {$lower eq ".ends"} { set inside 0; continue }
+        if {!$inside || [lsearch -exact [string tolower $words] sn_14_0] < 0} { continue }
+        set mapped {}
+        foreach word $words {
+            set key [string tolower $word]
+            if {[string match *=* $word] || $word eq [lindex $words 0] || [regexp {^(sg13_|cap_)} $key] || [string is double -strict $word]} {
+                lappend mapped $word
+            } elseif {[dict exists $rename $key]} {
+                lappend mapped [dict get $rename $key]
+            } else {
+                lappend mapped vss
+            }
+        }
+        lappend out [join $mapped " "]
+        if {[string match x* $lower]} { incr devices }
+        if {[lsearch -exact [string tolower $words] cap_cmim] >= 0} { set ::cell_capacitor $lower }
+    }
+    if {$devices != 3} {
+        error "expected the write device, the read device and the capacitor on sn_14_0, found $devices devices"
+    }
+    lappend out ".ends model_cell"
+    return $out
+}
+
+# Leakage into a held '0' and out of a held '1', and the read current, against
+# the storage level, at 0, 27 and 85 C
+set temperatures {0 27 85}
+proc cell_dc_deck {dir} {
+    set lines [header "storage cell leakage and read current"]
+    lappend lines {*}[cell_subcircuit] \
+        "VHIGH high 0 {vdd}" \
+        "XZERO sn0 0 high high high 0 model_cell" "VSN0 sn0 0 0" \
+        "XONE sn1 0 0 high high 0 model_cell" "VSN1 sn1 0 0" \
+        "XREAD snr 0 0 rblr 0 0 model_cell" "VSNR snr 0 0" "VRBLR rblr 0 {vdd}" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 reltol=1e-6" \
+        "dc vsnr 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
+    foreach temperature $::temperatures {
+        lappend lines "option temp=$temperature" \
+            "dc vsn0 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir zero_$temperature.dat] i(vsn0)" \
+            "dc vsn1 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir one_$temperature.dat] i(vsn1)"
+    }
+    lappend lines ".endc" ".end"
+    set deck [file join $dir cell_dc.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Read disturb and storage capacitance at the corner's temperature
+# Each pulsed cell's row is read every 5 ns for 200 reads with RBL at VDD; its
+# twin holds through the same time, so the difference is the loss to the reads.
+set disturb_reads 200
+proc cell_tran_deck {dir pulse one zero} {
+    set vdd $::env(SIGNOFF_VDD)
+    set stop [expr {$::disturb_reads * $::period + 10}]
+    set lines [header "storage cell read disturb and capacitance"]
+    lappend lines {*}[cell_subcircuit] \
+        "VHIGH high 0 {vdd}" \
+        [format "VPULSE pulsed 0 pulse({vdd} 0 5n 50p 50p %.4gn 5n %d)" [expr {$pulse - 0.05}] $::disturb_reads] \
+        "XONEP sn1p 0 0 high pulsed 0 model_cell" "XONEH sn1h 0 0 high high 0 model_cell" \
+        "XZEROP sn0p 0 high high pulsed 0 model_cell" "XZEROH sn0h 0 high high high 0 model_cell" \
+        "XCAP snc 0 0 high high 0 model_cell" "VSNC snc 0 pwl(0 0.5 5n 0.5 6n 0.6)" \
+        ".ic v(sn1p)=$one v(sn1h)=$one v(sn0p)=$zero v(sn0h)=$zero" \
+        ".ic v(xonep.$::cell_capacitor.1)=$one v(xoneh.$::cell_capacitor.1)=$one" \
+        ".ic v(xzerop.$::cell_capacitor.1)=$zero v(xzeroh.$::cell_capacitor.1)=$zero" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "tran 10p ${stop}n 0 1n uic" \
+        "wrdata [file join $dir disturb.dat] v(sn1p) v(sn1h) v(sn0p) v(sn0h) i(vsnc)" \
+        ".endc" ".end"
+    set deck [file join $dir cell_tran.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Read current and leakage of the cell against its storage level
+proc cell_curves {dir} {
+    set read [wrdata_read [file join $dir read.dat]]
+    set curves [dict create levels [column $read scale] \
+        read [lmap current [column $read i(vrblr)] { expr {-$current} }]]
+    foreach temperature $::temperatures {
+        set zero [wrdata_read [file join $dir zero_$temperature.dat]]
+        set one [wrdata_read [file join $dir one_$temperature.dat]]
+        dict set curves zero_$temperature [column $zero i(vsn0)]
+        dict set curves one_$temperature [lmap current [column $one i(vsn1)] { expr {-$current} }]
+    }
+    return $curves
+}
+
+proc disturb_fit {path} {
+    set data [wrdata_read $path]
+    set time [column $data scale]
+    set end [lindex $time end]
+    set one [expr {[value_at $time [column $data v(sn1h)] $end] - [value_at $time [column $data v(sn1p)] $end]}]
+    set zero [expr {[value_at $time [column $data v(sn0p)] $end] - [value_at $time [column $data v(sn0h)] $end]}]
+    set charge [integral $time [column $data i(vsnc)] 4.9e-9 8e-9]
+    return [dict create \
+        disturb_one_uv [expr {1e6 * $one / $::disturb_reads}] \
+        disturb_zero_uv [expr {1e6 * $zero / $::disturb_reads}] \
+        storage_ff [expr {-1e15 * $charge / 0.1}]]
+}
+
+# Storage levels where the signal at SE falls to six offset sigmas
+# A fresh '1' sinks the read current at its written level and RREF falls at
+# reference_ratio of its rate. A cell at level V gives a signal of
+# (I(V) - ratio I1) t / C for a '1' and (ratio I1 - I(V)) t / C for a '0'.
+proc fail_levels {curves params sigma} {
+    set levels [dict get $curves levels]
+    set read [dict get $curves read]
+    set fresh [value_at $levels $read [dict get $params written_one_v]]
+    set develop [expr {min([dict get $params se_delay_fast_ns], [dict get $params pulse_ns]) * 1e-9}]
+    set margin [expr {6 * $sigma * [dict get $params bitline_ff] * 1e-15 / $develop}]
+    set reference [expr {[dict get $params reference_ratio] * $fresh}]
+    return [dict create \
+        fail_one_v [level_for $levels $read [expr {$reference + $margin}]] \
+        fail_zero_v [level_for $levels $read [expr {$reference - $margin}]]]
+}
+
+# Leakage of each state over its swing, fitted against temperature
+proc leakage_params {curves params} {
+    set levels [dict get $curves levels]
+    set result [dict create]
+    foreach {state from to} [list zero [dict get $params written_zero_v] [dict get $params fail_zero_v] \
+            one [dict get $params fail_one_v] [dict get $params written_one_v]] {
+        set currents {}
+        foreach temperature $::temperatures {
+            set curve [dict get $curves ${state}_$temperature]
+            set swing {}
+            set values {}
+            foreach level [swing_levels $from $to] {
+                lappend swing $level
+                lappend values [value_at $levels $curve $level]
+            }
+            lappend currents [effective_current $swing $values]
+        }
+        set fit [leakage_fit $::temperatures $currents]
+        dict set result leak_${state}_pa [expr {1e12 * [dict get $fit current]}]
+        dict set result leak_${state}_slope_per_c [dict get $fit slope]
+    }
+    return $result
+}
+
+proc swing_levels {from to} {
+    set levels {}
+    for {set index 0} {$index <= 20} {incr index} {
+        lappend levels [expr {$from + ($to - $from) * $index / 20.0}]
+    }
+    return $levels
+}
+
+# Parameter names in the order of the file
+set parameter_names {
+    temperature_c vdd_v clk_to_rwl_ns se_delay_fast_ns se_delay_lp_ns pulse_ns
+    cell_current_ua bitline_ff reference_ratio
+    preamp_gain_fast preamp_tau_fast_ns preamp_gain_lp preamp_tau_lp_ns
+    latch_tau_fast_ns latch_swing_fast_mv latch_tau_lp_ns latch_swing_lp_mv output_delay_ns
+    storage_ff written_one_v written_zero_v
+    leak_one_pa leak_one_slope_per_c leak_zero_pa leak_zero_slope_per_c
+    disturb_one_uv disturb_zero_uv fail_one_v fail_zero_v
+}
+
+# Run every block, write the parameters and return them with the offset sigma
+proc block_runs {dir} {
+    set vdd $::env(SIGNOFF_VDD)
+    puts stderr "model.tcl: sense amplifier block run"
+    ngspice [sense_deck $dir]
+    set sense [sense_fit [file join $dir sense.dat] $vdd]
+    set data [wrdata_read [file join $dir sense.dat]]
+    set vbn [value_at [lmap t [column $data scale] { expr {$t * 1e9} }] [column $data v(vbn)] $::trial_start]
+
+    puts stderr "model.tcl: read path block run"
+    ngspice [path_deck $dir [dict get $sense loads]]
+    set params [dict create temperature_c $::env(SIGNOFF_TEMP) vdd_v $vdd]
+    set params [dict merge $params [path_fit [file join $dir path.dat] $vdd] [sense_params $sense]]
+
+    puts stderr "model.tcl: offset block run with mismatch"
+    ngspice [offset_deck $dir $vbn]
+    set sigma [expr {max([offset_sigma [file join $dir offset_fast.dat] $vdd], [offset_sigma [file join $dir offset_lp.dat] $vdd])}]
+
+    puts stderr "model.tcl: storage cell block runs"
+    ngspice [cell_dc_deck $dir]
+    set curves [cell_curves $dir]
+    ngspice [cell_tran_deck $dir [dict get $params pulse_ns] [dict get $params written_one_v] [dict get $params written_zero_v]]
+    set params [dict merge $params [disturb_fit [file join $dir disturb.dat]] [fail_levels $curves $params $sigma]]
+    set params [dict merge $params [leakage_params $curves $params]]
+
+    set ordered [dict create]
+    foreach name $::parameter_names { dict set ordered $name [dict get $params $name] }
+    return [dict create params $ordered sigma $sigma vbn $vbn]
+}
+
+proc write_params {path params comments} {
+    params_write $path $comments $params
+}
+
+# Transistor read of the whole macro, the read bench's deck
+proc transistor_read {dir} {
+    file mkdir $dir
+    set saved $::env(SIGNOFF_DIR)
+    set ::env(SIGNOFF_DIR) $dir
+    set status [catch {exec tclsh [file join $::root tools bench deck.tcl] benches/read.sp 2>@1} output]
+    set ::env(SIGNOFF_DIR) $saved
+    if {$status} {
+        error "transistor read failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return $figures
+}
+
+proc main {argv} {
+    set dir $::env(SIGNOFF_DIR)
+    set blocks [block_runs $dir]
+    set params [dict get $blocks params]
+    set file [file join $dir model.params]
+    write_params $file $params [list \
+        "mesogc model parameters, written by tools/bench/model.tcl from block runs" \
+        "corner $::env(SIGNOFF_CORNER), offset sigma [format %.3f [expr {1e3 * [dict get $blocks sigma]}]] mV"]
+    dict for {name value} $params { puts "param_$name = [format %.6g $value]" }
+    puts "offset_sigma_mv = [format %.4g [expr {1e3 * [dict get $blocks sigma]}]]"
+
+    puts stderr "model.tcl: model run in Icarus"
+    set model [model_run $file [file join $dir icarus]]
+
+    puts stderr "model.tcl: transistor read"
+    set transistor [transistor_read [file join $dir read]]
+
+    foreach mode {fast lp} {
+        set modelled [figure $model access_${mode}_ns]
+        set simulated [figure $transistor access_${mode}_ns]
+        puts "model_access_${mode}_ns = [format %.4g $modelled]"
+        puts "transistor_access_${mode}_ns = [format %.4g $simulated]"
+        puts "access_error_${mode}_pct = [format %.3g [expr {100.0 * abs($modelled - $simulated) / $simulated}]]"
+    }
+    foreach temperature {0 27 85} {
+        puts "retention_${temperature}c_us = [format %.4g [figure $model retention_${temperature}c_us]]"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {main $argv} message]} {
+        puts stderr "model.tcl: $message"
+        exit 1
+    }
+}
