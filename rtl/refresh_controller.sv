@@ -11,7 +11,8 @@ module refresh_controller #(
     // 3,950 cycles or 19.75 us, under the 20 us (4,000 cycles) allowed.
     parameter int TRIGGER_AGE = 3900,
     // A stored '0' rises by about 8.8 uV a read of its own row at fast_hot,
-    // so 256 reads between restores cost it at most 2.3 mV.
+    // so 256 reads between restores cost it at most 2.3 mV. The refresh read
+    // is one of them.
     parameter int READ_LIMIT = 256
 ) (
     input  logic        clk,
@@ -71,7 +72,7 @@ module refresh_controller #(
     always_comb begin
         for (int row = 0; row < ROWS; row++)
             due[row] = (age[row] >= AGE_BITS'(TRIGGER_AGE))
-                    || (reads[row] >= COUNT_BITS'(READ_LIMIT));
+                    || (reads[row] >= COUNT_BITS'(READ_LIMIT - 1));
     end
 
     // Pick the lowest due row
@@ -86,7 +87,7 @@ module refresh_controller #(
         phase_next       = phase;
         lp_wait_next     = lp_wait;
         refresh_row_next = refresh_row;
-        capture_next     = {1'b0, capture[3:1]};
+        capture_next     = capture >> 1;
         take_user        = 1'b0;
         start_refresh    = 1'b0;
         restore          = '0;
@@ -124,8 +125,8 @@ module refresh_controller #(
         for (int row = 0; row < ROWS; row++)
             due_next[row] = !restore[row]
                 && ((age[row] >= AGE_BITS'(TRIGGER_AGE - 1))
-                    || (reads[row] >= COUNT_BITS'(READ_LIMIT))
-                    || (read_row[row] && reads[row] >= COUNT_BITS'(READ_LIMIT - 1)));
+                    || (reads[row] >= COUNT_BITS'(READ_LIMIT - 1))
+                    || (read_row[row] && reads[row] >= COUNT_BITS'(READ_LIMIT - 2)));
     end
 
     // Age and read count of every row
