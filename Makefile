@@ -9,6 +9,8 @@ GENERATED += spice/mesogc.spice spice/mesogc_margin.spice benches/checkerboard.s
 include mk/gmid.mk
 include mk/layout.mk
 include mk/blocks.mk
+include mk/model.mk
+include mk/refresh.mk
 
 .PHONY: all netlists sim read-disturb test test-meas check-netlists signoff
 

@@ -3,7 +3,7 @@
 TCLSH ?= tclsh
 MODEL_PARAMS ?=
 
-.PHONY: test-model model-run
+.PHONY: test-model model-run model-params
 
 # Run the model tests, Icarus and tcltest only
 test-model:
@@ -15,3 +15,10 @@ model-run:
 	$(TCLSH) tools/model/run.tcl $(MODEL_PARAMS) build/run/model/bench
 
 test: test-model
+
+# Write the refresh bench's fast_hot parameters from the model's block runs
+MODEL_RUN = build/signoff/mesogc.sim.model/spec/model/fast_hot
+model-params: netlists layout
+	$(SIGNOFF) sim signoff/mesogc.toml model --corner fast_hot
+	$(TCLSH) tools/model/keep_params.tcl $(MODEL_RUN)/model.params model/fast_hot.params \
+		"signoff sim on commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), extracted array, schematic periphery"

@@ -151,33 +151,51 @@ proc vbn_flat {ns vbn settled} {
 
 # Model parameters of the sense amplifier in each mode
 # The preamp's gain and time constant are the mean of its four trials. The
-# latch and the output stage are taken from the polarity that is slower at
-# the small step, since the access row takes the worse of both DOUT edges.
-proc sense_params {fit} {
+# latch and the output stage come from the polarity that is slower at the
+# small step, since the access row takes the worse of both DOUT edges. The
+# delay from SE to DOUT is tau ln(swing / v) plus a fixed part, and two steps
+# fix only two of the three: the fast latch's swing is taken as VDD, the fixed
+# part of fast mode becomes output_delay_ns, and the low-power swing absorbs
+# the difference of its own fixed part.
+proc sense_params {fit vdd} {
     set params [dict create]
-    set outputs {}
     foreach mode {fast lp} {
         set trials [concat [dict get $fit fits $mode,rbl] [dict get $fit fits $mode,rref]]
         set gain [expr {[tcl::mathop::+ {*}[lmap trial $trials { dict get $trial gain }]] / [llength $trials]}]
         set tau [expr {[tcl::mathop::+ {*}[lmap trial $trials { dict get $trial tau }]] / [llength $trials]}]
-        set worst ""
-        foreach line {rbl rref} {
-            lassign [dict get $fit fits $mode,$line] small large
-            set total [expr {[dict get $small latch] + [dict get $small output_delay]}]
-            if {$worst eq "" || $total > [lindex $worst 0]} {
-                set worst [list $total $small $large]
-            }
-        }
-        lassign $worst - small large
-        set latch [latch_fit [dict get $small output] [dict get $small latch] \
-            [dict get $large output] [dict get $large latch] 0.0]
         dict set params preamp_gain_$mode $gain
         dict set params preamp_tau_${mode}_ns $tau
-        dict set params latch_tau_${mode}_ns [dict get $latch tau]
-        dict set params latch_swing_${mode}_mv [expr {1e3 * [dict get $latch swing]}]
-        lappend outputs [expr {([dict get $small output_delay] + [dict get $large output_delay]) / 2.0}]
+
+        set worst ""
+        foreach line {rbl rref} {
+            set points [lmap trial [dict get $fit fits $mode,$line] {
+                list [dict get $trial output] [expr {[dict get $trial latch] + [dict get $trial output_delay]}]
+            }]
+            if {$worst eq "" || [lindex $points 0 1] > [lindex $worst 0 1]} {
+                set worst $points
+            }
+        }
+        lassign $worst small large
+        set latch [latch_fit {*}$small {*}$large 0.0]
+        set latch_tau [dict get $latch tau]
+        dict set params latch_tau_${mode}_ns $latch_tau
+        if {$mode eq "fast"} {
+            set fixed 0.0
+            foreach point $worst {
+                lassign $point output delay
+                set fixed [expr {$fixed + ($delay - $latch_tau * log($vdd / $output)) / 2.0}]
+            }
+            dict set params latch_swing_fast_mv [expr {1e3 * $vdd}]
+            dict set params output_delay_ns $fixed
+        } else {
+            set logs 0.0
+            foreach point $worst {
+                lassign $point output delay
+                set logs [expr {$logs + (log($output) + ($delay - $fixed) / $latch_tau) / 2.0}]
+            }
+            dict set params latch_swing_lp_mv [expr {1e3 * exp($logs)}]
+        }
     }
-    dict set params output_delay_ns [expr {([lindex $outputs 0] + [lindex $outputs 1]) / 2.0}]
     return $params
 }
 
@@ -432,11 +450,11 @@ proc cell_dc_deck {dir} {
         "XONE sn1 0 0 high high 0 model_cell" "VSN1 sn1 0 0" \
         "XREAD snr 0 0 rblr 0 0 model_cell" "VSNR snr 0 0" "VRBLR rblr 0 {vdd}" \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 reltol=1e-6" \
-        "dc vsnr 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
+        "dc vsnr -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
     foreach temperature $::temperatures {
         lappend lines "option temp=$temperature" \
-            "dc vsn0 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir zero_$temperature.dat] i(vsn0)" \
-            "dc vsn1 0 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir one_$temperature.dat] i(vsn1)"
+            "dc vsn0 -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir zero_$temperature.dat] i(vsn0)" \
+            "dc vsn1 -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir one_$temperature.dat] i(vsn1)"
     }
     lappend lines ".endc" ".end"
     set deck [file join $dir cell_dc.sp]
@@ -568,7 +586,7 @@ proc block_runs {dir} {
     puts stderr "model.tcl: read path block run"
     ngspice [path_deck $dir [dict get $sense loads]]
     set params [dict create temperature_c $::env(SIGNOFF_TEMP) vdd_v $vdd]
-    set params [dict merge $params [path_fit [file join $dir path.dat] $vdd] [sense_params $sense]]
+    set params [dict merge $params [path_fit [file join $dir path.dat] $vdd] [sense_params $sense $vdd]]
 
     puts stderr "model.tcl: offset block run with mismatch"
     ngspice [offset_deck $dir $vbn]
