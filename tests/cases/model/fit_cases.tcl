@@ -1,0 +1,137 @@
+#!/usr/bin/env tclsh
+# Type out the waveforms of the fit tests
+
+set here [file dirname [file normalize [info script]]]
+
+# Piecewise-linear value of a list of time value pairs, flat outside it
+proc pwl {points at} {
+    set previous_time ""
+    foreach {time value} $points {
+        if {$at <= $time} {
+            if {$previous_time eq ""} { return $value }
+            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $previous_value
+}
+
+# Write columns as wrdata does with wr_singlescale and wr_vecnames
+proc wrdata {name names rows} {
+    set out [open [file join $::here $name] w]
+    puts $out [join [lmap vector $names { format %-23s $vector }] " "]
+    foreach row $rows {
+        puts $out [join [lmap value $row { format " %.8e" $value }] ""]
+    }
+    close $out
+    puts "fit_cases.tcl: wrote $name"
+}
+
+# Drop one column by name
+proc without {names rows drop} {
+    set index [lsearch -exact $names $drop]
+    list [lreplace $names $index $index] [lmap row $rows { lreplace $row $index $index }]
+}
+
+# Read path, in ns: CLK rises every 5 ns from 100 ns; the row 15 wordline
+# falls 1.0 ns after the edges at 110 and 120 ns and rises 1.0 ns later.
+# SE fires 0.5 ns after the fast fall and 2.0 ns after the low-power fall.
+# RBL0 falls at 0.2 V/ns and RREF at 0.1 V/ns from the fast fall, RBL0 to
+# 1.0 V, and its precharge restores it with a 10 fC triangle of current.
+set clock {}
+for {set edge 95.0} {$edge < 150.0} {set edge [expr {$edge + 5.0}]} {
+    lappend clock [expr {$edge - 0.05}] 0 [expr {$edge + 0.05}] 1.2 \
+        [expr {$edge + 2.45}] 1.2 [expr {$edge + 2.55}] 0
+}
+set path_waves [list \
+    v(clk) $clock \
+    v(xmac.rwlb15) {110.95 1.2 111.05 0 111.95 0 112.05 1.2 120.95 1.2 121.05 0 121.95 0 122.05 1.2} \
+    v(xmac.se) {111.45 0 111.55 1.2 113.0 1.2 113.1 0 122.95 0 123.05 1.2 124.0 1.2 124.1 0} \
+    v(xmac.rbl0) {111.0 1.2 112.0 1.0 113.0 1.2 121.0 1.2 122.0 1.0 123.0 1.2} \
+    v(xmac.rref) {111.0 1.2 113.0 1.0 114.0 1.2 121.0 1.2 123.0 1.0 124.0 1.2} \
+    v(xmac.xarr.sn_15_0) {100.0 1.10 120.0 0.90} \
+    v(xmac.xarr.sn_14_0) {100.0 0.0 120.0 0.2} \
+    i(vdds_rbl0) {112.0 0 112.5 -20e-6 113.0 0 122.0 0 122.5 -20e-6 123.0 0}]
+
+# Same path with the pulse ending at 112.0 ns before SE at 112.5 ns
+set late_se [dict replace $path_waves v(xmac.se) \
+    {112.45 0 112.55 1.2 113.0 1.2 113.1 0 122.95 0 123.05 1.2 124.0 1.2 124.1 0}]
+
+proc path_file {name waves} {
+    set rows {}
+    for {set step 0} {$step <= 500} {incr step} {
+        set ns [expr {105.0 + 0.05 * $step}]
+        set row [list [expr {$ns * 1e-9}]]
+        dict for {vector points} $waves { lappend row [pwl $points $ns] }
+        lappend rows $row
+    }
+    set names [concat time [dict keys $waves]]
+    wrdata $name $names $rows
+    return [list $names $rows]
+}
+
+lassign [path_file fit_path.dat $path_waves] names rows
+path_file fit_path_late_se.dat $late_se
+wrdata fit_path_no_restore.dat {*}[without $names $rows i(vdds_rbl0)]
+
+# Read disturb over 1010 ns: the pulsed '1' ends 20 mV under its twin, the
+# pulsed '0' 30 mV over its twin. VSNC carries 0.45 fC in its 0.1 V step from
+# 5 to 6 ns, with pulses before and after the window to catch a wrong one.
+set disturb_waves {
+    v(sn1p) {0 1.0 1010 0.98}
+    v(sn1h) {0 1.0 1010 1.0}
+    v(sn0p) {0 0.02 1010 0.05}
+    v(sn0h) {0 0.02 1010 0.02}
+    i(vsnc) {2.0 0 2.5 -1e-6 3.0 0 5.0 0 5.1 -0.5e-6 5.9 -0.5e-6 6.0 0 9.0 0 9.5 -1e-6 10.0 0}
+}
+set rows {}
+set times {}
+for {set step 0} {$step <= 240} {incr step} { lappend times [expr {0.05 * $step}] }
+foreach ns [concat $times {20 100 500 1000 1010}] {
+    set row [list [expr {$ns * 1e-9}]]
+    dict for {vector points} $disturb_waves { lappend row [pwl $points $ns] }
+    lappend rows $row
+}
+set names [concat time [dict keys $disturb_waves]]
+wrdata fit_disturb.dat $names $rows
+wrdata fit_disturb_no_hold.dat {*}[without $names $rows v(sn0h)]
+
+# Offsets of 16 amplifiers, (k - 7.5) mV + 0.25 mV for amplifier k, so their
+# sample sigma is sqrt(340 / 15) mV. Even amplifiers rise through zero, odd
+# ones fall, each with its own gain.
+set vdd 1.2
+set names {v-sweep}
+for {set amp 0} {$amp < 16} {incr amp} { lappend names "v(xsa$amp.out_bl)-v(xsa$amp.out_ref)" }
+set rows {}
+for {set step 0} {$step <= 160} {incr step} {
+    set rbl [expr {$vdd - 0.04 + 0.0005 * $step}]
+    set row [list $rbl]
+    for {set amp 0} {$amp < 16} {incr amp} {
+        set offset [expr {1e-3 * ($amp - 7.5) + 0.25e-3}]
+        set gain [expr {($amp % 2 ? -1 : 1) * (5.0 + $amp)}]
+        lappend row [expr {$gain * ($rbl - $vdd - $offset)}]
+    }
+    lappend rows $row
+}
+wrdata fit_offset.dat $names $rows
+wrdata fit_offset_fifteen.dat {*}[without $names $rows [lindex $names end]]
+
+# Storage cell curves from 0 to 1.2 V: read current 20 uA per volt, and
+# leakage of 2 pA at 27 C for a '0' and 5 pA for a '1', with slopes of 0.05
+# and 0.03 per degree. Each leakage is 100 times larger beyond 0.5 V on the
+# far side of its swing, so a wrong swing shows. The source currents come out
+# negative where the cell sinks from them.
+file mkdir [file join $here fit_cells]
+set levels {}
+for {set step 0} {$step <= 120} {incr step} { lappend levels [expr {0.01 * $step}] }
+wrdata [file join fit_cells read.dat] {v-sweep i(vrblr)} \
+    [lmap level $levels { list $level [expr {-20e-6 * $level}] }]
+foreach temperature {0 27 85} {
+    set zero [expr {2e-12 * exp(0.05 * ($temperature - 27))}]
+    set one [expr {5e-12 * exp(0.03 * ($temperature - 27))}]
+    wrdata [file join fit_cells zero_$temperature.dat] {v-sweep i(vsn0)} \
+        [lmap level $levels { list $level [expr {$zero * [pwl {0.5 1 0.51 100} $level]}] }]
+    wrdata [file join fit_cells one_$temperature.dat] {v-sweep i(vsn1)} \
+        [lmap level $levels { list $level [expr {-$one * [pwl {0.49 100 0.5 1} $level]}] }]
+}
