@@ -34,7 +34,7 @@ proc without {names rows drop} {
     list [lreplace $names $index $index] [lmap row $rows { lreplace $row $index $index }]
 }
 
-# Read path, in ns: CLK rises every 5 ns from 100 ns; the row 15 wordline
+# Read path from 105 to 130 ns: CLK rises every 5 ns, the row 15 wordline
 # falls 1.0 ns after the edges at 110 and 120 ns and rises 1.0 ns later.
 # SE fires 0.5 ns after the fast fall and 2.0 ns after the low-power fall.
 # RBL0 falls at 0.2 V/ns and RREF at 0.1 V/ns from the fast fall, RBL0 to
