@@ -7,11 +7,6 @@ set root [file normalize [file join [file dirname [info script]] .. ..]]
 set cases [file join $root tests cases model]
 source [file join $root tools bench model.tcl]
 
-# Cases that fail on a known fault of the fits run only when asked for, so the
-# suite stays green: FIT_KNOWN_FAULTS=1 make test-model
-testConstraint knownFault [info exists ::env(FIT_KNOWN_FAULTS)]
-set known_faults {fit-read-no-names fit-value-at-integers}
-
 proc case_path {name} {
     file join $::cases $name
 }
@@ -67,7 +62,7 @@ test fit-read-one-point {a single point fails} -body {
 
 # The reader takes a first line of numbers as the vector names, so a file
 # written without wr_vecnames loses its first point and is read on.
-test fit-read-no-names {a file without its line of vector names fails} -constraints knownFault -body {
+test fit-read-no-names {a file without its line of vector names fails} -body {
     wrdata_read [case_path fit_no_names.dat]
 } -returnCodes error -match glob -result {*}
 
@@ -103,7 +98,7 @@ test fit-value-at {values on both slopes, the top and the ends} -body {
 
 # Not reachable from the bench, whose samples and levels are all reals, but
 # value_at, crossing, integral and level_for truncate on integer samples.
-test fit-value-at-integers {integer samples interpolate as reals} -constraints knownFault -body {
+test fit-value-at-integers {integer samples interpolate as reals} -body {
     value_at {0 1 3 6 8 10} {0 0 1 1 0 0} 2
 } -result 0.5
 
@@ -315,13 +310,16 @@ proc trial {gain tau output latch output_delay} {
     dict create gain $gain tau $tau output $output latch $latch output_delay $output_delay
 }
 
-# Fast mode has its slower latch on RBL (tau 0.1 ns, swing 1 V) and low power
-# on RREF (tau 0.2 ns, swing 0.8 V); the other polarity is faster in both.
-proc sense_trials {swap} {
-    set fast_slow [list [trial 2.0 0.1 0.05 [expr {0.1 * log(20)}] 0.2] [trial 4.0 0.2 0.2 [expr {0.1 * log(5)}] 0.3]]
+# Fast mode has its slower latch on RBL (tau 0.1 ns from a swing of VDD,
+# 1.2 V, and a fixed 0.3 ns) and low power on RREF (tau 0.2 ns, swing 0.8 V,
+# the same fixed part, or 0.05 ns more, which the swing takes as 0.8 e^0.25);
+# the other polarity is faster in both.
+proc sense_trials {swap {lp_extra 0.0}} {
+    set fast_slow [list [trial 2.0 0.1 0.05 [expr {0.1 * log(24)}] 0.3] [trial 4.0 0.2 0.2 [expr {0.1 * log(6)}] 0.3]]
     set fast_quick [list [trial 6.0 0.3 0.05 [expr {0.05 * log(10)}] 0.1] [trial 8.0 0.4 0.2 [expr {0.05 * log(2.5)}] 0.1]]
     set lp_quick [list [trial 1.0 0.4 0.05 [expr {0.1 * log(10)}] 0.1] [trial 2.0 0.6 0.2 [expr {0.1 * log(2.5)}] 0.1]]
-    set lp_slow [list [trial 3.0 0.8 0.05 [expr {0.2 * log(16)}] 0.3] [trial 4.0 1.0 0.2 [expr {0.2 * log(4)}] 0.4]]
+    set lp_slow [list [trial 3.0 0.8 0.05 [expr {0.2 * log(16)}] [expr {0.3 + $lp_extra}]] \
+        [trial 4.0 1.0 0.2 [expr {0.2 * log(4)}] [expr {0.3 + $lp_extra}]]]
     if {$swap} {
         set fits [dict create fast,rbl $fast_quick fast,rref $fast_slow lp,rbl $lp_slow lp,rref $lp_quick]
     } else {
@@ -330,15 +328,19 @@ proc sense_trials {swap} {
     dict create loads {} fits $fits
 }
 
-set sense_expected {preamp_gain_fast 5.0000 preamp_tau_fast_ns 0.2500 latch_tau_fast_ns 0.1000 latch_swing_fast_mv 1000.0000 preamp_gain_lp 2.5000 preamp_tau_lp_ns 0.7000 latch_tau_lp_ns 0.2000 latch_swing_lp_mv 800.0000 output_delay_ns 0.3000}
+set sense_expected {preamp_gain_fast 5.0000 preamp_tau_fast_ns 0.2500 latch_tau_fast_ns 0.1000 latch_swing_fast_mv 1200.0000 output_delay_ns 0.3000 preamp_gain_lp 2.5000 preamp_tau_lp_ns 0.7000 latch_tau_lp_ns 0.2000 latch_swing_lp_mv 800.0000}
 
 test fit-sense-params {the slower polarity of each mode gives its latch} -body {
-    rounded [sense_params [sense_trials 0]]
+    rounded [sense_params [sense_trials 0] 1.2]
 } -result $sense_expected
 
 test fit-sense-params-swapped {the slower polarity is found on either line} -body {
-    rounded [sense_params [sense_trials 1]]
+    rounded [sense_params [sense_trials 1] 1.2]
 } -result $sense_expected
+
+test fit-sense-params-lp-fixed {a longer fixed part in low power widens its swing} -body {
+    dict get [sense_params [sense_trials 0 0.05] 1.2] latch_swing_lp_mv
+} -match glob -result [format %.6g* [expr {800 * exp(0.25)}]]
 
 # Cell curves: 20 uA per volt read current, leakage 2 pA and 5 pA at 27 C
 test fit-cell-curves {currents come out positive where the cell sinks them} -body {
@@ -378,7 +380,15 @@ test fit-leakage-params {each state's leakage over its own swing} -body {
     rounded [leakage_params [cell_curves [case_path fit_cells]] $params]
 } -result {leak_zero_pa 2.0000 leak_zero_slope_per_c 0.0500 leak_one_pa 5.0000 leak_one_slope_per_c 0.0300}
 
-# List the cases held back
-if {![testConstraint knownFault]} {
-    puts "fit.test: known faults not run: [join $known_faults {, }]"
-}
+# A '1' pushed up by tunnelling at three of five temperatures is held
+test fit-leakage-held-one {a state that droops at two temperatures only is held} -body {
+    set levels {0.0 0.5 1.0}
+    set curves [dict create levels $levels]
+    foreach temperature {0 27 45 65 85} {
+        dict set curves zero_$temperature [lrepeat 3 [expr {1e-12 * exp(0.05 * ($temperature - 27))}]]
+        set one [expr {$temperature > 50 ? 3e-12 : -1e-13}]
+        dict set curves one_$temperature [lrepeat 3 $one]
+    }
+    set params {written_zero_v 0.0 fail_zero_v 0.5 fail_one_v 0.5 written_one_v 1.0}
+    rounded [leakage_params $curves $params]
+} -result {leak_zero_pa 1.0000 leak_zero_slope_per_c 0.0500 leak_one_pa 0.0000 leak_one_slope_per_c 0.0000}

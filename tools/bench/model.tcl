@@ -440,8 +440,8 @@ proc cell_subcircuit {} {
 }
 
 # Leakage into a held '0' and out of a held '1', and the read current, against
-# the storage level, at 0, 27 and 85 C
-set temperatures {0 27 85}
+# the storage level, from 0 to 85 C
+set temperatures {0 27 45 65 85}
 proc cell_dc_deck {dir} {
     set lines [header "storage cell leakage and read current"]
     lappend lines {*}[cell_subcircuit] \
@@ -532,23 +532,31 @@ proc fail_levels {curves params sigma} {
 }
 
 # Leakage of each state over its swing, fitted against temperature
+# Gate tunnelling from RWLB and RBL at VDD pushes every storage node up, so a
+# stored '1' whose write device leaks less than that never droops to its fail
+# level. Such a temperature gives no current, and a state that droops at
+# fewer than three of the temperatures is taken as held (no leakage).
 proc leakage_params {curves params} {
     set levels [dict get $curves levels]
     set result [dict create]
     foreach {state from to} [list zero [dict get $params written_zero_v] [dict get $params fail_zero_v] \
             one [dict get $params fail_one_v] [dict get $params written_one_v]] {
+        set drooping {}
         set currents {}
         foreach temperature $::temperatures {
             set curve [dict get $curves ${state}_$temperature]
-            set swing {}
-            set values {}
-            foreach level [swing_levels $from $to] {
-                lappend swing $level
-                lappend values [value_at $levels $curve $level]
-            }
-            lappend currents [effective_current $swing $values]
+            set values [lmap level [swing_levels $from $to] { value_at $levels $curve $level }]
+            if {[tcl::mathfunc::min {*}$values] <= 0} { continue }
+            lappend drooping $temperature
+            lappend currents [effective_current [swing_levels $from $to] $values]
         }
-        set fit [leakage_fit $::temperatures $currents]
+        if {[llength $drooping] < 3} {
+            puts stderr "model.tcl: a stored $state moves towards its fail level at [llength $drooping] of [llength $::temperatures] temperatures, taken as held"
+            dict set result leak_${state}_pa 0.0
+            dict set result leak_${state}_slope_per_c 0.0
+            continue
+        }
+        set fit [leakage_fit $drooping $currents]
         dict set result leak_${state}_pa [expr {1e12 * [dict get $fit current]}]
         dict set result leak_${state}_slope_per_c [dict get $fit slope]
     }

@@ -10,7 +10,7 @@ proc wrdata_read {path} {
     set channel [open $path r]
     set header [gets $channel]
     set names [regexp -all -inline {\S+} $header]
-    if {[llength $names] < 2} {
+    if {[llength $names] < 2 || [llength [lsearch -all -inline -regexp $names {^[-+.0-9]}]] > 0} {
         close $channel
         error "$path: no vector names in its first line"
     }
@@ -58,7 +58,7 @@ proc crossing {times values level direction from to} {
             set up [expr {$previous_value < $level && $value >= $level}]
             set down [expr {$previous_value > $level && $value <= $level}]
             if {($up && $direction ne "fall") || ($down && $direction ne "rise")} {
-                set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                set at [expr {$previous_time + double($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
                 if {$at >= $from && $at <= $to} { return $at }
             }
         }
@@ -78,7 +78,7 @@ proc value_at {times values at} {
     foreach time $times value $values {
         if {$time >= $at} {
             if {$time == $previous_time} { return $value }
-            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
+            return [expr {$previous_value + double($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
         }
         set previous_time $time
         set previous_value $value
@@ -98,7 +98,7 @@ proc integral {times values from to} {
             set start [expr {max($previous_time, $from)}]
             set stop [expr {min($time, $to)}]
             if {$stop > $start} {
-                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set slope [expr {double($value - $previous_value) / ($time - $previous_time)}]
                 set first [expr {$previous_value + $slope * ($start - $previous_time)}]
                 set last [expr {$previous_value + $slope * ($stop - $previous_time)}]
                 set sum [expr {$sum + 0.5 * ($first + $last) * ($stop - $start)}]
@@ -195,7 +195,7 @@ proc level_for {levels values target} {
     foreach a [lrange $levels 0 end-1] b [lrange $levels 1 end] \
             va [lrange $values 0 end-1] vb [lrange $values 1 end] {
         if {($va - $target) * ($vb - $target) <= 0 && $va != $vb} {
-            return [expr {$a + ($target - $va) * ($b - $a) / ($vb - $va)}]
+            return [expr {$a + double($target - $va) * ($b - $a) / ($vb - $va)}]
         }
     }
     error "the curve does not reach $target"

@@ -127,7 +127,7 @@ set levels {}
 for {set step 0} {$step <= 120} {incr step} { lappend levels [expr {0.01 * $step}] }
 wrdata [file join fit_cells read.dat] {v-sweep i(vrblr)} \
     [lmap level $levels { list $level [expr {-20e-6 * $level}] }]
-foreach temperature {0 27 85} {
+foreach temperature {0 27 45 65 85} {
     set zero [expr {2e-12 * exp(0.05 * ($temperature - 27))}]
     set one [expr {5e-12 * exp(0.03 * ($temperature - 27))}]
     wrdata [file join fit_cells zero_$temperature.dat] {v-sweep i(vsn0)} \
