@@ -9,15 +9,18 @@ if [ $# -ne 1 ]; then
     exit 2
 fi
 
-# Make the work folder outside the project
-mkdir -p "$1"
-work=$(cd "$1" && pwd)
+# Make the work folder outside the tracked tree
+# Only build/ is allowed inside the project, because git ignores it (signoff's run folders are there).
+work=$(realpath -m "$1")
 case "$work/" in
+    "$root"/build/*)
+        ;;
     "$root"/*)
-        echo "run.sh: $work is inside the project; give a folder outside it" >&2
+        echo "run.sh: $work is inside the project's tracked tree; give a folder outside it or under build/" >&2
         exit 2
         ;;
 esac
+mkdir -p "$work"
 : "${FLOW_HOME:?FLOW_HOME must point to OpenROAD-flow-scripts}"
 
 # Start from an empty folder
