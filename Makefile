@@ -11,6 +11,7 @@ include mk/layout.mk
 include mk/blocks.mk
 include mk/model.mk
 include mk/refresh.mk
+include mk/flow.mk
 
 .PHONY: all netlists sim read-disturb test test-meas check-netlists signoff
 
@@ -50,5 +51,5 @@ signoff: netlists layout
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 
-test: test-gmid test-meas check-netlists check-preamp layout-check
+test: test-gmid test-meas test-flow check-netlists check-preamp layout-check
 	$(MAKE) signoff
