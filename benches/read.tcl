@@ -41,6 +41,8 @@ foreach {name row data start stop_read lp} $measured {
 puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}
 set slow {}
+set fast_clock {}
+set slow_clock {}
 foreach {name row data start stop_read lp} $measured {
     set edge [expr {$data ? "rise" : "fall"}]
     set window "from=${start}n to=${stop_read}n"
@@ -48,7 +50,8 @@ foreach {name row data start stop_read lp} $measured {
     puts $out ".meas tran first_$name when v(dout0)={vdd/2} $edge=1 $window"
     puts $out ".meas tran last_$name when v(dout15)={vdd/2} $edge=1 $window"
     set access "(max(first_$name,last_$name)-rwl_$name)"
-    if {$lp} { lappend slow $access } else { lappend fast $access }
+    set clock "(max(first_$name,last_$name)-${start}e-9)"
+    if {$lp} { lappend slow $access; lappend slow_clock $clock } else { lappend fast $access; lappend fast_clock $clock }
 }
 proc worst {terms} {
     set expression [lindex $terms 0]
@@ -57,6 +60,9 @@ proc worst {terms} {
 }
 puts $out ".meas tran access_fast_ns param='1e9*[worst $fast]'"
 puts $out ".meas tran access_lp_ns param='1e9*[worst $slow]'"
+puts $out "\n* CLK at 50% to DOUT at 50%, for the datasheet"
+puts $out ".meas tran clk_to_dout_fast_ns param='1e9*[worst $fast_clock]'"
+puts $out ".meas tran clk_to_dout_lp_ns param='1e9*[worst $slow_clock]'"
 
 # RREF against a fresh '1' bitline, from the RWLB edge to SE of the first read
 lassign [lrange $measured 0 5] name row - start stop_read
@@ -80,6 +86,10 @@ puts $out "\n* energy of the same fast read, every supply"
 puts $out ".meas tran q_core integ i(vdd) from=${fast_start}n to=${fast_stop}n"
 puts $out ".meas tran q_wordline integ i(vpp) from=${fast_start}n to=${fast_stop}n"
 puts $out ".meas tran energy_fast_pj param='-1e12*(vdd*(q_core+q_fast)+vpp*q_wordline)'"
+puts $out "\n* energy of the first low-power read, for the datasheet"
+puts $out ".meas tran q_core_lp integ i(vdd) from=${lp_start}n to=${lp_stop}n"
+puts $out ".meas tran q_wordline_lp integ i(vpp) from=${lp_start}n to=${lp_stop}n"
+puts $out ".meas tran energy_lp_pj param='-1e12*(vdd*(q_core_lp+q_lp)+vpp*q_wordline_lp)'"
 
 puts $out "\n* The run skips the operating point: every node starts at zero with the"
 puts $out "* supplies, and the latches, the array and the bias start at their initial"
