@@ -43,8 +43,12 @@ proc bias_start {prefix} {
         ".ic v(${prefix}xbias.xcvbn.1)=$stimulus::vbn"]
 }
 
+# Mode lines of the amplifiers in each mode, as the control block drives them
+set default_levels {fast {tailf 1 lpq 0} lp {tailf 0 lpq 1}}
+
 # Sense amplifier and bias: input and control loads, preamp, latch
-proc sense_deck {dir} {
+proc sense_deck {dir {levels ""} {name sense}} {
+    if {$levels eq ""} { set levels $::default_levels }
     set vdd $::env(SIGNOFF_VDD)
     set tail {}; set fast {}; set lpq {}; set se {}; set rbl {}; set rref {}
     foreach line {tail fast lpq se} { set $line "0 0" }
@@ -56,9 +60,10 @@ proc sense_deck {dir} {
         set on [format %.3fn $start]; set on_end [format %.3fn [expr {$start + 0.1}]]
         set off [format %.3fn [expr {$start + 10.2}]]; set off_end [format %.3fn [expr {$start + 10.3}]]
         append tail " $on 0 $on_end $vdd $off $vdd $off_end 0"
-        if {$mode eq "fast"} {
+        if {[dict get $levels $mode tailf]} {
             append fast " $on 0 $on_end $vdd $off $vdd $off_end 0"
-        } else {
+        }
+        if {[dict get $levels $mode lpq]} {
             append lpq " $on 0 $on_end $vdd $off $vdd $off_end 0"
         }
         set fire [expr {$start + 8.0}]
@@ -84,9 +89,9 @@ proc sense_deck {dir} {
         {*}[bias_start ""] \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
-        "wrdata [file join $dir sense.dat] v(vbn) v(xsa.out_bl) v(xsa.out_ref) v(se) v(dout) v(xsa.set) v(xsa.reset) i(vtailen) i(vtailf) i(vlpq) i(vse) i(vrref)" \
+        "wrdata [file join $dir $name.dat] v(vbn) v(xsa.out_bl) v(xsa.out_ref) v(se) v(dout) v(xsa.set) v(xsa.reset) i(vtailen) i(vtailf) i(vlpq) i(vse) i(vrref)" \
         ".endc" ".end"
-    set deck [file join $dir sense.sp]
+    set deck [file join $dir $name.sp]
     write_deck $deck $lines
     return $deck
 }
@@ -280,11 +285,27 @@ proc path_deck {dir loads} {
     lappend lines \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
-        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0)" \
+        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0) v(xmac.tailf) v(xmac.lpq)" \
         ".endc" ".end"
     set deck [file join $dir path.sp]
     write_deck $deck $lines
     return $deck
+}
+
+# Levels of the fast-leg enable and the low-power select at SE in each mode
+proc path_levels {path vdd} {
+    set data [wrdata_read $path]
+    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set half [expr {$vdd / 2.0}]
+    set se [column $data v(xmac.se)]
+    set levels [dict create]
+    foreach {mode edge cycles} [list fast [expr {$::path_first + 2 * $::period}] 1 lp [expr {$::path_first + 4 * $::period}] 3] {
+        set fire [crossing $ns $se $half rise $edge [expr {$edge + $cycles * $::period}]]
+        foreach line {tailf lpq} {
+            dict set levels $mode $line [expr {[value_at $ns [column $data v(xmac.$line)] $fire] > $half}]
+        }
+    }
+    return $levels
 }
 
 # Timing, bitline and written levels from the path run
@@ -594,7 +615,16 @@ proc block_runs {dir} {
     puts stderr "model.tcl: read path block run"
     ngspice [path_deck $dir [dict get $sense loads]]
     set params [dict create temperature_c $::env(SIGNOFF_TEMP) vdd_v $vdd]
-    set params [dict merge $params [path_fit [file join $dir path.dat] $vdd] [sense_params $sense $vdd]]
+    set params [dict merge $params [path_fit [file join $dir path.dat] $vdd]]
+
+    # Rerun the amplifier with the mode lines as the control block drives them
+    set levels [path_levels [file join $dir path.dat] $vdd]
+    if {$levels ne $::default_levels} {
+        puts stderr "model.tcl: the control block drives the mode lines as $levels; amplifier run again with them"
+        ngspice [sense_deck $dir $levels sense_modes]
+        set sense [sense_fit [file join $dir sense_modes.dat] $vdd]
+    }
+    set params [dict merge $params [sense_params $sense $vdd]]
 
     puts stderr "model.tcl: offset block run with mismatch"
     ngspice [offset_deck $dir $vbn]
