@@ -155,7 +155,7 @@ module model_tb;
 
         // Hold a word shorter and longer than its retention
         retention_us = macro.retention_us(macro.temperature_c);
-        if (!(retention_us > 1.0 && retention_us < 1.0e6))
+        if (!(retention_us > 1.0 && retention_us < 1.0e9))
             $fatal(1, "model_tb: retention of %g us cannot be checked in simulation", retention_us);
         held_read(0.9 * retention_us, short_wrong, short_held_us);
         held_read(1.1 * retention_us, long_wrong, long_held_us);

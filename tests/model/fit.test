@@ -240,7 +240,7 @@ test fit-sigma {the sample sigma of a known set} -body {
 
 test fit-sigma-one {one value fails} -body {
     sigma {1.0}
-} -returnCodes error -result {a sigma needs two or more values}
+} -returnCodes error -result {a sigma needs two values or more, not 1}
 
 test fit-params-write {comments, then one name and value a line} -body {
     set path [file join [temporaryDirectory] fit_written.params]
@@ -291,15 +291,6 @@ test fit-disturb {loss per read of each state and the storage capacitance} -body
 test fit-disturb-no-hold {a disturb run without the held '0' fails} -body {
     disturb_fit [case_path fit_disturb_no_hold.dat]
 } -returnCodes error -match glob -result {no vector v(sn0h) among *}
-
-# Offsets of (k - 7.5) mV + 0.25 mV, half the amplifiers crossing each way
-test fit-offset-sigma {16 known offsets give sqrt(340 / 15) mV} -body {
-    format %.6f [expr {1e3 * [offset_sigma [case_path fit_offset.dat] 1.2]}]
-} -result [format %.6f [expr {sqrt(340.0 / 15)}]]
-
-test fit-offset-fifteen {15 amplifiers fail} -body {
-    offset_sigma [case_path fit_offset_fifteen.dat] 1.2
-} -returnCodes error -match glob -result {*fit_offset_fifteen.dat: 15 amplifiers, not 16}
 
 test fit-sense-no-vbn {a sense run without VBN fails} -body {
     sense_fit [case_path fit_path.dat] 1.2

@@ -2,10 +2,7 @@
 # Macro model testbench
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-source [file join $root tools bench stimulus.tcl]
-source [file join $root tools bench run.tcl]
-source [file join $root tools bench netlist.tcl]
-source [file join $root tools meas readlog.tcl]
+source [file join $root tools bench margin.tcl]
 source [file join $root tools model fit.tcl]
 source [file join $root tools model icarus.tcl]
 
@@ -285,7 +282,7 @@ proc path_deck {dir loads} {
     lappend lines \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
-        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0) v(xmac.tailf) v(xmac.lpq)" \
+        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0) v(xmac.tailf) v(xmac.lpq) v(xmac.tailen)" \
         ".endc" ".end"
     set deck [file join $dir path.sp]
     write_deck $deck $lines
@@ -359,9 +356,10 @@ proc path_fit {path vdd} {
 
 # Offset sigma of 16 amplifiers with mismatch, each mode
 # The sign-off runs this bench without samples, so its header loads the
-# corner's MOS sections without mismatch. This run loads their mismatch
-# sections in its place, with the header's fixed seed, and holds VBN at the
-# level that the bias settled to in the sense amplifier run.
+# corner's MOS sections without mismatch. The offset trials load their
+# mismatch sections in its place, with the header's fixed seed, and run the
+# trim search of the margin benches at the timing and common mode of the read
+# path run, with VBN held where the bias settled in the amplifier run.
 proc mismatch_header {path} {
     set channel [open $::env(SIGNOFF_HEADER) r]
     set text [read $channel]
@@ -381,43 +379,37 @@ proc mismatch_header {path} {
     write_deck $path $lines
 }
 
-proc offset_deck {dir vbn} {
-    set vdd $::env(SIGNOFF_VDD)
-    set header [file join $dir mismatch_header.spice]
-    mismatch_header $header
-    set lines [list "* sense amplifier offsets with mismatch" ".include $header" ".include $::env(SIGNOFF_NETLIST)" \
-        "VDD vdd 0 {vdd}" "VDDS vdds 0 {vdd}" "VVBN vbn 0 $vbn" \
-        "VTAILEN tailen 0 {vdd}" "VTAILF tailf 0 {vdd}" "VLPQ lpq 0 0" "VSE se 0 0" \
-        "VRBL rbl 0 {vdd}" "VRREF rref 0 {vdd}"]
-    set vectors {}
-    for {set amp 0} {$amp < 16} {incr amp} {
-        lappend lines "XSA$amp rbl rref vbn tailen tailf lpq se dout$amp vdds vdd 0 sense_amp"
-        lappend vectors "v(xsa$amp.out_bl)-v(xsa$amp.out_ref)"
+# Tail, line and SE times of each mode's read of ones, and the common mode at SE
+proc path_offset_timing {path vdd vbn} {
+    set data [wrdata_read $path]
+    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set half [expr {$vdd / 2.0}]
+    set result [dict create]
+    foreach {mode edge cycles} [list fast [expr {$::path_first + 2 * $::period}] 1 lp [expr {$::path_first + 4 * $::period}] 3] {
+        set stop [expr {$edge + $cycles * $::period}]
+        set tails [crossing $ns [column $data v(xmac.tailen)] $half rise $edge $stop]
+        set lines [crossing $ns [column $data v(xmac.rwlb15)] $half fall $edge $stop]
+        set fire [crossing $ns [column $data v(xmac.se)] $half rise $edge $stop]
+        set common [expr {([value_at $ns [column $data v(xmac.rbl0)] $fire] + [value_at $ns [column $data v(xmac.rref)] $fire]) / 2.0}]
+        set se [expr {$fire - $tails}]
+        dict set result timing $mode [dict create lines [expr {$lines - $tails}] se $se \
+            vbn [list -0.5 $vbn [expr {$se + 0.3}] $vbn]]
+        dict set result vcm_$mode $common
     }
-    set low [expr {$vdd - 0.04}]
-    set high [expr {$vdd + 0.04}]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
-        "dc vrbl $low $high 0.0005" "wrdata [file join $dir offset_fast.dat] $vectors" \
-        "alter vtailf dc=0" "alter vlpq dc=$vdd" \
-        "dc vrbl $low $high 0.0005" "wrdata [file join $dir offset_lp.dat] $vectors" \
-        ".endc" ".end"
-    set deck [file join $dir offset.sp]
-    write_deck $deck $lines
-    return $deck
+    return $result
 }
 
-# Offsets: the RBL level where each amplifier's outputs cross, less RREF
-proc offset_sigma {path vdd} {
-    set data [wrdata_read $path]
-    set sweep [column $data scale]
-    set offsets {}
-    foreach name [lrange [dict keys $data] 1 end] {
-        lappend offsets [expr {[crossing $sweep [dict get $data $name] 0.0 either [lindex $sweep 0] [lindex $sweep end]] - $vdd}]
+proc offset_sigma {dir timing} {
+    set header [file join $dir mismatch_header.spice]
+    mismatch_header $header
+    set saved $::env(SIGNOFF_HEADER)
+    set ::env(SIGNOFF_HEADER) $header
+    set status [catch {offsets $dir [dict get $timing vcm_fast] [dict get $timing vcm_lp] [dict get $timing timing]} found]
+    set ::env(SIGNOFF_HEADER) $saved
+    if {$status} {
+        error $found
     }
-    if {[llength $offsets] != 16} {
-        error "$path: [llength $offsets] amplifiers, not 16"
-    }
-    return [sigma $offsets]
+    return [expr {max([dict get $found sigma_fast], [dict get $found sigma_lp])}]
 }
 
 # One storage cell as extracted
@@ -626,9 +618,8 @@ proc block_runs {dir} {
     }
     set params [dict merge $params [sense_params $sense $vdd]]
 
-    puts stderr "model.tcl: offset block run with mismatch"
-    ngspice [offset_deck $dir $vbn]
-    set sigma [expr {max([offset_sigma [file join $dir offset_fast.dat] $vdd], [offset_sigma [file join $dir offset_lp.dat] $vdd])}]
+    puts stderr "model.tcl: offset trials with mismatch"
+    set sigma [offset_sigma $dir [path_offset_timing [file join $dir path.dat] $vdd $vbn]]
 
     puts stderr "model.tcl: storage cell block runs"
     ngspice [cell_dc_deck $dir]

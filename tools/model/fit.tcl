@@ -201,18 +201,6 @@ proc level_for {levels values target} {
     error "the curve does not reach $target"
 }
 
-# Sample standard deviation
-proc sigma {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        error "a sigma needs two or more values"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
-    return [expr {sqrt($sum / ($count - 1))}]
-}
-
 # Write a parameter file: a header of comment lines, then name value pairs
 proc params_write {path comments params} {
     set channel [open $path w]

@@ -97,26 +97,6 @@ set names [concat time [dict keys $disturb_waves]]
 wrdata fit_disturb.dat $names $rows
 wrdata fit_disturb_no_hold.dat {*}[without $names $rows v(sn0h)]
 
-# Offsets of 16 amplifiers, (k - 7.5) mV + 0.25 mV for amplifier k, so their
-# sample sigma is sqrt(340 / 15) mV. Even amplifiers rise through zero, odd
-# ones fall, each with its own gain.
-set vdd 1.2
-set names {v-sweep}
-for {set amp 0} {$amp < 16} {incr amp} { lappend names "v(xsa$amp.out_bl)-v(xsa$amp.out_ref)" }
-set rows {}
-for {set step 0} {$step <= 160} {incr step} {
-    set rbl [expr {$vdd - 0.04 + 0.0005 * $step}]
-    set row [list $rbl]
-    for {set amp 0} {$amp < 16} {incr amp} {
-        set offset [expr {1e-3 * ($amp - 7.5) + 0.25e-3}]
-        set gain [expr {($amp % 2 ? -1 : 1) * (5.0 + $amp)}]
-        lappend row [expr {$gain * ($rbl - $vdd - $offset)}]
-    }
-    lappend rows $row
-}
-wrdata fit_offset.dat $names $rows
-wrdata fit_offset_fifteen.dat {*}[without $names $rows [lindex $names end]]
-
 # Storage cell curves from 0 to 1.2 V: read current 20 uA per volt, and
 # leakage of 2 pA at 27 C for a '0' and 5 pA for a '1', with slopes of 0.05
 # and 0.03 per degree. Each leakage is 100 times larger beyond 0.5 V on the
