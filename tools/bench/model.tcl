@@ -289,6 +289,19 @@ proc path_deck {dir loads} {
     return $deck
 }
 
+# Fall of a '1' bitline over the whole read pulse of the fast read
+proc path_swing {path vdd} {
+    set data [wrdata_read $path]
+    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set half [expr {$vdd / 2.0}]
+    set wordline [column $data v(xmac.rwlb15)]
+    set edge [expr {$::path_first + 2 * $::period}]
+    set fall [crossing $ns $wordline $half fall $edge [expr {$edge + $::period}]]
+    set rise [crossing $ns $wordline $half rise $fall [expr {$edge + $::period}]]
+    set rbl [column $data v(xmac.rbl0)]
+    return [expr {[value_at $ns $rbl $fall] - [value_at $ns $rbl $rise]}]
+}
+
 # Levels of the fast-leg enable and the low-power select at SE in each mode
 proc path_levels {path vdd} {
     set data [wrdata_read $path]
@@ -476,23 +489,27 @@ proc cell_dc_deck {dir} {
 }
 
 # Read disturb and storage capacitance at the corner's temperature
-# Each pulsed cell's row is read every 5 ns for 200 reads with RBL at VDD; its
-# twin holds through the same time, so the difference is the loss to the reads.
+# Each pulsed cell's row is read every 5 ns for 200 reads; its twin holds
+# through the same time, so the difference is the loss to the reads. A '1'
+# pulls its RBL down through the pulse by the swing of the read path run, and
+# a '0' leaves its RBL at VDD. The loss is microvolts a read, so the run is
+# held to tighter tolerances than the header's.
 set disturb_reads 200
-proc cell_tran_deck {dir pulse one zero} {
+proc cell_tran_deck {dir pulse swing one zero} {
     set vdd $::env(SIGNOFF_VDD)
     set stop [expr {$::disturb_reads * $::period + 10}]
     set lines [header "storage cell read disturb and capacitance"]
     lappend lines {*}[cell_subcircuit] \
         "VHIGH high 0 {vdd}" \
         [format "VPULSE pulsed 0 pulse({vdd} 0 5n 50p 50p %.4gn 5n %d)" [expr {$pulse - 0.05}] $::disturb_reads] \
-        "XONEP sn1p 0 0 high pulsed 0 model_cell" "XONEH sn1h 0 0 high high 0 model_cell" \
+        [format "VRBLP rblp 0 pulse({vdd} {vdd-%.4g} 5n %.4gn 1n 0 5n %d)" $swing $pulse $::disturb_reads] \
+        "XONEP sn1p 0 0 rblp pulsed 0 model_cell" "XONEH sn1h 0 0 high high 0 model_cell" \
         "XZEROP sn0p 0 high high pulsed 0 model_cell" "XZEROH sn0h 0 high high high 0 model_cell" \
         "XCAP snc 0 0 high high 0 model_cell" "VSNC snc 0 pwl(0 0.5 5n 0.5 6n 0.6)" \
         ".ic v(sn1p)=$one v(sn1h)=$one v(sn0p)=$zero v(sn0h)=$zero" \
         ".ic v(xonep.$::cell_capacitor.1)=$one v(xoneh.$::cell_capacitor.1)=$one" \
         ".ic v(xzerop.$::cell_capacitor.1)=$zero v(xzeroh.$::cell_capacitor.1)=$zero" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 reltol=1e-5 vntol=1e-8 abstol=1e-14" \
         "tran 10p ${stop}n 0 1n uic" \
         "wrdata [file join $dir disturb.dat] v(sn1p) v(sn1h) v(sn0p) v(sn0h) i(vsnc)" \
         ".endc" ".end"
@@ -624,7 +641,8 @@ proc block_runs {dir} {
     puts stderr "model.tcl: storage cell block runs"
     ngspice [cell_dc_deck $dir]
     set curves [cell_curves $dir]
-    ngspice [cell_tran_deck $dir [dict get $params pulse_ns] [dict get $params written_one_v] [dict get $params written_zero_v]]
+    ngspice [cell_tran_deck $dir [dict get $params pulse_ns] [path_swing [file join $dir path.dat] $vdd] \
+        [dict get $params written_one_v] [dict get $params written_zero_v]]
     set params [dict merge $params [disturb_fit [file join $dir disturb.dat]] [fail_levels $curves $params $sigma]]
     set params [dict merge $params [leakage_params $curves $params]]
 
