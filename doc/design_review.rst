@@ -226,9 +226,49 @@ on the pending list.
        comes to about 56 minutes. The 60 minutes and 400 CPU minutes were not
        measured, and the row is listed.
      - the CI time of each landing (README's cost table).
+   * - R18
+     - A row read on every cycle at fast_hot loses charge by channel
+       tunnelling in its read device, and nothing bounded the reads of a row
+       between refreshes.
+     - major
+     - The read-disturb bench measures the loss per read at fast_hot, the
+       model carries a loss per read from its own cell run, and the
+       controller refreshes a row at its 256th read since its last restore.
+     - make read-disturb (7.4 uV a read for a '1' at fast_hot); the model
+       bench's cell run (10.4 uV a read at fast_hot); refresh_bench's case
+       that reads one row on every cycle between its refreshes.
+   * - R19
+     - Refreshes triggered one refresh ahead of a deadline bunch up: 16
+       writes on consecutive cycles and back-to-back low-power reads leave
+       the last row restored about 20.15 us after its write.
+     - major
+     - A row falls due at 3,900 cycles, early enough for all 16 rows behind
+       a low-power read (50 cycles). With the trigger set one refresh ahead
+       by hand, the same case gave 20.16 us.
+     - refresh_interval (19.665 us) and the case with all 16 deadlines
+       together in refresh_bench.
+   * - R20
+     - CLK to DOUT is 3.7 to 3.9 ns at slow_cold, and DOUT is unknown after
+       reset, so a write-back cannot take DIN from DOUT in the next cycle.
+     - major
+     - The controller takes DOUT into its DIN register on the edge after the
+       read and writes it back on the edge after that. The flow constrains
+       DOUT with a 3.9 ns input delay.
+     - refresh_reset (0 unknown outputs), refresh_bench, refresh_setup and
+       refresh_hold.
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the
 offset trim search runs at the common mode the macro has at SE, and the write
 level is checked at the crossings of 1.32 V with VPP 3.0 V, hot and cold
 (column deck, 3.5 to 3.9 mV short of VDD against 50 mV, doc/crossings.md).
+
+Lesser points on the model and the controller. The read-disturb loss per
+read is about 0.1 aC, not fC (the model carries it in microvolts a read of
+the storage level). A circuit fault that the model's own rows judge is not
+caught, because the model takes its parameters from the same faulty blocks,
+so the second planted circuit fault, lp_select_polarity, is judged by
+lp_current, and the model's low-power access is recorded beside it in the
+README. Retention against temperature comes from a sweep of the storage cell
+at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
+the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.9 ns).

@@ -392,3 +392,52 @@ waveforms of a read at tt after the last circuit change: RWLB returns
 low-power read. Cause: the RTBL capacitor was kept when the array was
 extracted, because RTBL's own wire matched its estimate, while the bitline it
 must track became a quarter lighter. No fix yet; it is on the pending list.
+
+## Model bench
+
+**The latch fit gave a time constant of 24 ps and a swing of 1,100 V.** Seen
+in the first model run at tt. Cause: the delay from SE to DOUT holds a fixed
+part (the latch tail turning on and the output latch) beside the
+regeneration, and a two-point fit of tau ln(swing / v) put that part into the
+swing. Fix: the fast latch's swing is taken as VDD, the fixed part of fast
+mode becomes output_delay_ns, and the low-power swing takes the rest of its
+own fixed part.
+
+**The latch delay grew with its input.** Seen in the same run: 0.42 ns at
+39 mV and 0.49 ns at 150 mV. Cause: the two trials had opposite DOUT edges,
+and DOUT falls about 0.11 ns slower than it rises. Fix: both polarities are
+run at both steps, and the latch is fitted on the slower polarity, as the
+access row takes the worse DOUT edge.
+
+**The leakage fit failed on a negative current.** Seen in the model run at
+tt. Cause: at tt a stored '1' gains charge by gate tunnelling from RWLB and
+RBL at VDD faster than its write device loses it, so its net leakage is zero
+or negative over part of its swing, and currents of a few femtoamps sit at
+the resolution of the DC solution (about 2 fA, which tighter tolerances did
+not change). Fix: a state that moves towards its fail level at fewer than
+three of the five temperatures is taken as held, and the run says so.
+
+**A written '0' lay below the cell's sweep.** Seen in the same run: the
+written '0' is -63 mV at tt, where WWL falling couples the node below ground,
+and the leakage sweep started at 0 V. Fix: the cell's sweeps start at
+-0.1 V.
+
+**The static offset of the preamp gave a sigma of 3 mV.** Seen in the first
+runs, where the model took the six-sigma signal from a DC sweep of 16
+mismatched preamps. Cause: the latch's own offset and the preamp's settling
+at SE were left out, so the fail levels came out optimistic against the
+8 to 11 mV that the margin benches' trim search gives. Fix: the model bench
+runs the margin benches' trim search on 16 amplifiers with the corner's
+mismatch sections, at the timing and common mode of its read path run.
+
+**The model's read disturb of a '1' came out negative.** Seen in the five
+corner run: -6.3 uV a read at fast_hot. Cause: the cell run held RBL at VDD
+through the read, and the header's tolerance (1 mV on a 1.3 V node) was as
+large as the whole change over 200 reads. Fix: the pulsed cell's RBL falls
+through the pulse by the swing of the read path run, and the run is held to
+a relative tolerance of 1e-5, which gives 10.4 uV a read at fast_hot.
+
+**The model testbench refused the retention at slow_cold.** Seen in the same
+run: 1.35 s at 0 C, where the testbench accepted up to 1 s. Fix: the hold
+check runs up to 1,000 s of simulated time, which costs nothing with the
+clock stopped.
