@@ -12,6 +12,7 @@ include mk/blocks.mk
 include mk/model.mk
 include mk/refresh.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 .PHONY: all netlists sim read-disturb test test-meas check-netlists signoff
 

@@ -10,18 +10,18 @@ set period 5.0
 
 # Sense amplifier trials: mode, line stepped, step (V)
 # A '1' steps RBL down and a '0' steps RREF down, so DOUT moves on every
-# trial. The two steps of each polarity differ by four, so the latch fit spans
-# a decade of preamp output; the polarities are fitted apart because the
-# output latch falls slower than it rises.
+# trial. The steps bracket the signals that the macro has at SE (about 0.1 V
+# in fast mode and 0.23 V in low-power mode at tt), and the polarities are
+# fitted apart because the output latch falls slower than it rises.
 set trials {
-    fast rbl 0.02
-    fast rref 0.02
-    fast rbl 0.08
-    fast rref 0.08
-    lp rbl 0.02
-    lp rref 0.02
-    lp rbl 0.08
-    lp rref 0.08
+    fast rbl 0.1
+    fast rref 0.1
+    fast rbl 0.25
+    fast rref 0.25
+    lp rbl 0.1
+    lp rref 0.1
+    lp rbl 0.25
+    lp rref 0.25
 }
 set trial_start 600.0
 set trial_spacing 20.0
@@ -116,7 +116,7 @@ proc sense_fit {path vdd} {
     }
     set step_at [expr {$first + 3 * $::trial_spacing + 2.0}]
     set charge [integral $time [column $data i(vrref)] [expr {($step_at - 0.1) * 1e-9}] [expr {($step_at + 2.0) * 1e-9}]]
-    dict set loads input [expr {$charge / 0.08}]
+    dict set loads input [expr {$charge / [lindex $::trials 11]}]
 
     # Preamp step response and latch delays of each trial
     set fits [dict create]
