@@ -38,7 +38,7 @@ read-disturb: netlists layout
 # Run the measurement script tests
 test-meas:
 	$(TCLSH) tests/cases/meas_cases.tcl
-	$(TCLSH) tests/meas/all.tcl
+	$(TCLSH) tests/suite.tcl meas
 
 # Fail where a committed generated file differs from its generator's output
 check-netlists: netlists

@@ -13,7 +13,7 @@ block:
 
 # Run the runner tests, no simulator needed
 test-blocks:
-	$(TCLSH) tests/blocks/all.tcl
+	$(TCLSH) tests/suite.tcl blocks
 
 test: test-blocks
 

@@ -11,4 +11,4 @@ flow:
 
 # Run the report reading tests, no flow needed
 test-flow:
-	$(TCLSH) tests/flow/all.tcl
+	$(TCLSH) tests/suite.tcl flow

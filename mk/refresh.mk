@@ -10,6 +10,6 @@ refresh-sim:
 
 # Run the figure and runner tests, no simulator needed
 test-refresh:
-	$(TCLSH) tests/refresh/all.tcl
+	$(TCLSH) tests/suite.tcl refresh
 
 test: test-refresh

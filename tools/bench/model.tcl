@@ -26,6 +26,13 @@ set trials {
 set trial_start 600.0
 set trial_spacing 20.0
 
+# Read a waveform file and add its time in ns
+proc waves_ns {path} {
+    set data [wrdata_read $path]
+    dict set data ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    return $data
+}
+
 proc ramped {name node} {
     return "V$name $node 0 pwl([stimulus::ramp 0 1 {vdd}])"
 }
@@ -95,9 +102,9 @@ proc sense_deck {dir {levels ""} {name sense}} {
 
 # Fit the sense amplifier's loads and its preamp and latch in each mode
 proc sense_fit {path vdd} {
-    set data [wrdata_read $path]
+    set data [waves_ns $path]
     set time [column $data scale]
-    set ns [lmap t $time { expr {$t * 1e9} }]
+    set ns [dict get $data ns]
     vbn_flat $ns [column $data v(vbn)] $::trial_start
 
     set difference [lmap a [column $data v(xsa.out_bl)] b [column $data v(xsa.out_ref)] { expr {$a - $b} }]
@@ -291,8 +298,8 @@ proc path_deck {dir loads} {
 
 # Fall of a '1' bitline over the whole read pulse of the fast read
 proc path_swing {path vdd} {
-    set data [wrdata_read $path]
-    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set data [waves_ns $path]
+    set ns [dict get $data ns]
     set half [expr {$vdd / 2.0}]
     set wordline [column $data v(xmac.rwlb15)]
     set edge [expr {$::path_first + 2 * $::period}]
@@ -304,8 +311,8 @@ proc path_swing {path vdd} {
 
 # Levels of the fast-leg enable and the low-power select at SE in each mode
 proc path_levels {path vdd} {
-    set data [wrdata_read $path]
-    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set data [waves_ns $path]
+    set ns [dict get $data ns]
     set half [expr {$vdd / 2.0}]
     set se [column $data v(xmac.se)]
     set levels [dict create]
@@ -320,8 +327,8 @@ proc path_levels {path vdd} {
 
 # Timing, bitline and written levels from the path run
 proc path_fit {path vdd} {
-    set data [wrdata_read $path]
-    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set data [waves_ns $path]
+    set ns [dict get $data ns]
     set half [expr {$vdd / 2.0}]
     set wordline [column $data v(xmac.rwlb15)]
     set se [column $data v(xmac.se)]
@@ -394,8 +401,8 @@ proc mismatch_header {path} {
 
 # Tail, line and SE times of each mode's read of ones, and the common mode at SE
 proc path_offset_timing {path vdd vbn} {
-    set data [wrdata_read $path]
-    set ns [lmap t [column $data scale] { expr {$t * 1e9} }]
+    set data [waves_ns $path]
+    set ns [dict get $data ns]
     set half [expr {$vdd / 2.0}]
     set result [dict create]
     foreach {mode edge cycles} [list fast [expr {$::path_first + 2 * $::period}] 1 lp [expr {$::path_first + 4 * $::period}] 3] {
@@ -505,7 +512,7 @@ proc cell_tran_deck {dir pulse swing one zero} {
         [format "VRBLP rblp 0 pulse({vdd} {vdd-%.4g} 5n %.4gn 1n 0 5n %d)" $swing $pulse $::disturb_reads] \
         "XONEP sn1p 0 0 rblp pulsed 0 model_cell" "XONEH sn1h 0 0 high high 0 model_cell" \
         "XZEROP sn0p 0 high high pulsed 0 model_cell" "XZEROH sn0h 0 high high high 0 model_cell" \
-        "XCAP snc 0 0 high high 0 model_cell" "VSNC snc 0 pwl(0 0.5 5n 0.5 6n 0.6)" \
+        "XCAP snc 0 0 high high 0 model_cell" "VSNC snc_s 0 pwl(0 0.5 5n 0.5 6n 0.6)" "RSNC snc_s snc 1k" \
         ".ic v(sn1p)=$one v(sn1h)=$one v(sn0p)=$zero v(sn0h)=$zero" \
         ".ic v(xonep.$::cell_capacitor.1)=$one v(xoneh.$::cell_capacitor.1)=$one" \
         ".ic v(xzerop.$::cell_capacitor.1)=$zero v(xzeroh.$::cell_capacitor.1)=$zero" \
