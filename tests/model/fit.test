@@ -284,13 +284,33 @@ test fit-path-no-restore {a path run without the restore current fails} -body {
 
 # Disturb: 20 mV lost by the '1' and 30 mV gained by the '0' over 200 reads,
 # and 0.45 fC for VSNC's 0.1 V step
-test fit-disturb {loss per read of each state and the storage capacitance} -body {
-    rounded [disturb_fit [case_path fit_disturb.dat]]
-} -result {disturb_one_uv 100.0000 disturb_zero_uv 150.0000 storage_ff 4.5000}
+test fit-capacitance {charge of the 0.1 V step, not the pulses beside it} -body {
+    format %.4f [capacitance_fit [case_path fit_capacitance.dat]]
+} -result 4.5000
 
-test fit-disturb-no-hold {a disturb run without the held '0' fails} -body {
-    disturb_fit [case_path fit_disturb_no_hold.dat]
-} -returnCodes error -match glob -result {no vector v(sn0h) among *}
+test fit-capacitance-empty {a node that takes no charge fails} -body {
+    capacitance_fit [case_path fit_capacitance_empty.dat]
+} -returnCodes error -result {the storage node took no charge in its 0.1 V step}
+
+# 150 pA more in read than in hold for 0.6 ns on 9 fF is 10 uV a read
+test fit-disturb-per-read {extra current times pulse over capacitance} -body {
+    format %.4f [disturb_per_read 160e-12 10e-12 0.6 9.0]
+} -result 10.0000
+
+test fit-disturb-per-read-gain {a node that loses less in read than in hold gains} -body {
+    format %.4f [disturb_per_read 10e-12 160e-12 0.6 9.0]
+} -result -10.0000
+
+test fit-disturb-no-capacitance {a zero capacitance fails} -body {
+    disturb_per_read 1e-10 0 0.6 0
+} -returnCodes error -match glob -result {disturb needs a positive capacitance*}
+
+# Fast read of ones at 111 to 112 ns: the node falls from 0.99 to 0.98 V and
+# RBL0 from 1.2 to 1.0 V; read of zeros at 116 to 117 ns: the node rises from
+# 0.16 to 0.17 V with RBL0 at 1.2 V
+test fit-pulse-levels {mean levels over each read pulse} -body {
+    rounded [path_pulse_levels [case_path fit_path.dat] 1.2]
+} -result {one_storage 0.9850 one_bitline 1.1000 zero_storage 0.1650 zero_bitline 1.2000}
 
 test fit-sense-no-vbn {a sense run without VBN fails} -body {
     sense_fit [case_path fit_path.dat] 1.2

@@ -289,24 +289,28 @@ proc path_deck {dir loads} {
     lappend lines \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
-        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0) v(xmac.tailf) v(xmac.lpq) v(xmac.tailen)" \
+        "wrdata [file join $dir path.dat] v(clk) v(xmac.rwlb15) v(xmac.rwlb14) v(xmac.se) v(xmac.rbl0) v(xmac.rref) v(xmac.xarr.sn_15_0) v(xmac.xarr.sn_14_0) i(vdds_rbl0) v(xmac.tailf) v(xmac.lpq) v(xmac.tailen)" \
         ".endc" ".end"
     set deck [file join $dir path.sp]
     write_deck $deck $lines
     return $deck
 }
 
-# Fall of a '1' bitline over the whole read pulse of the fast read
-proc path_swing {path vdd} {
+# Storage level and RBL0 over the read pulse of the fast reads of ones and zeros
+proc path_pulse_levels {path vdd} {
     set data [waves_ns $path]
     set ns [dict get $data ns]
     set half [expr {$vdd / 2.0}]
-    set wordline [column $data v(xmac.rwlb15)]
-    set edge [expr {$::path_first + 2 * $::period}]
-    set fall [crossing $ns $wordline $half fall $edge [expr {$edge + $::period}]]
-    set rise [crossing $ns $wordline $half rise $fall [expr {$edge + $::period}]]
-    set rbl [column $data v(xmac.rbl0)]
-    return [expr {[value_at $ns $rbl $fall] - [value_at $ns $rbl $rise]}]
+    set levels [dict create]
+    foreach {state row edge} [list one 15 [expr {$::path_first + 2 * $::period}] zero 14 [expr {$::path_first + 3 * $::period}]] {
+        set wordline [column $data v(xmac.rwlb$row)]
+        set fall [crossing $ns $wordline $half fall $edge [expr {$edge + $::period}]]
+        set rise [crossing $ns $wordline $half rise $fall [expr {$edge + $::period}]]
+        foreach {name vector} [list storage v(xmac.xarr.sn_${row}_0) bitline v(xmac.rbl0)] {
+            dict set levels ${state}_$name [expr {[integral $ns [column $data $vector] $fall $rise] / ($rise - $fall)}]
+        }
+    }
+    return $levels
 }
 
 # Levels of the fast-leg enable and the low-power select at SE in each mode
@@ -475,14 +479,23 @@ proc cell_subcircuit {} {
 # Leakage into a held '0' and out of a held '1', and the read current, against
 # the storage level, from 0 to 85 C
 set temperatures {0 27 45 65 85}
-proc cell_dc_deck {dir} {
+proc cell_dc_deck {dir levels} {
     set lines [header "storage cell leakage and read current"]
     lappend lines {*}[cell_subcircuit] \
         "VHIGH high 0 {vdd}" \
         "XZERO sn0 0 high high high 0 model_cell" "VSN0 sn0 0 0" \
         "XONE sn1 0 0 high high 0 model_cell" "VSN1 sn1 0 0" \
-        "XREAD snr 0 0 rblr 0 0 model_cell" "VSNR snr 0 0" "VRBLR rblr 0 {vdd}" \
+        "XREAD snr 0 0 rblr 0 0 model_cell" "VSNR snr 0 0" "VRBLR rblr 0 {vdd}"
+    foreach {state name wbl} {one ONR 0 zero ZERORD high} {
+        set node [string tolower $name]
+        lappend lines "X$name sn_$node 0 $wbl rbl_$node 0 0 model_cell" \
+            [format "VSN_$name sn_$node 0 %.4f" [dict get $levels ${state}_storage]] \
+            [format "VRBL_$name rbl_$node 0 %.4f" [dict get $levels ${state}_bitline]]
+    }
+    lappend lines \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 reltol=1e-6" \
+        "op" "let read_one_current = i(vsn_onr)" "print read_one_current" \
+        "let read_zero_current = i(vsn_zerord)" "print read_zero_current" \
         "dc vsnr -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
     foreach temperature $::temperatures {
         lappend lines "option temp=$temperature" \
@@ -495,34 +508,33 @@ proc cell_dc_deck {dir} {
     return $deck
 }
 
-# Read disturb and storage capacitance at the corner's temperature
-# Each pulsed cell's row is read every 5 ns for 200 reads; its twin holds
-# through the same time, so the difference is the loss to the reads. A '1'
-# pulls its RBL down through the pulse by the swing of the read path run, and
-# a '0' leaves its RBL at VDD. The loss is microvolts a read, so the run is
-# held to tighter tolerances than the header's.
-set disturb_reads 200
-proc cell_tran_deck {dir pulse swing one zero} {
-    set vdd $::env(SIGNOFF_VDD)
-    set stop [expr {$::disturb_reads * $::period + 10}]
-    set lines [header "storage cell read disturb and capacitance"]
+# Storage node capacitance, from the charge of a 0.1 V step
+proc cell_tran_deck {dir} {
+    set lines [header "storage cell capacitance"]
     lappend lines {*}[cell_subcircuit] \
         "VHIGH high 0 {vdd}" \
-        [format "VPULSE pulsed 0 pulse({vdd} 0 5n 50p 50p %.4gn 5n %d)" [expr {$pulse - 0.05}] $::disturb_reads] \
-        [format "VRBLP rblp 0 pulse({vdd} {vdd-%.4g} 5n %.4gn 1n 0 5n %d)" $swing $pulse $::disturb_reads] \
-        "XONEP sn1p 0 0 rblp pulsed 0 model_cell" "XONEH sn1h 0 0 high high 0 model_cell" \
-        "XZEROP sn0p 0 high high pulsed 0 model_cell" "XZEROH sn0h 0 high high high 0 model_cell" \
         "XCAP snc 0 0 high high 0 model_cell" "VSNC snc_s 0 pwl(0 0.5 5n 0.5 6n 0.6)" "RSNC snc_s snc 1k" \
-        ".ic v(sn1p)=$one v(sn1h)=$one v(sn0p)=$zero v(sn0h)=$zero" \
-        ".ic v(xonep.$::cell_capacitor.1)=$one v(xoneh.$::cell_capacitor.1)=$one" \
-        ".ic v(xzerop.$::cell_capacitor.1)=$zero v(xzeroh.$::cell_capacitor.1)=$zero" \
-        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 reltol=1e-5 vntol=1e-8 abstol=1e-14" \
-        "tran 10p ${stop}n 0 1n uic" \
-        "wrdata [file join $dir disturb.dat] v(sn1p) v(sn1h) v(sn0p) v(sn0h) i(vsnc)" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
+        "tran 10p 10n 0 0.1n uic" \
+        "wrdata [file join $dir capacitance.dat] i(vsnc)" \
         ".endc" ".end"
     set deck [file join $dir cell_tran.sp]
     write_deck $deck $lines
     return $deck
+}
+
+# Read disturb: a node's loss while its row is read, above its loss in hold
+# The read device's channel tunnels while its row is read, about a hundred
+# picoamps, which is microvolts a read on the storage node: under the
+# tolerance of a transient on a floating node, and far under the charge that
+# the read edges couple in and back out. The cell is therefore held in DC at
+# the storage and RBL levels that the read path run has over the pulse, and
+# the extra current times the pulse over the capacitance is the loss a read.
+proc disturb_per_read {read_loss hold_loss pulse_ns storage_ff} {
+    if {$storage_ff <= 0 || $pulse_ns <= 0} {
+        error "disturb needs a positive capacitance and pulse: $storage_ff fF, $pulse_ns ns"
+    }
+    return [expr {1e6 * ($read_loss - $hold_loss) * $pulse_ns * 1e-9 / ($storage_ff * 1e-15)}]
 }
 
 # Read current and leakage of the cell against its storage level
@@ -539,17 +551,13 @@ proc cell_curves {dir} {
     return $curves
 }
 
-proc disturb_fit {path} {
+proc capacitance_fit {path} {
     set data [wrdata_read $path]
-    set time [column $data scale]
-    set end [lindex $time end]
-    set one [expr {[value_at $time [column $data v(sn1h)] $end] - [value_at $time [column $data v(sn1p)] $end]}]
-    set zero [expr {[value_at $time [column $data v(sn0p)] $end] - [value_at $time [column $data v(sn0h)] $end]}]
-    set charge [integral $time [column $data i(vsnc)] 4.9e-9 8e-9]
-    return [dict create \
-        disturb_one_uv [expr {1e6 * $one / $::disturb_reads}] \
-        disturb_zero_uv [expr {1e6 * $zero / $::disturb_reads}] \
-        storage_ff [expr {-1e15 * $charge / 0.1}]]
+    set capacitance [expr {-[integral [column $data scale] [column $data i(vsnc)] 4.9e-9 8e-9] / 0.1}]
+    if {$capacitance <= 0} {
+        error "the storage node took no charge in its 0.1 V step"
+    }
+    return [expr {1e15 * $capacitance}]
 }
 
 # Storage levels where the signal at SE falls to six offset sigmas
@@ -646,11 +654,22 @@ proc block_runs {dir} {
     set sigma [offset_sigma $dir [path_offset_timing [file join $dir path.dat] $vdd $vbn]]
 
     puts stderr "model.tcl: storage cell block runs"
-    ngspice [cell_dc_deck $dir]
+    set temperature $::env(SIGNOFF_TEMP)
+    if {$temperature ni $::temperatures} {
+        error "the corner's temperature $temperature C is not among the cell's temperatures"
+    }
+    set figures [ngspice [cell_dc_deck $dir [path_pulse_levels [file join $dir path.dat] $vdd]]]
     set curves [cell_curves $dir]
-    ngspice [cell_tran_deck $dir [dict get $params pulse_ns] [path_swing [file join $dir path.dat] $vdd] \
-        [dict get $params written_one_v] [dict get $params written_zero_v]]
-    set params [dict merge $params [disturb_fit [file join $dir disturb.dat]] [fail_levels $curves $params $sigma]]
+    ngspice [cell_tran_deck $dir]
+    set storage [capacitance_fit [file join $dir capacitance.dat]]
+    set levels [dict get $curves levels]
+    set pulse [dict get $params pulse_ns]
+    dict set params storage_ff $storage
+    dict set params disturb_one_uv [disturb_per_read [expr {-[figure $figures read_one_current]}] \
+        [value_at $levels [dict get $curves one_$temperature] [dict get $params written_one_v]] $pulse $storage]
+    dict set params disturb_zero_uv [disturb_per_read [figure $figures read_zero_current] \
+        [value_at $levels [dict get $curves zero_$temperature] [dict get $params written_zero_v]] $pulse $storage]
+    set params [dict merge $params [fail_levels $curves $params $sigma]]
     set params [dict merge $params [leakage_params $curves $params]]
 
     set ordered [dict create]

@@ -47,6 +47,7 @@ for {set edge 95.0} {$edge < 150.0} {set edge [expr {$edge + 5.0}]} {
 set path_waves [list \
     v(clk) $clock \
     v(xmac.rwlb15) {110.95 1.2 111.05 0 111.95 0 112.05 1.2 120.95 1.2 121.05 0 121.95 0 122.05 1.2} \
+    v(xmac.rwlb14) {115.95 1.2 116.05 0 116.95 0 117.05 1.2} \
     v(xmac.se) {111.45 0 111.55 1.2 113.0 1.2 113.1 0 122.95 0 123.05 1.2 124.0 1.2 124.1 0} \
     v(xmac.rbl0) {111.0 1.2 112.0 1.0 113.0 1.2 121.0 1.2 122.0 1.0 123.0 1.2} \
     v(xmac.rref) {111.0 1.2 113.0 1.0 114.0 1.2 121.0 1.2 123.0 1.0 124.0 1.2} \
@@ -75,27 +76,15 @@ lassign [path_file fit_path.dat $path_waves] names rows
 path_file fit_path_late_se.dat $late_se
 wrdata fit_path_no_restore.dat {*}[without $names $rows i(vdds_rbl0)]
 
-# Read disturb over 1010 ns: the pulsed '1' ends 20 mV under its twin, the
-# pulsed '0' 30 mV over its twin. VSNC carries 0.45 fC in its 0.1 V step from
-# 5 to 6 ns, with pulses before and after the window to catch a wrong one.
-set disturb_waves {
-    v(sn1p) {0 1.0 1010 0.98}
-    v(sn1h) {0 1.0 1010 1.0}
-    v(sn0p) {0 0.02 1010 0.05}
-    v(sn0h) {0 0.02 1010 0.02}
-    i(vsnc) {2.0 0 2.5 -1e-6 3.0 0 5.0 0 5.1 -0.5e-6 5.9 -0.5e-6 6.0 0 9.0 0 9.5 -1e-6 10.0 0}
-}
+# Storage capacitance: VSNC carries 0.45 fC in its 0.1 V step from 5 to
+# 6 ns, with pulses before and after the window to catch a wrong one.
 set rows {}
-set times {}
-for {set step 0} {$step <= 240} {incr step} { lappend times [expr {0.05 * $step}] }
-foreach ns [concat $times {20 100 500 1000 1010}] {
-    set row [list [expr {$ns * 1e-9}]]
-    dict for {vector points} $disturb_waves { lappend row [pwl $points $ns] }
-    lappend rows $row
+foreach ns {0 2.0 2.5 3.0 5.0 5.1 5.9 6.0 9.0 9.5 10.0} \
+        current {0 0 -1e-6 0 0 -0.5e-6 -0.5e-6 0 0 -1e-6 0} {
+    lappend rows [list [expr {$ns * 1e-9}] $current]
 }
-set names [concat time [dict keys $disturb_waves]]
-wrdata fit_disturb.dat $names $rows
-wrdata fit_disturb_no_hold.dat {*}[without $names $rows v(sn0h)]
+wrdata fit_capacitance.dat {time i(vsnc)} $rows
+wrdata fit_capacitance_empty.dat {time i(vsnc)} [lmap row $rows { list [lindex $row 0] 0 }]
 
 # Storage cell curves from 0 to 1.2 V: read current 20 uA per volt, and
 # leakage of 2 pA at 27 C for a '0' and 5 pA for a '1', with slopes of 0.05
