@@ -9,8 +9,9 @@ proc keep_params {source target run} {
     set text [read $channel]
     close $channel
     set lines [list \
-        "# Written by make model-params from the model bench's block runs at" \
-        "# fast_hot: $run. Edit nothing here; rerun make model-params."]
+        "# Kept by tools/model/keep_params.tcl (make model-params) from the model" \
+        "# bench's block runs at fast_hot: $run." \
+        "# Edit nothing here; rerun make model-params."]
     set channel [open $target w]
     puts $channel [join $lines \n]
     puts -nonewline $channel $text

@@ -31,7 +31,9 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 The array is drawn (layout/gc_array.tcl, 138.06 by 57.92 um, 7,996 um2) and
 every row runs on its extracted netlist, with capacitances only, under the
 schematic periphery: the other leaf blocks as transistors with estimated wire
-loads, in ngspice with the kit's models. The model is not built. Every macro
+loads, in ngspice with the kit's models. The real-number model, the refresh
+controller and the datasheet (doc/datasheet.md, for the macro's user) are
+described further below. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
@@ -73,6 +75,55 @@ on the commit of that run, 2026-12-26) lowers a stored '1' by 7.4 uV a read
 and raises a stored '0' by 8.8 uV a read beyond their leakage, about 30 and
 35 mV over 4,000 reads.
 
+## Model and refresh controller
+
+The real-number model (model/mesogc_model.sv) takes its parameters from block
+runs at each corner, which the model bench (tools/bench/model.tcl) makes
+through the sign-off's header and netlist, so the array in them is the
+extracted one. The blocks are the sense amplifier with the bias (preamp gain
+and settling, latch and output delays in each mode, from steps of 0.1 and
+0.25 V), the read path without the amplifiers (CLK to RWLB, the read pulse
+that RTBL ends, SE in each mode, the bitline's slew and capacitance, RREF's
+rate and the written levels), the margin benches' trim search on 16
+amplifiers with the corner's mismatch sections (the six-sigma signal), and
+one storage cell as extracted (its read current, its leakage at 0, 27, 45, 65
+and 85 C, its read disturb and its capacitance). The bench writes the
+parameter file, runs the model in Icarus for one read in each mode, runs the
+read bench's deck on the whole macro, and prints the difference over the
+transistor figure. A missing or garbled parameter file stops the model.
+
+MODEL_TABLE
+
+The refresh controller (rtl/refresh_controller.sv) sits between the user
+port and the macro. Each row keeps its age since its last restore and its
+count of reads; a row falls due at an age of 3,900 cycles or at its 256th
+read, and is then refreshed by a fast read, an edge on which DOUT is taken
+into the DIN register, and a write-back. While a row is due, the user port is
+stalled. A user write restores its row. With every row due at once behind a
+low-power read, the last row is restored 50 cycles after falling due, at
+19.75 us. The self-checking testbench (benches/refresh/refresh_tb.sv) runs
+the controller around the model with the committed fast_hot parameters
+(model/fast_hot.params, written by `make model-params`) under random traffic
+of both modes, one row read on every cycle, and all 16 deadlines together,
+and a reset test. flow/ takes the controller through the PDK's stock
+OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
+
+REFRESH_TABLE
+
+Four planted faults are patches under tests/faults/, each applied to a copy
+by the sign-off and caught by the row named. The model takes its parameters
+from the same faulty blocks, so the circuit fault that moves the model is
+judged by lp_current.
+
+| Fault | What it is | Caught by |
+|---|---|---|
+| swapped_reference | RBL0 and RREF swapped at column 0's amplifier | access_fast (no DOUT0 edge) |
+| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current FAULT_LP_CURRENT |
+| missing_node_via | the Via4 of the storage-node stack left out of the cell | gc_array LVS |
+| skipped_row_count | the controller's row loop one row short, so row 15 never falls due | refresh_interval |
+
+FAULT_MODEL_TEXT
+
 ## Running it
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Tcl 8.6 and the
@@ -100,9 +151,17 @@ part of `make test`:
 | `make sim-preamp` | simulates the input pair in the sense amplifier at every corner against the gm/ID program |
 | `make block BENCH=column CORNER=slow_cold` | one block deck of benches/blocks/ at one corner |
 | `make crossings` | every block deck at the crossings of doc/crossings.md |
+| `make model-params` | the model bench at fast_hot, kept as model/fast_hot.params for the refresh bench |
+| `make model-run MODEL_PARAMS=FILE` | the model testbench's figures for one parameter file |
+| `make refresh-sim` | the refresh controller's testbench around the model, into build/refresh |
+| `make flow FLOW_WORK=DIR` | the controller through the OpenROAD flow in DIR, about four minutes on two cores |
+| `make datasheet-plots` | the datasheet's plots from existing read and model runs (`make datasheet-venv` makes the Python environment with matplotlib) |
 
-`make test` runs `make layout-check` too. The layout needs Magic and a Python
-with the klayout module (`$PYTHON_EXE`).
+`make test` runs `make layout-check` too, and the tests of the model, the
+fits, the refresh bench's reader, the flow's report reader and the datasheet's
+readers. The layout needs Magic and a Python with the klayout module
+(`$PYTHON_EXE`), the model and the controller need Icarus Verilog, and the
+flow needs OpenROAD-flow-scripts in `$FLOW_HOME`.
 
 ## Ports
 
@@ -155,9 +214,15 @@ next edge's set-up.
 | tools/meas/ | the error count, share, settling and settled-start measurements |
 | tools/gmid/ | the gm/ID program that sizes the preamp input pair, and its direct simulation |
 | tools/layout/ | the latch-up and wide-metal rule scripts and the layout picture |
-| tests/ | tcltest and Python suites, their cases and the planted faults |
+| tools/model/ | the model's parameter fits, its Icarus runner and the script that keeps the fast_hot parameters |
+| tools/datasheet/ | the script that draws the datasheet's plots |
+| model/ | the real-number model, its testbench and the committed fast_hot parameters |
+| rtl/ | the refresh controller |
+| benches/refresh/ | the controller's self-checking testbench and its runner |
+| flow/ | the controller's OpenROAD flow, its constraints and the report reader |
+| tests/ | tcltest and Python suites (tests/suite.tcl runs a tcltest folder), their cases and the planted faults |
 | signoff/ | the two configurations, the locked limits and the pending list |
-| doc/ | the design review table, the design failures, the crossings, the read-energy attempts and the layout picture |
+| doc/ | the datasheet and its plots, the design review table, the design failures, the crossings, the read-energy attempts and the layout picture |
 
 ![gc_array layout](doc/gc_array_layout.png)
 

@@ -77,11 +77,36 @@ RETENTION_TEXT
 
 ## Function and margins
 
-MARGIN_TEXT
+A checkerboard and its inverse were written and read back without error in
+both modes at every corner, and the same four patterns at tt (extracted, 20
+runs, 0 bits in error). The read-bitline signal at SE is at least six sense
+offset sigmas: over 40 mismatch samples, the sigma of the offset over the
+worse signal of a word is 0.098 in fast mode and 0.069 in low-power mode at
+fast_hot, and 0.080 and 0.033 at slow_cold, against 1/6 (extracted). The
+worst fast-mode signal of a word at fast_hot was 114 to 140 mV for a '1' and
+110 to 128 mV for a '0'. The bias reference settles within 283 ns of a supply
+ramp at every corner (schematic, limit 1 us).
 
 ## Refresh controller
 
-CONTROLLER_TEXT
+The refresh controller (rtl/refresh_controller.sv) sits between your port and
+the macro and keeps every row within the refresh interval. It refreshes a row
+by a fast read, an edge on which DOUT is registered, and a write-back, when the
+row has gone 3,900 cycles without a restore or has been read 256 times, and
+stalls your port (user_stall) meanwhile. A write of yours restores its row.
+
+| Figure | Limit | Value | Source |
+|---|---|---|---|
+| failed checks in the testbench | 0 | REFRESH_FAILURES | model, Icarus |
+| outputs unknown after reset | 0 | REFRESH_UNKNOWN | Icarus |
+| longest time between restores of a row | 20 us | REFRESH_INTERVAL | model, Icarus |
+| setup slack, slow and fast corners, 5% derate | 0 ns or more | REFRESH_SETUP | routed, OpenROAD |
+| hold slack, slow and fast corners, 5% derate | 0 ns or more | REFRESH_HOLD | routed, OpenROAD |
+| clock period | 5 ns | 5 ns | OpenROAD |
+| violations after detailed routing | 0 | 0 | OpenROAD |
+
+The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
+41,200 um2 at 39% utilization, about five times the array.
 
 ## Layout
 
