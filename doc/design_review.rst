@@ -253,7 +253,8 @@ on the pending list.
      - major
      - The controller takes DOUT into its DIN register on the edge after the
        read and writes it back on the edge after that. The flow constrains
-       DOUT with a 3.9 ns input delay.
+       DOUT with a 3.91 ns input delay, from the 3.907 ns that the read
+       bench measures at slow_cold.
      - refresh_reset (0 unknown outputs), refresh_bench, refresh_setup and
        refresh_hold.
 
@@ -271,4 +272,4 @@ so the second planted circuit fault, lp_select_polarity, is judged by
 lp_current, and the model's low-power access is recorded beside it in the
 README. Retention against temperature comes from a sweep of the storage cell
 at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
-the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.9 ns).
+the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.907 ns at slow_cold).

@@ -7,6 +7,7 @@ MODEL_PARAMS ?=
 
 # Run the model tests, Icarus and tcltest only
 test-model:
+	$(TCLSH) tests/cases/model/fit_cases.tcl
 	$(TCLSH) tests/suite.tcl model
 
 # Print the model testbench figures for one parameter file: make model-run MODEL_PARAMS=FILE

@@ -92,7 +92,22 @@ parameter file, runs the model in Icarus for one read in each mode, runs the
 read bench's deck on the whole macro, and prints the difference over the
 transistor figure. A missing or garbled parameter file stops the model.
 
-MODEL_TABLE
+The figures below come from `signoff sim` of the model bench at every corner
+on commit be92bfb (2026-12-26). The transistor read is extracted, and the
+retention is the model's at the corner's own temperature.
+
+| Corner | Fast access, transistor | Model | Difference | Low-power access, transistor | Model | Difference | Model retention |
+|---|---|---|---|---|---|---|---|
+| tt | 0.936 ns | 0.925 ns | 1.13% | 2.264 ns | 2.238 ns | 1.14% | 166 ms at 27 C |
+| slow_cold | 1.414 ns | 1.385 ns | 2.06% | 3.354 ns | 3.305 ns | 1.46% | 1.26 s at 0 C |
+| fast_hot | 0.832 ns | 0.821 ns | 1.36% | 1.984 ns | 1.995 ns | 0.53% | 1.41 ms at 85 C |
+| sf_cold | 1.100 ns | 1.069 ns | 2.79% | 2.611 ns | 2.584 ns | 1.04% | 637 ms at 0 C |
+| fs_hot | 1.241 ns | 1.221 ns | 1.59% | 3.061 ns | 3.058 ns | 0.11% | 119 us at 85 C |
+
+model_fast and model_lp allow 10%. The six-sigma signal comes from offset
+sigmas of 5.6 mV (slow_cold) to 12.5 mV (fast_hot). At fast_hot the cell
+run puts the read disturb of a '1' at 10.2 uV a read and of a '0' at 2.4 uV,
+against 7.4 and 8.8 uV in `make read-disturb` on the whole macro.
 
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its
@@ -108,7 +123,16 @@ of both modes, one row read on every cycle, and all 16 deadlines together,
 and a reset test. flow/ takes the controller through the PDK's stock
 OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
 
-REFRESH_TABLE
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| refresh_bench, failed checks | 0 | 0 | `signoff sim` of refresh_rtl on commit 9095ddd |
+| refresh_reset, unknown outputs after reset | 0 | 0 | the same |
+| refresh_interval | 20 us | 19.665 us | the same |
+| refresh_setup, worst of slow and fast, 5% derate | 0 ns or more | 0.294 ns | `signoff sim` of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…" |
+| refresh_hold | 0 ns or more | 0.115 ns | the same |
+| refresh_derate | 5% or more | 5% | the same |
+| refresh_period | 5 ns at most | 5 ns | the same |
+| refresh_routed, violations after detailed routing | 0 | 0 | the same |
 
 Four planted faults are patches under tests/faults/, each applied to a copy
 by the sign-off and caught by the row named. The model takes its parameters
@@ -118,11 +142,15 @@ judged by lp_current.
 | Fault | What it is | Caught by |
 |---|---|---|
 | swapped_reference | RBL0 and RREF swapped at column 0's amplifier | access_fast (no DOUT0 edge) |
-| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current FAULT_LP_CURRENT |
+| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current (62.2% at tt against 30%) |
 | missing_node_via | the Via4 of the storage-node stack left out of the cell | gc_array LVS |
 | skipped_row_count | the controller's row loop one row short, so row 15 never falls due | refresh_interval |
 
-FAULT_MODEL_TEXT
+With lp_select_polarity applied to a copy, the read bench at tt gave an
+lp_current of 62.2% (commit a9b92c1), and the model bench at tt (commit
+c6fc251) moved the model's fast access from 0.925 to 0.963 ns and its
+low-power access from 2.238 to 2.391 ns, while the model stayed within 0.32%
+and 3.82% of the transistors, which moved with it (0.966 and 2.486 ns).
 
 ## Running it
 

@@ -54,7 +54,26 @@ the edge.
 | REN | 469 ps (slow_cold) | -78 ps (fast_hot) |
 | DIN | 250 ps (slow_cold) | -78 ps (tt) |
 
-TIMING_TABLE
+The read timing at each corner is below. CLK to DOUT runs from CLK at 50% to
+the later of DOUT0 and DOUT15 at 50%, and access from the selected RWLB at
+50%, each the worse of both DOUT polarities. The limits are the
+specification's: a fast access of 4.0 ns and a low-power access of 10 ns at
+every corner.
+
+| Corner | Process, VDD, VPP, temperature | CLK to DOUT, fast | CLK to DOUT, low-power | Access, fast | Model | Access, low-power | Model |
+|---|---|---|---|---|---|---|---|
+| tt | tt, 1.20 V, 3.3 V, 27 C | 2.54 ns | 3.87 ns | 0.936 ns | 0.925 ns | 2.264 ns | 2.238 ns |
+| slow_cold | ss, 1.08 V, 3.0 V, 0 C | 3.91 ns | 5.83 ns | 1.414 ns | 1.385 ns | 3.354 ns | 3.305 ns |
+| fast_hot | ff, 1.32 V, 3.6 V, 85 C | 2.04 ns | 3.20 ns | 0.832 ns | 0.821 ns | 1.984 ns | 1.995 ns |
+| sf_cold | sf, 1.08 V, 3.6 V, 0 C | 3.06 ns | 4.57 ns | 1.100 ns | 1.069 ns | 2.611 ns | 2.584 ns |
+| fs_hot | fs, 1.08 V, 3.0 V, 85 C | 3.36 ns | 5.17 ns | 1.241 ns | 1.221 ns | 3.061 ns | 3.058 ns |
+
+CLK to DOUT and access are extracted; the model columns are the model's.
+A fast read's DOUT is valid 3.91 ns after CLK at the worst corner, so you can
+register it on the next edge. A low-power read's DOUT can take up to 5.83 ns,
+so register it on the third edge after its own.
+
+![Access time at each corner](datasheet_access.png)
 
 ![Read waveforms](datasheet_read.png)
 
@@ -67,11 +86,46 @@ wordline.
 
 ## Sense current and energy
 
-ENERGY_TABLE
+The sense current of a low-power read, averaged over its three cycles, is a
+fraction of a fast read's over its one cycle. Both counts hold the precharge
+restore and the bias current. The energy is the charge of every supply over
+one read, times its voltage (extracted).
+
+| Corner | Low-power sense current over fast (limit 30%) | Energy, fast read | Energy, low-power read |
+|---|---|---|---|
+| tt | 23.7% | 4.89 pJ | 4.29 pJ |
+| slow_cold | 23.3% | 4.43 pJ | 3.73 pJ |
+| fast_hot | 22.8% | 5.80 pJ | 5.26 pJ |
+| sf_cold | 23.4% | 4.22 pJ | 3.60 pJ |
+| fs_hot | 22.9% | 4.07 pJ | 3.55 pJ |
+
+The specification limits the fast read to 4 pJ at tt. The 4.89 pJ misses it
+after three recorded attempts (doc/attempts/read_energy.md), and the row stays
+open in signoff/pending.
 
 ## Retention and refresh
 
-RETENTION_TEXT
+Retention is the time that a cell holds its data, with its write bitline at
+the opposite level, until the signal at SE falls to six sense offset sigmas.
+At fast_hot, the corner that binds, the transistor benches hold 40 mismatch
+samples for 20 us and for 100 us: the sigma of the offset over the worse
+signal of a word stays at 0.100 (fast mode) and 0.068 (low-power mode) after
+20 us and 0.102 after 100 us, against 1/6, so every sampled cell holds both
+values for 100 us or more (extracted).
+
+The model gives retention against temperature from the storage node's
+leakage, fitted at 0, 27, 45, 65 and 85 C, the written levels and the
+six-sigma signal. With the fast_hot parameters it is 28.9 ms at 0 C, 22.6 ms
+at 27 C and 1.41 ms at 85 C. At the other corners at 85 C the model gives
+1.08 ms (tt), 25.7 ms (slow_cold), 9.0 ms (sf_cold) and 119 us (fs_hot), where
+a fast NMOS write device leaks most. A stored '0' limits it when cold and a
+stored '1' when hot.
+
+Each read of a row lowers its stored ones by about 10 uV at fast_hot (the
+model's cell run gives 10.2 uV, the whole macro 7.4 uV), so the refresh
+controller also refreshes a row after 256 reads. Refresh every row at least
+every 20 us at 85 C: the refresh controller does, with the longest interval
+at 19.7 us under full traffic.
 
 ![Retention against temperature](datasheet_retention.png)
 
@@ -97,11 +151,11 @@ stalls your port (user_stall) meanwhile. A write of yours restores its row.
 
 | Figure | Limit | Value | Source |
 |---|---|---|---|
-| failed checks in the testbench | 0 | REFRESH_FAILURES | model, Icarus |
-| outputs unknown after reset | 0 | REFRESH_UNKNOWN | Icarus |
-| longest time between restores of a row | 20 us | REFRESH_INTERVAL | model, Icarus |
-| setup slack, slow and fast corners, 5% derate | 0 ns or more | REFRESH_SETUP | routed, OpenROAD |
-| hold slack, slow and fast corners, 5% derate | 0 ns or more | REFRESH_HOLD | routed, OpenROAD |
+| failed checks in the testbench | 0 | 0 | model, Icarus |
+| outputs unknown after reset | 0 | 0 | Icarus |
+| longest time between restores of a row | 20 us | 19.665 us | model, Icarus |
+| setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.294 ns | routed, OpenROAD |
+| hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.115 ns | routed, OpenROAD |
 | clock period | 5 ns | 5 ns | OpenROAD |
 | violations after detailed routing | 0 | 0 | OpenROAD |
 
@@ -114,4 +168,14 @@ The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
 
 ## Sources
 
-SOURCES_TEXT
+| Figures | Run |
+|---|---|
+| CLK to DOUT, access, sense current and energy | `signoff sim` of the read bench at every corner, commit be92bfb, 2026-12-26 |
+| model access and retention | `signoff sim` of the model bench at every corner, commit be92bfb, 2026-12-26 |
+| function, signal and retention shares, bias start-up | the whole CI run on the commit "Run the margin benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26 |
+| set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, 2026-12-26 |
+| refresh controller | `signoff sim` of refresh_rtl on commit 9095ddd and of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…", 2026-12-26 |
+| read waveforms | the read bench at tt, commit 45c8a29, rerun with its waveforms written (`make datasheet-plots`) |
+
+The whole CI run checks every row again on each landing; the README gives its
+figures and cost.
