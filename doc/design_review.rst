@@ -223,8 +223,10 @@ on the pending list.
        kept. The whole CI run on 2026-12-26 took 79 min 34 s and about 615
        CPU minutes on a day when the machine ran the untouched benches about
        1.4 times slower than in the previous run; at that run's speed it
-       comes to about 56 minutes. The 60 minutes and 400 CPU minutes were not
-       measured, and the row is listed.
+       comes to about 56 minutes. With the model, the refresh controller and
+       its flow in, the whole CI run took 90 min 29 s and about 680 CPU
+       minutes. The 60 and 70 minutes and the 400 CPU minutes were not met,
+       and the row is listed.
      - the CI time of each landing (README's cost table).
    * - R18
      - A row read on every cycle at fast_hot loses charge by channel
@@ -235,7 +237,7 @@ on the pending list.
        model carries a loss per read from its own cell run, and the
        controller refreshes a row at its 256th read since its last restore.
      - make read-disturb (7.4 uV a read for a '1' at fast_hot); the model
-       bench's cell run (10.4 uV a read at fast_hot); refresh_bench's case
+       bench's cell run (10.2 uV a read at fast_hot); refresh_bench's case
        that reads one row on every cycle between its refreshes.
    * - R19
      - Refreshes triggered one refresh ahead of a deadline bunch up: 16

@@ -11,7 +11,7 @@ module refresh_controller #(
     // 3,950 cycles or 19.75 us, under the 20 us (4,000 cycles) allowed.
     parameter int TRIGGER_AGE = 3900,
     // A stored '1' loses about 10 uV a read of its own row at fast_hot (7.4 uV
-    // in the macro's read-disturb bench, 10.4 uV in the model's cell run), so
+    // in the macro's read-disturb bench, 10.2 uV in the model's cell run), so
     // 256 reads between restores cost it under 3 mV. The refresh read is one
     // of them.
     parameter int READ_LIMIT = 256

@@ -38,7 +38,9 @@ bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
 (`.ci/run` with an empty HOME) on a clean clone of the commit "Run the margin
-benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26.
+benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26. The
+whole CI run on the commit "Constrain DOUT from the read bench's CLK to
+DOUT…" (same day) gave every one of them again to the last digit.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -93,7 +95,8 @@ read bench's deck on the whole macro, and prints the difference over the
 transistor figure. A missing or garbled parameter file stops the model.
 
 The figures below come from `signoff sim` of the model bench at every corner
-on commit be92bfb (2026-12-26). The transistor read is extracted, and the
+on commit be92bfb (2026-12-26), and the whole CI run on the commit "Constrain
+DOUT from the read bench's CLK to DOUT…" gave the same differences. The transistor read is extracted, and the
 retention is the model's at the corner's own temperature.
 
 | Corner | Fast access, transistor | Model | Difference | Low-power access, transistor | Model | Difference | Model retention |
@@ -133,6 +136,9 @@ OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
 | refresh_derate | 5% or more | 5% | the same |
 | refresh_period | 5 ns at most | 5 ns | the same |
 | refresh_routed, violations after detailed routing | 0 | 0 | the same |
+
+The whole CI run on the commit "Constrain DOUT from the read bench's CLK to
+DOUT…" gave every figure of this table again.
 
 Four planted faults are patches under tests/faults/, each applied to a copy
 by the sign-off and caught by the row named. The model takes its parameters
@@ -259,34 +265,39 @@ next edge's set-up.
 The macro has about 2,860 transistors, 836 of them in the extracted array
 with its split reference fingers and dummies. Each ngspice run uses one
 thread, with the KLU solver, and its step may grow to 50 ns in the idle. The
-figures below are the times of each run in the whole CI run named under
-Results, on this machine of 8 cores running 8 simulations at once, where one
-run is slower than alone. Each run holds one core, so the CPU minutes are the
-sum of the runs' times.
+figures below are the times of each run in the whole CI run on the commit
+"Constrain DOUT from the read bench's CLK to DOUT…" (2026-12-26), on this
+machine of 8 cores running 8 simulations at once, where one run is slower
+than alone. Each run holds one core, and the flow two, so the CPU minutes are
+the sum of the runs' times.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 7.8 to 9.4 min | 10 (5 corners, 2 patterns) | 87 |
-| checkerboard, low-power | 10.3 to 12.3 min | 10 | 112 |
-| read | 2.8 to 3.2 min | 5 | 15 |
-| startup | seconds | 10 | 1 |
-| sense_margin | 2.3 to 3.2 min a sample | 80 (40 samples, 2 corners) | 215 |
-| retention | 3.3 to 4.1 min a sample | 40 | 150 |
-| planted fault (access_fast) | 174 s for the five runs at once | 5 | about 15 |
-| gc_array: DRC, LVS, extraction, five reads | 164 s for the five reads at once | 5 reads | about 14 |
+| checkerboard, fast | 8.6 to 10.1 min | 10 (5 corners, 2 patterns) | 95 |
+| checkerboard, low-power | 10.8 to 13.6 min | 10 | 120 |
+| read | 2.6 to 2.8 min | 5 | 14 |
+| startup | seconds | 10 | 2 |
+| sense_margin | 2.3 to 3.2 min a sample | 80 (40 samples, 2 corners) | 218 |
+| retention | 3.2 to 4.1 min a sample | 40 | 143 |
+| model (block runs, model and one transistor read) | 4.5 to 4.9 min | 5 | 24 |
+| refresh_rtl | 0.9 min | 1 | 1 |
+| refresh_flow, on two cores | 5.6 min | 1 | 11 |
+| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 433 s for the eleven runs | 11 | about 30 |
+| gc_array: DRC, LVS, extraction, five reads | 149 s for the five reads at once | 5 reads | about 13 |
 | own tests, gm/ID sweep and layout | not timed apart in this run | | about 5 |
 
-The whole `.ci/run` took 79 min 34 s of wall time (4,774 s) against the
-7,200 s that CI allows, with about 615 CPU minutes, and the spec group of
-signoff/mesogc.toml 4,412 s of it. The machine ran slower that day than in
-the previous whole run: a fast checkerboard run, which none of the cuts
-below touched apart from its idle, took 8.7 min on average against 6.1 min
-then, so at that run's speed this one comes to about 56 minutes and 435 CPU
-minutes. A second whole run, on the commit "Take the results, bench costs and
-read-disturb figures from the whole CI run on the row cut…", which changed
-documents only, gave every figure again to the last digit in 73 min 23 s
-(4,403 s) and about 570 CPU minutes. Neither the 60 minutes nor the 400 CPU
-minutes planned was measured, and both stand in the pending list.
+The whole `.ci/run` took 90 min 29 s of wall time (5,429 s) against the
+7,200 s that CI allows, with about 680 CPU minutes, and the spec group of
+signoff/mesogc.toml 4,824 s of it. The sign-off started the model, the flow
+and the refresh bench after the last retention samples, so they ran on a
+machine that was otherwise idle, and the three planted faults came after
+them. The run before this issue's work, on the commit "Run the margin
+benches' macro with the drivers of rows 12 to 15 only…", took 79 min 34 s
+(4,774 s, about 615 CPU minutes), and a second run of it 73 min 23 s. The
+fast checkerboard runs took 9.3 min on average here against 8.7 min then, so
+the machine ran about 7% slower. The 60 minutes and 400 CPU minutes planned,
+and the 70 minutes with the model and the flow, were not met, and stand in
+the pending list.
 
 These cuts were measured and taken. Each keeps every sample's reads in both
 modes with their real timing path.

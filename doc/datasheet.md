@@ -177,5 +177,6 @@ The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
 | refresh controller | `signoff sim` of refresh_rtl on commit 9095ddd and of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…", 2026-12-26 |
 | read waveforms | the read bench at tt, commit 45c8a29, rerun with its waveforms written (`make datasheet-plots`) |
 
-The whole CI run checks every row again on each landing; the README gives its
-figures and cost.
+The whole CI run on the commit "Constrain DOUT from the read bench's CLK to
+DOUT…" (2026-12-26) checked every row again and gave the same figures. The
+README gives its cost.

@@ -431,11 +431,17 @@ runs the margin benches' trim search on 16 amplifiers with the corner's
 mismatch sections, at the timing and common mode of its read path run.
 
 **The model's read disturb of a '1' came out negative.** Seen in the five
-corner run: -6.3 uV a read at fast_hot. Cause: the cell run held RBL at VDD
-through the read, and the header's tolerance (1 mV on a 1.3 V node) was as
-large as the whole change over 200 reads. Fix: the pulsed cell's RBL falls
-through the pulse by the swing of the read path run, and the run is held to
-a relative tolerance of 1e-5, which gives 10.4 uV a read at fast_hot.
+corner run: -6.3 uV a read at fast_hot, from 200 read pulses on a floating
+cell against its held twin. Cause: the header's tolerance (1 mV on a 1.3 V
+node) was as large as the whole change over the run. A run at a relative
+tolerance of 1e-5, with RBL falling through the pulse, gave 10.4 uV, but
+stopped with 'timestep too small' at fast_hot in two of three runs, and at
+1e-4 it gave -0.5 uV. Holding the nodes with sources and counting their
+charge failed too, because the read edges couple about 1 fC in and out of
+the node each read, ten thousand times the tunnelling charge. Fix: the cell
+is held in DC at the storage and RBL levels that the read path run has over
+the pulse, and the current it loses there above its loss in hold, times the
+pulse, over the node's capacitance, is the loss a read: 10.2 uV at fast_hot.
 
 **The model testbench refused the retention at slow_cold.** Seen in the same
 run: 1.35 s at 0 C, where the testbench accepted up to 1 s. Fix: the hold
