@@ -41,12 +41,6 @@ proc pwl_source {name node points} {
     return [list "V$name ${node}_s 0 pwl($points)" "R$name ${node}_s $node 200"]
 }
 
-proc bias_start {prefix} {
-    return [list \
-        ".ic v(${prefix}vbn)=$stimulus::vbn v(${prefix}xbias.pgate)=0.757 v(${prefix}xbias.ref)=0.544 v(${prefix}xbias.vgs)=0.283" \
-        ".ic v(${prefix}xbias.xcvbn.1)=$stimulus::vbn"]
-}
-
 # Mode lines of the amplifiers in each mode, as the control block drives them
 set default_levels {fast {tailf 1 lpq 0} lp {tailf 0 lpq 1}}
 
@@ -90,7 +84,7 @@ proc sense_deck {dir {levels ""} {name sense}} {
         "XSA rbl rref vbn tailen tailf lpq se dout vdds vdd 0 sense_amp" \
         "CDOUT dout 0 20f" \
         ".ic v(xsa.q)=0 v(xsa.qn)={vdd}" \
-        {*}[bias_start ""] \
+        [stimulus::bias_start ""] ".ic v(xbias.xcvbn.1)=$stimulus::vbn" \
         ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
         "tran 10p ${stop}n 0 ${stimulus::tmax}n uic" \
         "wrdata [file join $dir $name.dat] v(vbn) v(xsa.out_bl) v(xsa.out_ref) v(se) v(dout) v(xsa.set) v(xsa.reset) i(vtailen) i(vtailf) i(vlpq) i(vse) i(vrref)" \
@@ -141,7 +135,7 @@ proc sense_fit {path vdd} {
             output $output latch [expr {$decided - $fire}] output_delay [expr {$out_time - $decided}]]
         incr index
     }
-    return [dict create loads $loads fits $fits]
+    return [dict create loads $loads fits $fits vbn [value_at $ns [column $data v(vbn)] $::trial_start]]
 }
 
 proc first_rise {times values level from} {
@@ -441,19 +435,12 @@ proc offset_sigma {dir timing} {
 # run, with the nets of its row and column renamed to the cell's ports.
 # Coupling capacitors to other lines go to ground.
 proc cell_subcircuit {} {
-    set channel [open $::env(SIGNOFF_NETLIST) r]
-    set text [read $channel]
-    close $channel
     set rename {sn_14_0 sn wwl14 wwl wbl0 wbl rbl0 rbl rwlb14 rwlb vss vss}
     set out [list ".subckt model_cell sn wwl wbl rbl rwlb vss"]
-    set inside 0
     set devices 0
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        set words [regexp -all -inline {\S+} $line]
+    foreach words [array_elements $::env(SIGNOFF_NETLIST)] {
         set lower [string tolower [lindex $words 0]]
-        if {$lower eq ".subckt"} { set inside [expr {[string tolower [lindex $words 1]] eq "gc_array"}]; continue }
-        if {$lower eq ".ends"} { set inside 0; continue }
-        if {!$inside || [lsearch -exact [string tolower $words] sn_14_0] < 0} { continue }
+        if {[lsearch -exact [string tolower $words] sn_14_0] < 0} { continue }
         set mapped {}
         foreach word $words {
             set key [string tolower $word]
@@ -467,7 +454,6 @@ proc cell_subcircuit {} {
         }
         lappend out [join $mapped " "]
         if {[string match x* $lower]} { incr devices }
-        if {[lsearch -exact [string tolower $words] cap_cmim] >= 0} { set ::cell_capacitor $lower }
     }
     if {$devices != 3} {
         error "expected the write device, the read device and the capacitor on sn_14_0, found $devices devices"
@@ -633,8 +619,7 @@ proc block_runs {dir} {
     puts stderr "model.tcl: sense amplifier block run"
     ngspice [sense_deck $dir]
     set sense [sense_fit [file join $dir sense.dat] $vdd]
-    set data [wrdata_read [file join $dir sense.dat]]
-    set vbn [value_at [lmap t [column $data scale] { expr {$t * 1e9} }] [column $data v(vbn)] $::trial_start]
+    set vbn [dict get $sense vbn]
 
     puts stderr "model.tcl: read path block run"
     ngspice [path_deck $dir [dict get $sense loads]]
@@ -677,10 +662,6 @@ proc block_runs {dir} {
     return [dict create params $ordered sigma $sigma vbn $vbn]
 }
 
-proc write_params {path params comments} {
-    params_write $path $comments $params
-}
-
 # Transistor read of the whole macro, the read bench's deck
 proc transistor_read {dir} {
     file mkdir $dir
@@ -691,11 +672,9 @@ proc transistor_read {dir} {
     if {$status} {
         error "transistor read failed: $output"
     }
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return $figures
+    set log [file join $dir figures.log]
+    write_deck $log [list $output]
+    return [readlog $log]
 }
 
 proc main {argv} {
@@ -703,9 +682,9 @@ proc main {argv} {
     set blocks [block_runs $dir]
     set params [dict get $blocks params]
     set file [file join $dir model.params]
-    write_params $file $params [list \
+    params_write $file [list \
         "mesogc model parameters, written by tools/bench/model.tcl from block runs" \
-        "corner $::env(SIGNOFF_CORNER), offset sigma [format %.3f [expr {1e3 * [dict get $blocks sigma]}]] mV"]
+        "corner $::env(SIGNOFF_CORNER), offset sigma [format %.3f [expr {1e3 * [dict get $blocks sigma]}]] mV"] $params
     dict for {name value} $params { puts "param_$name = [format %.6g $value]" }
     puts "offset_sigma_mv = [format %.4g [expr {1e3 * [dict get $blocks sigma]}]]"
 

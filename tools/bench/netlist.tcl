@@ -5,22 +5,10 @@
 # numbers its devices, so a deck finds the instance by its node. Names are
 # folded to lower case, as ngspice folds them.
 proc capacitor_map {path} {
-    if {![file readable $path]} {
-        error "no netlist at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set map [dict create]
-    set inside 0
-    foreach line [split [string map {"\n+" " "} $text] \n] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[llength $words] == 0} { continue }
-        switch -- [lindex $words 0] {
-            .subckt { set inside [expr {[lindex $words 1] eq "gc_array"}]; continue }
-            .ends { set inside 0; continue }
-        }
-        if {!$inside || [string index [lindex $words 0] 0] ne "x"} { continue }
+    foreach words [array_elements $path] {
+        set words [string tolower $words]
+        if {[string index [lindex $words 0] 0] ne "x"} { continue }
         set model [lindex [lsearch -all -inline -not -glob [lrange $words 1 end] *=*] end]
         set plus [lindex $words 1]
         if {$model ne "cap_cmim" || ![regexp {^sn_\d+_\d+$} $plus]} { continue }
@@ -33,6 +21,29 @@ proc capacitor_map {path} {
         error "no storage capacitor of gc_array in $path"
     }
     return $map
+}
+
+# Words of every element line inside the gc_array subcircuit of a netlist,
+# with continued lines joined
+proc array_elements {path} {
+    if {![file readable $path]} {
+        error "no netlist at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set elements {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} { continue }
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt { set inside [expr {[string tolower [lindex $words 1]] eq "gc_array"}]; continue }
+            .ends { set inside 0; continue }
+        }
+        if {$inside} { lappend elements $words }
+    }
+    return $elements
 }
 
 # Name each storage capacitor's inner node as the netlist has it

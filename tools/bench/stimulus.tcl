@@ -140,10 +140,15 @@ proc stimulus::ramp {start stop level} {
 # The reference's own start-up from zero takes a few hundred ns, longer than
 # the first read waits, and is judged by the startup bench instead.
 proc stimulus::start {} {
-    variable vbn
     return [list \
         ".ic v(xmac.xctl.busy)=0 v(xmac.xctl.busyb)={vdd}" \
-        ".ic v(xmac.vbn)=$vbn v(xmac.xbias.pgate)=0.757 v(xmac.xbias.ref)=0.544 v(xmac.xbias.vgs)=0.283"]
+        [stimulus::bias_start xmac.]]
+}
+
+# Start the bias reference near its typical operating point, under a prefix
+proc stimulus::bias_start {prefix} {
+    variable vbn
+    return ".ic v(${prefix}vbn)=$vbn v(${prefix}xbias.pgate)=0.757 v(${prefix}xbias.ref)=0.544 v(${prefix}xbias.vgs)=0.283"
 }
 
 # Measures of the idle: VBN over its last 200 ns, and the background at the first read
