@@ -4,7 +4,8 @@ TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIGS := signoff/mesogc.toml signoff/gc_array.toml
 GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/row_decoder_margin.spice
-GENERATED += spice/mesogc.spice spice/mesogc_margin.spice benches/checkerboard.sp benches/read.sp benches/read_disturb.sp
+GENERATED += spice/mesogc.spice spice/mesogc_margin.spice spice/mesogc_meter.spice
+GENERATED += benches/checkerboard.sp benches/read.sp benches/read_energy.sp benches/read_disturb.sp
 
 include mk/gmid.mk
 include mk/layout.mk
@@ -14,7 +15,7 @@ include mk/refresh.mk
 include mk/flow.mk
 include mk/datasheet.mk
 
-.PHONY: all netlists sim read-disturb test test-meas check-netlists signoff
+.PHONY: all netlists sim read-disturb read-energy test test-meas check-netlists signoff
 
 all: netlists gmid
 
@@ -34,6 +35,11 @@ sim: netlists layout
 # Read one row on every cycle at fast_hot and print the loss per read
 read-disturb: netlists layout
 	$(SIGNOFF) sim signoff/mesogc.toml read_disturb --corner fast_hot
+
+# Split the fast read's charge at tt by block, one supply meter a block
+read-energy: netlists layout
+	@echo "read-energy: the read deck at tt with a meter on each block's supply, about 3 minutes"
+	$(SIGNOFF) sim signoff/mesogc.toml read_energy --corner tt
 
 # Run the measurement script tests
 test-meas:

@@ -28,17 +28,18 @@ foreach {kind row data lp name} [list \
 }
 set stop $time
 
-set out [open [file join $here read.sp] w]
-puts $out [join [stimulus::deck_head "mesogc read access, current and energy" \
+set deck {}
+proc emit {line} { lappend ::deck $line }
+emit [join [stimulus::deck_head "mesogc read access, current and energy" \
     benches/read.tcl $ops [list $ones $zeros]] \n]
 
-puts $out "\n* settled start: VBN flat over the end of the idle, background ones in place"
-puts $out [join [stimulus::idle_measures 0 [lindex $measured 3]] \n]
+emit "\n* settled start: VBN flat over the end of the idle, background ones in place"
+emit [join [stimulus::idle_measures 0 [lindex $measured 3]] \n]
 foreach {name row data start stop_read lp} $measured {
-    puts $out [stimulus::vbn_at_se $name $start $stop_read]
+    emit [stimulus::vbn_at_se $name $start $stop_read]
 }
 
-puts $out "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
+emit "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
 set fast {}
 set slow {}
 set fast_clock {}
@@ -46,9 +47,9 @@ set slow_clock {}
 foreach {name row data start stop_read lp} $measured {
     set edge [expr {$data ? "rise" : "fall"}]
     set window "from=${start}n to=${stop_read}n"
-    puts $out ".meas tran rwl_$name when v(xmac.rwlb$row)={vdd/2} fall=1 $window"
-    puts $out ".meas tran first_$name when v(dout0)={vdd/2} $edge=1 $window"
-    puts $out ".meas tran last_$name when v(dout15)={vdd/2} $edge=1 $window"
+    emit ".meas tran rwl_$name when v(xmac.rwlb$row)={vdd/2} fall=1 $window"
+    emit ".meas tran first_$name when v(dout0)={vdd/2} $edge=1 $window"
+    emit ".meas tran last_$name when v(dout15)={vdd/2} $edge=1 $window"
     set access "(max(first_$name,last_$name)-rwl_$name)"
     set clock "(max(first_$name,last_$name)-${start}e-9)"
     if {$lp} { lappend slow $access; lappend slow_clock $clock } else { lappend fast $access; lappend fast_clock $clock }
@@ -58,45 +59,79 @@ proc worst {terms} {
     foreach term [lrange $terms 1 end] { set expression "max($expression,$term)" }
     return $expression
 }
-puts $out ".meas tran access_fast_ns param='1e9*[worst $fast]'"
-puts $out ".meas tran access_lp_ns param='1e9*[worst $slow]'"
-puts $out "\n* CLK at 50% to DOUT at 50%, for the datasheet"
-puts $out ".meas tran clk_to_dout_fast_ns param='1e9*[worst $fast_clock]'"
-puts $out ".meas tran clk_to_dout_lp_ns param='1e9*[worst $slow_clock]'"
+emit ".meas tran access_fast_ns param='1e9*[worst $fast]'"
+emit ".meas tran access_lp_ns param='1e9*[worst $slow]'"
+emit "\n* CLK at 50% to DOUT at 50%, for the datasheet"
+emit ".meas tran clk_to_dout_fast_ns param='1e9*[worst $fast_clock]'"
+emit ".meas tran clk_to_dout_lp_ns param='1e9*[worst $slow_clock]'"
 
 # RREF against a fresh '1' bitline, from the RWLB edge to SE of the first read
 lassign [lrange $measured 0 5] name row - start stop_read
 set se "when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop_read}n"
 set edge "when v(xmac.rwlb$row)={vdd/2} fall=1 from=${start}n to=${stop_read}n"
-puts $out "\n* RREF fall over a fresh '1' bitline's fall, first read"
-puts $out ".meas tran rbl_edge find v(xmac.rbl0) $edge"
-puts $out ".meas tran rbl_se find v(xmac.rbl0) $se"
-puts $out ".meas tran rref_edge find v(xmac.rref) $edge"
-puts $out ".meas tran rref_se find v(xmac.rref) $se"
-puts $out ".meas tran rate_ratio param='(rref_edge-rref_se)/(rbl_edge-rbl_se)'"
+emit "\n* RREF fall over a fresh '1' bitline's fall, first read"
+emit ".meas tran rbl_edge find v(xmac.rbl0) $edge"
+emit ".meas tran rbl_se find v(xmac.rbl0) $se"
+emit ".meas tran rref_edge find v(xmac.rref) $edge"
+emit ".meas tran rref_se find v(xmac.rref) $se"
+emit ".meas tran rate_ratio param='(rref_edge-rref_se)/(rbl_edge-rbl_se)'"
 
 # Windows of the first fast read and the first low-power read
 lassign [lrange $measured 0 5] - - - fast_start fast_stop
 lassign [lrange $measured 12 17] - - - lp_start lp_stop
-puts $out "\n* sense current: VDDS charge over one read, fast over 5 ns and low power over 15 ns"
-puts $out ".meas tran q_fast integ i(vdds) from=${fast_start}n to=${fast_stop}n"
-puts $out ".meas tran q_lp integ i(vdds) from=${lp_start}n to=${lp_stop}n"
-puts $out ".meas tran lp_current_pct param='100*(q_lp/[expr {$lp_stop - $lp_start}])/(q_fast/[expr {$fast_stop - $fast_start}])'"
-puts $out "\n* energy of the same fast read, every supply"
-puts $out ".meas tran q_core integ i(vdd) from=${fast_start}n to=${fast_stop}n"
-puts $out ".meas tran q_wordline integ i(vpp) from=${fast_start}n to=${fast_stop}n"
-puts $out ".meas tran energy_fast_pj param='-1e12*(vdd*(q_core+q_fast)+vpp*q_wordline)'"
-puts $out "\n* energy of the first low-power read, for the datasheet"
-puts $out ".meas tran q_core_lp integ i(vdd) from=${lp_start}n to=${lp_stop}n"
-puts $out ".meas tran q_wordline_lp integ i(vpp) from=${lp_start}n to=${lp_stop}n"
-puts $out ".meas tran energy_lp_pj param='-1e12*(vdd*(q_core_lp+q_lp)+vpp*q_wordline_lp)'"
+emit "\n* sense current: VDDS charge over one read, fast over 5 ns and low power over 15 ns"
+emit ".meas tran q_fast integ i(vdds) from=${fast_start}n to=${fast_stop}n"
+emit ".meas tran q_lp integ i(vdds) from=${lp_start}n to=${lp_stop}n"
+emit ".meas tran lp_current_pct param='100*(q_lp/[expr {$lp_stop - $lp_start}])/(q_fast/[expr {$fast_stop - $fast_start}])'"
+emit "\n* energy of the same fast read, every supply"
+emit ".meas tran q_core integ i(vdd) from=${fast_start}n to=${fast_stop}n"
+emit ".meas tran q_wordline integ i(vpp) from=${fast_start}n to=${fast_stop}n"
+emit ".meas tran energy_fast_pj param='-1e12*(vdd*(q_core+q_fast)+vpp*q_wordline)'"
+emit "\n* energy of the first low-power read, for the datasheet"
+emit ".meas tran q_core_lp integ i(vdd) from=${lp_start}n to=${lp_stop}n"
+emit ".meas tran q_wordline_lp integ i(vpp) from=${lp_start}n to=${lp_stop}n"
+emit ".meas tran energy_lp_pj param='-1e12*(vdd*(q_core_lp+q_lp)+vpp*q_wordline_lp)'"
 
-puts $out "\n* The run skips the operating point: every node starts at zero with the"
-puts $out "* supplies, and the latches, the array and the bias start at their initial"
-puts $out "* conditions. An operating point at slow_cold failed gmin and source"
-puts $out "* stepping, and ngspice's fallback dropped the bias levels (doc/failures.md)."
-puts $out "* The step may grow to $stimulus::tmax ns in the idle, where nothing switches."
-puts $out ".tran 50p ${stop}n 0 ${stimulus::tmax}n uic"
-puts $out ".end"
+emit "\n* The run skips the operating point: every node starts at zero with the"
+emit "* supplies, and the latches, the array and the bias start at their initial"
+emit "* conditions. An operating point at slow_cold failed gmin and source"
+emit "* stepping, and ngspice's fallback dropped the bias levels (doc/failures.md)."
+emit "* The step may grow to $stimulus::tmax ns in the idle, where nothing switches."
+emit ".tran 50p ${stop}n 0 ${stimulus::tmax}n uic"
+emit ".end"
+set out [open [file join $here read.sp] w]
+puts $out [join $deck \n]
 close $out
 puts "read.tcl: wrote benches/read.sp"
+
+# The same deck with a supply meter for each block, for the energy split
+# A block's charge is its meter's over the first fast read's window, the
+# window of energy_fast_pj.
+set blocks {VDD_CONTROL VDD_DECODER VDD_SHIFTER VDD_ARRAY VDDS_PRECHARGE VDDS_SENSE VDD_OUTPUT VDD_WRITE VDDS_BIAS}
+set meters {}
+set measures {}
+set names {}
+foreach block $blocks {
+    set name [string tolower $block]
+    set supply [expr {[string match VDDS_* $block] ? "vdds" : "vdd"}]
+    lappend meters "VM_$block $supply $name 0"
+    lappend measures ".meas tran q_$name integ i(vm_$name) from=${fast_start}n to=${fast_stop}n"
+    lappend measures ".meas tran ${name}_pc param='-1e12*q_$name'"
+}
+set out [open [file join $here read_energy.sp] w]
+foreach line [split [join $deck \n] \n] {
+    if {[string match "* mesogc read access, current and energy" $line]} {
+        set line "* mesogc read energy, one supply meter a block"
+    } elseif {[string match ".include ../spice/mesogc.spice*" $line]} {
+        set line [join [list $line ".include ../spice/mesogc_meter.spice"] \n]
+    } elseif {[string match "XMAC *" $line]} {
+        regsub { mesogc$} $line " [string tolower $blocks] mesogc_meter" line
+        set line [join [concat [list $line] $meters] \n]
+    } elseif {[string match ".tran *" $line]} {
+        puts $out "\n* charge of each block's supply over the first fast read"
+        puts $out [join $measures \n]
+    }
+    puts $out $line
+}
+close $out
+puts "read.tcl: wrote benches/read_energy.sp"

@@ -20,6 +20,7 @@ proc run_deck {deck dir params} {
     lappend out ".include [file join $::root spice mesogc.spice]"
     foreach line [lrange $lines 1 end] {
         if {[regexp -nocase {^\.include\s+\S*mesogc\.spice} $line]} { continue }
+        regsub {^\.include\s+\.\./spice/} $line ".include [file join $::root spice]/" line
         if {[regexp -nocase {^\.end\s*$} $line]} { continue }
         lappend out [rename_capacitor_nodes $line $map]
     }
