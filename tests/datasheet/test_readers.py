@@ -183,12 +183,51 @@ class Readers(unittest.TestCase):
 
     # Parameter file
 
-    def test_params_corner(self):
-        path = self.write("model.params", "# mesogc model parameters\n# corner fast_hot, offset sigma 3.030 mV\ntemperature_c 85\n")
-        self.assertEqual(plots.params_corner(path), "fast_hot")
-        path = self.write("model.params", "temperature_c 85\n")
-        self.assert_fails(plots.params_corner, path, text="no comment names the corner")
+    def kept_header(self):
+        with open(os.path.join(ROOT, "tests", "cases", "datasheet", "fast_hot_header.params")) as handle:
+            return handle.read()
 
+    def test_params_kept_header(self):
+        path = self.write("model.params", self.kept_header())
+        self.assertEqual(plots.params_corner(path), "fast_hot")
+
+    def test_params_corner_line_first(self):
+        lines = self.kept_header().split("\n")
+        lines.insert(0, lines.pop(4))
+        path = self.write("model.params", "\n".join(lines))
+        self.assertEqual(plots.params_corner(path), "fast_hot")
+
+    def test_params_bench_file(self):
+        text = "# mesogc model parameters\n# corner slow_cold, offset sigma 5.6 mV\ntemperature_c 0\n"
+        path = self.write("model.params", text)
+        self.assertEqual(plots.params_corner(path), "slow_cold")
+
+    def test_params_two_corner_lines(self):
+        header = self.kept_header()
+        for extra in ("# corner tt, offset sigma 8.1 mV\n" + header, header + "# corner tt, offset sigma 8.1 mV\n"):
+            path = self.write("model.params", extra)
+            self.assert_fails(plots.params_corner, path, text="a second corner line")
+
+    def test_params_no_corner_line(self):
+        text = self.kept_header().replace("# corner fast_hot, offset sigma 12.541 mV\n", "")
+        path = self.write("model.params", text)
+        self.assert_fails(plots.params_corner, path, text="no corner line")
+        path = self.write("model.params", "")
+        self.assert_fails(plots.params_corner, path, text="no corner line")
+
+    def test_params_garbled(self):
+        header = self.kept_header()
+        line = "# corner fast_hot, offset sigma 12.541 mV"
+        for garbled in ("# corner fast_hot", "# corner , offset sigma 12.541 mV", "# corner fast hot, offset sigma 12.541 mV",
+                        "# corner Fast_Hot, offset sigma 12.541 mV", "#corner fast_hot, offset sigma 12.541 mV",
+                        "# corner fast_hot offset sigma 12.541 mV"):
+            path = self.write("model.params", header.replace(line, garbled))
+            self.assert_fails(plots.params_corner, path, text="garbled corner line")
+        path = self.write("model.params", header.replace("12.541", "12,541"))
+        self.assert_fails(plots.params_corner, path, text="not a number")
+
+    def test_params_missing_file(self):
+        self.assert_fails(plots.params_corner, os.path.join(self.folder.name, "none.params"), text="no parameter file")
 
 if __name__ == "__main__":
     print("datasheet readers: running the tests")

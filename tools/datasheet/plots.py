@@ -18,6 +18,7 @@ READS = {"fast": "r1", "lp": "r3"}
 MODES = {"fast": "fast", "lp": "low-power"}
 ACCESS_FIGURES = ["transistor_access_fast_ns", "model_access_fast_ns", "transistor_access_lp_ns", "model_access_lp_ns"]
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+CORNER_LINE = re.compile(r"# corner ([a-z][a-z0-9_]*), offset sigma (\S+) mV")
 
 WIDTH_IN, HEIGHT_IN, DPI = 6.4, 4.0, 100
 
@@ -293,12 +294,22 @@ def read_edges(waves, node, start_ns, end_ns, vdd, name):
 # Retention sweep through the model's runner
 
 def params_corner(path):
+    """Corner from the model bench's own line, "# corner NAME, offset sigma X mV"."""
+    corner = None
     with open(need_file(path, "parameter file")) as handle:
-        for line in handle:
-            match = re.match(r"#.*\bcorner ([a-z_]+)", line)
-            if match:
-                return match.group(1)
-    raise PlotError(f"{path}: no comment names the corner")
+        for line, text in enumerate(handle, start=1):
+            if not re.match(r"#\s*corner\b", text):
+                continue
+            match = CORNER_LINE.fullmatch(text.strip())
+            if not match:
+                raise PlotError(f"{path}:{line}: garbled corner line: {text.strip()!r}")
+            number(match.group(2), f"{path}:{line} offset sigma")
+            if corner is not None:
+                raise PlotError(f"{path}:{line}: a second corner line")
+            corner = match.group(1)
+    if corner is None:
+        raise PlotError(f"{path}: no corner line (# corner NAME, offset sigma X mV)")
+    return corner
 
 
 def sweep_retention(params, work, temperatures):
@@ -471,6 +482,8 @@ def main():
             if step <= 0 or last < first:
                 raise PlotError(f"--temperatures {args.temperatures}: no rising sweep")
             corner = params_corner(args.params)
+            if corner not in corners:
+                raise PlotError(f"{args.params}: corner {corner} is not in {args.limits}")
             print(f"plots: parameters {args.params} ({corner})")
             results = sweep_retention(args.params, os.path.join(args.work, "retention"), range(first, last + 1, step))
             draw_retention(results, corner, limits["interval"], os.path.join(args.out, "datasheet_retention.png"))
