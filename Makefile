@@ -30,6 +30,7 @@ netlists:
 
 # Run the main job: the checkerboard at the typical corner
 sim: netlists layout
+	@echo "sim: the checkerboard at tt, four runs of the whole macro (both patterns, both modes), about 15 minutes; signoff prints the table at the end"
 	$(SIGNOFF) sim signoff/mesogc.toml checkerboard --corner tt
 
 # Read one row on every cycle at fast_hot and print the loss per read

@@ -104,17 +104,17 @@ puts $out [join $deck \n]
 close $out
 puts "read.tcl: wrote benches/read.sp"
 
-# The same deck with a supply meter for each block, for the energy split
-# A block's charge is its meter's over the first fast read's window, the
-# window of energy_fast_pj.
+# The same deck with a supply source for each block, for the energy split
+# A block's charge is its source's over the first fast read's window, the
+# window of energy_fast_pj. Zero-volt meters in series with VDD and VDDS
+# stalled the supply ramp for minutes, so each block has a ramp of its own.
 set blocks {VDD_CONTROL VDD_DECODER VDD_SHIFTER VDD_ARRAY VDDS_PRECHARGE VDDS_SENSE VDD_OUTPUT VDD_WRITE VDDS_BIAS}
 set meters {}
 set measures {}
 set names {}
 foreach block $blocks {
     set name [string tolower $block]
-    set supply [expr {[string match VDDS_* $block] ? "vdds" : "vdd"}]
-    lappend meters "VM_$block $supply $name 0"
+    lappend meters "VM_$block $name 0 pwl([stimulus::ramp 0 1 {vdd}])"
     lappend measures ".meas tran q_$name integ i(vm_$name) from=${fast_start}n to=${fast_stop}n"
     lappend measures ".meas tran ${name}_pc param='-1e12*q_$name'"
 }
