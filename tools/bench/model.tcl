@@ -478,8 +478,12 @@ proc cell_dc_deck {dir levels} {
             [format "VSN_$name sn_$node 0 %.4f" [dict get $levels ${state}_storage]] \
             [format "VRBL_$name rbl_$node 0 %.4f" [dict get $levels ${state}_bitline]]
     }
+    # Keep gmin at 1e-17. Where a sweep's first point fails to converge,
+    # ngspice's gmin and source stepping leave a shunt of a few times gmin on
+    # every node for the rest of the deck, 3 pA at 1 V under the default, ten
+    # times the leakage of a held '1' at 85 C.
     lappend lines \
-        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 reltol=1e-6" \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 reltol=1e-6 gmin=1e-17" \
         "op" "let read_one_current = i(vsn_onr)" "print read_one_current" \
         "let read_zero_current = i(vsn_zerord)" "print read_zero_current" \
         "dc vsnr -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
@@ -602,6 +606,97 @@ proc swing_levels {from to} {
     return $levels
 }
 
+# Hold of one cell in each state with its write bitline at the opposite level
+# The nodes start at the written levels by .ic through the operating point,
+# because under uic the inner node of cap_cmim starts at zero and pulls the
+# storage node down by charge sharing.
+proc cell_hold_deck {dir params stop_us} {
+    set lines [header "storage cell hold"]
+    lappend lines {*}[cell_subcircuit] \
+        "VHIGH high 0 {vdd}" \
+        "XONE sn_one 0 0 high high 0 model_cell" \
+        "XZERO sn_zero 0 high high high 0 model_cell" \
+        [format ".ic v(sn_one)=%.6g v(sn_zero)=%.6g" [dict get $params written_one_v] [dict get $params written_zero_v]] \
+        ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=8 abstol=1e-18 gmin=1e-17" \
+        [format "tran %.4gu %.4gu 0 %.4gu" [expr {$stop_us / 1e5}] $stop_us [expr {$stop_us / $::hold_points}]] \
+        "wrdata [file join $dir hold.dat] v(sn_one) v(sn_zero)" \
+        ".endc" ".end"
+    set deck [file join $dir cell_hold.sp]
+    write_deck $deck $lines
+    return $deck
+}
+
+# Time in us at which each held node first reaches its fail level
+# A state that stays on its side of the fail level over the whole hold gets
+# an empty time.
+proc hold_times {path fail_one fail_zero} {
+    set data [wrdata_read $path]
+    set times [lmap t [column $data scale] { expr {1e6 * $t} }]
+    set result [dict create]
+    foreach {state vector fail edge} [list one v(sn_one) $fail_one fall zero v(sn_zero) $fail_zero rise] {
+        set values [column $data $vector]
+        set start [lindex $values 0]
+        if {$edge eq "fall" ? $start <= $fail : $start >= $fail} {
+            error "$path: the held $state starts at $start V, beyond its fail level $fail V"
+        }
+        if {[catch {crossing $times $values $fail $edge [lindex $times 0] [lindex $times end]} at]} {
+            set at ""
+        }
+        dict set result $state $at
+    }
+    return $result
+}
+
+# Earlier of the two states' fail times, or empty when both held
+proc hold_first {times} {
+    set found [lmap state {one zero} {
+        set at [dict get $times $state]
+        if {$at eq ""} continue
+        set at
+    }]
+    if {[llength $found] == 0} { return "" }
+    return [tcl::mathfunc::min {*}$found]
+}
+
+# Stop time of the next hold run, or empty when this one resolves the failure
+# A hold that no node fails in is run eight times longer. A failure in the
+# first twentieth of the hold is run again to four times its time, so that the
+# crossing gets fifty of the run's steps.
+proc hold_next_stop {stop_us first_us} {
+    if {$stop_us <= 0} {
+        error "hold stop must be positive: $stop_us us"
+    }
+    if {$first_us eq ""} { return [expr {8.0 * $stop_us}] }
+    if {$first_us < $stop_us / 20.0} { return [expr {4.0 * $first_us}] }
+    return ""
+}
+
+set hold_points 1000
+set hold_start_us 100.0
+set hold_runs 9
+
+# Retention of the transistor cell at the corner's temperature
+proc cell_retention {dir params} {
+    set stop $::hold_start_us
+    for {set run 1} {$run <= $::hold_runs} {incr run} {
+        ngspice [cell_hold_deck $dir $params $stop]
+        set times [hold_times [file join $dir hold.dat] [dict get $params fail_one_v] [dict get $params fail_zero_v]]
+        set first [hold_first $times]
+        set next [hold_next_stop $stop $first]
+        if {$next eq ""} {
+            puts stderr "model.tcl: cell hold of [format %.4g $stop] us, run $run: '1' fails at [format_time [dict get $times one]], '0' at [format_time [dict get $times zero]]"
+            return [dict merge $times [dict create first $first runs $run]]
+        }
+        set stop $next
+    }
+    error "no storage node of the cell reached its fail level in $::hold_runs holds, the last of [format %.4g [expr {$stop / 8.0}]] us"
+}
+
+proc format_time {at} {
+    if {$at eq ""} { return "no time (held)" }
+    return "[format %.4g $at] us"
+}
+
 # Parameter names in the order of the file
 set parameter_names {
     temperature_c vdd_v clk_to_rwl_ns se_delay_fast_ns se_delay_lp_ns pulse_ns
@@ -704,6 +799,13 @@ proc main {argv} {
     foreach temperature {0 27 85} {
         puts "retention_${temperature}c_us = [format %.4g [figure $model retention_${temperature}c_us]]"
     }
+
+    puts stderr "model.tcl: storage cell hold"
+    set cell [dict get [cell_retention $dir $params] first]
+    set modelled [figure $model retention_us]
+    puts "model_retention_us = [format %.4g $modelled]"
+    puts "cell_retention_us = [format %.4g $cell]"
+    puts "retention_error_pct = [format %.3g [expr {100.0 * abs($modelled - $cell) / $cell}]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
