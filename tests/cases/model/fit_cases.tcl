@@ -104,3 +104,36 @@ foreach temperature {0 27 45 65 85} {
     wrdata [file join fit_cells one_$temperature.dat] {v-sweep i(vsn1)} \
         [lmap level $levels { list $level [expr {-$one * [pwl {0.49 100 0.5 1} $level]}] }]
 }
+
+# Cell holds sampled every 10 us to 4 ms. In the first, a '1' falls from
+# 1.0 V at 1 mV/us through 0.85 V at 150 us and a '0' rises from -0.05 V at
+# 0.25 mV/us through 0.6 V at 2,600 us. In the second, the '0' rises at
+# 2 mV/us through 0.6 V at 325 us and the '1' falls at 0.1 mV/us through
+# 0.85 V at 1,500 us. In the third, the '1' levels out at 0.9 V, held by
+# tunnelling, and the '0' passes 0.6 V at 2,600 us.
+proc hold_rows {one zero} {
+    set rows {}
+    for {set step 0} {$step <= 400} {incr step} {
+        set us [expr {10.0 * $step}]
+        lappend rows [list [expr {$us * 1e-6}] [pwl $one $us] [pwl $zero $us]]
+    }
+    return $rows
+}
+set hold_names {time v(sn_one) v(sn_zero)}
+set rows [hold_rows {0 1.0 1000 0.0} {0 -0.05 4000 0.95}]
+wrdata hold_one_first.dat $hold_names $rows
+wrdata hold_zero_first.dat $hold_names [hold_rows {0 1.0 4000 0.6} {0 -0.05 500 0.95}]
+wrdata hold_one_held.dat $hold_names [hold_rows {0 1.0 100 0.9} {0 -0.05 4000 0.95}]
+wrdata hold_both_held.dat $hold_names [hold_rows {0 1.0 100 0.9} {0 -0.05 100 0.3}]
+wrdata hold_no_zero.dat {*}[without $hold_names $rows v(sn_zero)]
+
+# The first hold with its time at 100 us garbled
+set out [open [file join $here hold_garbled.dat] w]
+puts $out [join [lmap vector $hold_names { format %-23s $vector }] " "]
+foreach row $rows index [lsearch -all $rows *] {
+    set line [join [lmap value $row { format " %.8e" $value }] ""]
+    if {$index == 10} { set line [string map {e-04 e-O4} $line] }
+    puts $out $line
+}
+close $out
+puts "fit_cases.tcl: wrote hold_garbled.dat"

@@ -112,6 +112,22 @@ sigmas of 5.6 mV (slow_cold) to 12.5 mV (fast_hot). At fast_hot the cell
 run puts the read disturb of a '1' at 10.2 uV a read and of a '0' at 2.4 uV,
 against 7.4 and 8.8 uV in `make read-disturb` on the whole macro.
 
+The model bench also holds one extracted storage cell in each state, with its
+write bitline at the opposite level, at the corner's temperature, and prints
+the time its node takes to reach the fail level (cell_retention_us) beside
+the model's retention (model_retention_us) and their difference
+(retention_error_pct). The fs_hot retention in the table above was wrong,
+because the cell's leakage sweeps carried a gmin shunt (doc/failures.md).
+`signoff sim` of the model bench on commit 5664563 (extracted cell, schematic
+periphery) gives:
+
+| Corner | Cell retention | Model retention | Difference |
+|---|---|---|---|
+| fs_hot | 3.01 ms at 85 C | 2.86 ms | 4.69% |
+| fast_hot | 1.60 ms at 85 C | 1.41 ms | 11.8% |
+
+The hold costs about 1.3 s of CPU a corner.
+
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its
 count of reads; a row falls due at an age of 3,900 cycles or at its 256th

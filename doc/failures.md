@@ -447,3 +447,28 @@ pulse, over the node's capacitance, is the loss a read: 10.2 uV at fast_hot.
 run: 1.35 s at 0 C, where the testbench accepted up to 1 s. Fix: the hold
 check runs up to 1,000 s of simulated time, which costs nothing with the
 clock stopped.
+
+**The model held a '1' for 119 us at fs_hot.** Seen in the model run at
+fs_hot, while four retention samples at fs_hot still had 99 to 112 mV of '1'
+signal after the 100 us hold and lost only 1.5 to 6 mV of it between the
+20 us and 100 us holds. Cause: the written levels and the fail levels were
+right, but the leakage was not. In the cell's DC deck the operating point at
+the first point of a sweep did not converge (at fs_hot under abstol=1e-18 and
+reltol=1e-6, at tt at 85 C under either), and the gmin and source stepping
+that ngspice falls back on left about 3 pS on every node for the rest of the
+deck. A held '1' then lost 3 pA at 45 to 85 C, where a single operating point
+of the cell gives 0.03 to 0.44 pA, and the exponential fit through those
+currents and the few femtoamps at 27 C gave 10.8 pA at 85 C. Fix: the DC deck
+runs at a gmin of 1e-17, which gives the currents of a single operating point
+at every corner to four digits, so the fallback leaves nothing that counts.
+The model then gives 2.86 ms at fs_hot, and the model bench compares it with
+the hold of one extracted cell at the corner's temperature (3.0 ms). Note that
+the '1' disturb at fs_hot moved from 3.46 to 3.84 uV a read, because it is
+taken above the same hold current.
+
+**The held '1' of the cell's hold deck started at 0.38 V.** Seen in the first
+hold run at fs_hot, with the node set to 1.0 V by .ic and the transient run
+under uic. Cause: cap_cmim is a subcircuit with an inner node, which uic
+starts at zero, and the storage node shared its charge with it in the first
+step. Fix: the hold runs without uic, so the operating point holds the nodes
+at their .ic levels and charges the inner node with them.
