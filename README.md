@@ -117,14 +117,16 @@ write bitline at the opposite level, at the corner's temperature, and prints
 the time its node takes to reach the fail level (cell_retention_us) beside
 the model's retention (model_retention_us) and their difference
 (retention_error_pct). The fs_hot retention in the table above was wrong,
-because the cell's leakage sweeps carried a gmin shunt (doc/failures.md).
+because the cell's leakage sweeps carried a gmin shunt (doc/failures.md),
+which at tt moved the model's retention at 85 C from 7.36 to 1.08 ms.
 `signoff sim` of the model bench on commit 5664563 (extracted cell, schematic
 periphery) gives:
 
 | Corner | Cell retention | Model retention | Difference |
 |---|---|---|---|
-| fs_hot | 3.01 ms at 85 C | 2.86 ms | 4.69% |
+| tt | 177 ms at 27 C | 166 ms | 5.93% |
 | fast_hot | 1.60 ms at 85 C | 1.41 ms | 11.8% |
+| fs_hot | 3.01 ms at 85 C | 2.86 ms | 4.69% |
 
 The hold costs about 1.3 s of CPU a corner.
 

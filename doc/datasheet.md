@@ -117,7 +117,7 @@ The model gives retention against temperature from the storage node's
 leakage, fitted at 0, 27, 45, 65 and 85 C, the written levels and the
 six-sigma signal. With the fast_hot parameters it is 28.9 ms at 0 C, 22.6 ms
 at 27 C and 1.41 ms at 85 C. At the other corners at 85 C the model gives
-1.08 ms (tt), 25.7 ms (slow_cold), 9.0 ms (sf_cold) and 2.86 ms (fs_hot). A
+7.36 ms (tt), 25.7 ms (slow_cold), 9.0 ms (sf_cold) and 2.86 ms (fs_hot). A
 stored '0' limits it when cold and a stored '1' when hot. At fs_hot and
 fast_hot one extracted cell held at 85 C keeps its '1' for 3.01 ms and
 1.60 ms.
