@@ -128,7 +128,8 @@ periphery) gives:
 | fast_hot | 1.60 ms at 85 C | 1.41 ms | 11.8% |
 | fs_hot | 3.01 ms at 85 C | 2.86 ms | 4.69% |
 
-The hold costs about 1.3 s of CPU a corner.
+The hold costs 1.3 s (fs_hot, three runs) to 2.6 s (tt, five runs) of CPU a
+corner.
 
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its
