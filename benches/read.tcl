@@ -61,6 +61,15 @@ proc worst {terms} {
 }
 emit ".meas tran access_fast_ns param='1e9*[worst $fast]'"
 emit ".meas tran access_lp_ns param='1e9*[worst $slow]'"
+emit "\n* read pulse against SE: RWLB back at 50% less SE at 50%, worst read"
+set past {}
+foreach {name row data start stop_read lp} $measured {
+    set window "from=${start}n to=${stop_read}n"
+    emit ".meas tran rwl_end_$name when v(xmac.rwlb$row)={vdd/2} rise=1 $window"
+    emit ".meas tran se_$name when v(xmac.se)={vdd/2} rise=1 $window"
+    lappend past "(rwl_end_$name-se_$name)"
+}
+emit ".meas tran pulse_past_se_ns param='1e9*[worst $past]'"
 emit "\n* CLK at 50% to DOUT at 50%, for the datasheet"
 emit ".meas tran clk_to_dout_fast_ns param='1e9*[worst $fast_clock]'"
 emit ".meas tran clk_to_dout_lp_ns param='1e9*[worst $slow_clock]'"
@@ -117,6 +126,7 @@ foreach block $blocks {
     lappend meters "VM_$block $name 0 pwl([stimulus::ramp 0 1 {vdd}])"
     lappend measures ".meas tran q_$name integ i(vm_$name) from=${fast_start}n to=${fast_stop}n"
     lappend measures ".meas tran ${name}_pc param='-1e12*q_$name'"
+    lappend names q_$name
 }
 set out [open [file join $here read_energy.sp] w]
 foreach line [split [join $deck \n] \n] {
@@ -127,9 +137,13 @@ foreach line [split [join $deck \n] \n] {
     } elseif {[string match "XMAC *" $line]} {
         regsub { mesogc$} $line " [string tolower $blocks] mesogc_meter" line
         set line [join [concat [list $line] $meters] \n]
+    } elseif {[regexp {i\(vdds?\)|^\.meas tran (lp_current_pct|energy_fast_pj|energy_lp_pj) } $line]} {
+        # VDD and VDDS feed no block here
+        continue
     } elseif {[string match ".tran *" $line]} {
-        puts $out "\n* charge of each block's supply over the first fast read"
+        puts $out "\n* charge of each block's supply over the first fast read, and their energy"
         puts $out [join $measures \n]
+        puts $out ".meas tran energy_fast_pj param='-1e12*(vdd*([join $names +])+vpp*q_wordline)'"
     }
     puts $out $line
 }

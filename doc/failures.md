@@ -472,3 +472,52 @@ under uic. Cause: cap_cmim is a subcircuit with an inner node, which uic
 starts at zero, and the storage node shared its charge with it in the first
 step. Fix: the hold runs without uic, so the operating point holds the nodes
 at their .ic levels and charges the inner node with them.
+
+## Replica-timed read
+
+The decks named here are copies of the read bench's deck at tt on the
+extracted array, with the energy split of `make read-energy` beside them.
+
+**The energy split's deck stalled in the supply ramp.** Seen in the first run
+of the split: 20 ns of the ramp had not finished after two minutes, where the
+plain read deck takes 25 s for its whole ramp and idle. Cause: each block's
+meter was a 0 V source in series with VDD or VDDS, and the solver crawled
+through the ramp with nine of them. Fix: each block has a supply source of its
+own with the same ramp, and the deck reads each source's charge.
+
+**Drain-side leg switches kicked VBN up by 25 mV.** Seen in the first run of
+the leg switches at the legs' drains with the cancel capacitors removed: VBN
+rose from 0.389 to 0.414 V as the tails turned on and stayed there to SE,
+18 mV above its settled level, so the tails ran about a fifth above their
+current and the sense supply drew 1.93 pC. Cause: a leg switched at its drain
+keeps its channel while off, and its gate gives back charge as the leg goes
+from triode to saturation and its drain rises, which moves VBN the other way
+from a source-switched leg and by about half as much. Fix: each enable line
+switches one finger at its source for every one to four at the drain, so the
+two kicks cancel. VBN at SE then stayed within 5 mV of its settled level in
+all five reads.
+
+**The replica-timed pulse ran longer than the old one.** Seen in the same
+run: RWLB was low for 0.75 ns and a '1' bitline fell 0.4 V by SE. Cause: the
+trip detector now drove the pulse line's NOR directly, whose 8 um PMOS made
+its output rise late, so the detector tripped near 0.45 V instead of 0.75 V,
+and the row driver's select NAND pulled its output up through a 0.6 um PMOS.
+Fix: the NOR's PMOS on the trip input is 4 um, the trip detector 3 um against
+0.3 um, the select NAND's PMOS on RP 2 um, and a third timing device drives
+RTBL. The loop from the trip to RWLB back is now about 0.3 ns at tt.
+
+**A short tails-first wait left RBL 12 mV under RREF.** Seen in the run with
+the precharge released 0.2 ns after the tails turned on: the input pairs'
+gate charge pulled each RBL 23 mV down while the precharge still held it, and
+the release came before the precharge had restored it, so RBL started the
+pulse 12 mV under RREF, which a stored '0' loses from its signal. Fix: the
+read pulse starts one short delay after the tails, and the precharge is
+released one short delay later, as RWLB falls. RBL then starts within 4 mV of
+RREF.
+
+**A smaller timing capacitor broke the array's labels.** Seen in the read run
+with the timing capacitor at 1.5 um a side: Magic reported a problem while
+drawing the timing cell, the extracted netlist had no named storage nodes,
+and the deck stopped on "no storage capacitor of gc_array". The same happened
+at 1.2 um. A fourth timing device does not fit the timing cell either. Fix:
+the capacitor stays at 1.9 um and three timing devices speed RTBL up.
