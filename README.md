@@ -338,6 +338,38 @@ integration stopped with 'timestep too small' at 1,248 ns, during the reads. Eve
 23 s of CPU a read and 16 s a write at fast_hot, and the count of runs,
 samples, reads and writes is set by the locked rows.
 
+The split of a run by phase comes from ngspice's own counts (`.options acct`)
+on copies of the run's deck that stop at 2 ns, 20 ns and 1,200 ns. A
+sense_margin macro run of sample 1 at fast_hot took 1,238 time points and
+5,481 Newton iterations. The 2 ns of supply ramps took 608 iterations (11%),
+the start to 20 ns 52, the idle 60, and the 44 ns of writes and reads 4,761
+(87%). Reading the deck and the kit's models adds about 8 s. A low-power
+checkerboard run at tt (inverse 0) took 6,304 points and 28,071 iterations in
+812 s. Of its accepted points, 189 fall in the ramps, 43 in the start and the
+idle, 1,542 in the 16 writes, 2,002 in the 16 read cycles and 1,260 in the
+two cycles after each read, where the clock still runs, the read settles and
+the next read's inputs arrive. A fifth of the points are rejected by the
+truncation-error test in both runs. The CPU time of an iteration ranged from
+19 to 24 ms between identical runs on the shared machine, so the savings
+below are counted in iterations as well as in seconds.
+
+These were tried on a sense_margin macro run at fast_hot, and the ramps also
+on the checkerboard and read benches at tt, and not taken.
+
+| Cut | Saving | What it moved |
+|---|---|---|
+| the core supply ramp in 10 segments of 0.1 ns, where it is 20 of 0.05 ns, and the wordline supply ramp in one segment | 295 of 5,481 iterations (5.4%) of a sense_margin macro run, about 6 s, and 299 of the 646 iterations to 3 ns of a checkerboard run, about 9 s, some 19 CPU minutes over the sign-off | no signal, timing, offset or share of two sense_margin samples by more than 0.08%, nor VBN by more than 0.4 µV, no read figure by more than 0.59% (the wordline charge, 3e-20 C), and no checkerboard bit or VBN figure, but a floating '0' cell at the first edge (start_even) from 0.104 to 0.085 V and the background ones by 1.5 mV, against 0.108 V in a run capped at 5 ps through the ramps |
+| the core ramp as it is, and the wordline ramp in 10 segments of 0.1 ns | 119 iterations to 3 ns of a checkerboard run, about 3 s | start_even by 1.6%, from 0.1041 to 0.1024 V, again further from the capped run |
+| saving only the measured nodes (`.save`) | nothing, with the same 1,238 points, 1.9 s outside device evaluation and the solver either way, and the same 228 MB | no figure |
+| a smaller step cap in the idle cycles between operations, such as the two after a low-power read | nothing to take, since the first cycle after a low-power read holds 28 to 33 points, with the step doubling to 1 ns between the clock's breakpoints and never meeting the 50 ns cap, and the second 46 to 48, as the next operation's inputs arrive 0.3 ns after its edge | not run |
+| the start to 20 ns and the idle | nothing to take, at 52 and 60 iterations, with 26 points in the idle under the 50 ns cap | not run |
+| Gear integration up to order 3 (`maxord=3`) | nothing, with the same 1,238 points and 5,481 iterations | no figure |
+
+The ramps' breakpoints do more than keep the start from stopping with
+'timestep too small'. They set how well the floating storage nodes follow
+the supplies up, so every coarser ramp moved the start levels of the cells
+away from the capped run, and the ramps stay as they are.
+
 The margin benches run the macro as mesogc_margin, which keeps the row
 drivers and level shifters of rows 12 to 15 only, the rows that the benches
 write and read. The other twelve rows keep their cells, with RWLB tied to VDD
