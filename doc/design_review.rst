@@ -259,6 +259,58 @@ on the pending list.
        bench measures at slow_cold.
      - refresh_reset (0 unknown outputs), refresh_bench, refresh_setup and
        refresh_hold.
+   * - R21
+     - A check read of the retention monitor selects no data row, so RREF
+       stays at its precharge level while SE fires, and a fresh monitor '0'
+       reads by its amplifier's offset alone.
+     - major
+     - The monitor row gets reference fingers of its own on RREF, sourced on
+       its own read wordline, with the reference count recomputed.
+     - Not built yet: the retention monitor is a later addition, and its
+       check read at every corner will cover this row. Listed in
+       signoff/pending.
+   * - R22
+     - A monitor that trips at zero signal with a quarter of a data cell's
+       capacitance trips after the worst of 256 data cells at fast_hot.
+     - critical
+     - The monitor trips at the six-sigma signal through a stronger
+       reference, uses several cells per stored value, and takes its
+       capacitance ratio from the write device's leakage spread.
+     - Not built yet, as R21. The monitor margin row (40 samples of the
+       monitor block and of one cell, never the macro) will cover it.
+   * - R23
+     - The energy budget took charge off the tails and the control by cuts
+       that had already failed: a shorter tails-first stage let RBL fall
+       before RWLB, and without the cancel capacitors VBN sagged by SE.
+     - major
+     - Each cut is measured with the per-block split before it is taken
+       (`make read-energy`, doc/attempts/read_energy.md). The fourth attempt
+       answered the VBN kick in the circuit, with one leg finger switched at
+       its source for every one to four at its drain, and held the lines on
+       the precharge through the tails-first wait. It reached 3.96 pJ at tt
+       but cost signal at fast_hot, so it is not in the netlists.
+     - read_energy at tt, still missed at 4.89 pJ and listed in
+       signoff/pending; VBN at SE in every checkerboard read (vbn_se_mv) and
+       in every read of the read bench.
+   * - R24
+     - The refresh bench keeps one longest interval over all its cases, so
+       an adaptive-mode case would fail the 20 us refresh_interval row and
+       the skipped_row_count fault would prove nothing more.
+     - major
+     - Adaptive mode gets its own command bench and figures, and
+       refresh_rtl stays in fixed mode.
+     - Not built yet: adaptive refresh is a later addition. refresh_rtl and
+       skipped_row_count are unchanged.
+   * - R25
+     - More macro retention samples at fs_hot and monitor samples on the
+       macro, with two new analog configurations, would put CI over the 960
+       CPU minutes that 120 minutes on 8 cores allow.
+     - major
+     - No new mismatch run goes on the macro. The model bench's new
+       transistor hold runs one extracted cell at the corner without
+       mismatch, and each new analog configuration will run three corners.
+     - The README's cost table from the whole CI run; the model bench's
+       hold costs seconds a corner.
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the
@@ -275,3 +327,15 @@ lp_current, and the model's low-power access is recorded beside it in the
 README. Retention against temperature comes from a sweep of the storage cell
 at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
 the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.907 ns at slow_cold).
+
+Lesser points on the read-energy redesign. With SE fired shortly after the
+trip, RWLB still returns 0.4 to 0.6 ns later. The read bench's read_pulse row
+now measures it (RWLB back less SE, worst read), and the fourth read-energy
+attempt fired SE from the replica wordline's return, which met that row at
+every corner, but the attempt is not in the netlists, so the row is listed in
+signoff/pending. MREQ, the monitor's request, comes
+after CLK to DOUT and a compare, so the controller will register it and act
+a cycle later, and the monitor is restored and a round run at reset and on
+entering adaptive mode. Each monitor bitline must match a data RBL's
+capacitance, or the trip level moves. These three belong to the retention
+monitor and are not built yet.

@@ -79,7 +79,7 @@ for {set pass 0} {$pass < 20} {incr pass} {
 # trip latch and the row driver measured 0.4 to 0.6 ns at tt in the first
 # macro runs, so two timing devices drive the line and the control trips at
 # about 0.75 V instead of mid-supply.
-set timing_devices 3
+set timing_devices 2
 set timing_cap_side 1.9
 
 # Write the netlist

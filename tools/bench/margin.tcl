@@ -22,9 +22,9 @@ proc word {level} { return [lrepeat 16 $level] }
 # Offset trials of the 16 amplifiers, one ngspice process for both modes
 # The tails turn on at 0.25 ns, and RBL and RREF leave the precharge level and
 # SE rises as long after them as they did in the macro's own reads of this
-# sample. The lines ramp until just before SE, as a bitline falls through the
-# read pulse, to the common mode the macro has at SE, each amplifier's trim
-# apart. VBN replays the macro's own VBN from the tails turning on to SE, so
+# sample. The lines ramp through the read pulse to the common mode the macro
+# has at SE, each amplifier's trim apart, and hold from the pulse's end to SE,
+# as the bitlines do once RWLB is back. VBN replays the macro's own VBN from the tails turning on to SE, so
 # the tails carry the current they carry in the macro; a bias block of the
 # trials' own would take other mismatch draws and sit a few millivolts away.
 # The 16 amplifiers share VBN and the control lines, and their spread gives
@@ -70,6 +70,7 @@ proc session_mode {session lp vcm timing} {
     set vdd $::env(SIGNOFF_VDD)
     set start [expr {0.25 + [dict get $timing lines]}]
     set se [expr {0.25 + [dict get $timing se]}]
+    set stop [expr {min($start + [dict get $timing pulse], $se - 0.05)}]
     set tailf [expr {$vdd * (1 - $lp)}]
     session_command $session [list \
         "alter @vvbn\[pwl\] = \[ [vbn_points [dict get $timing vbn]] \]" \
@@ -80,7 +81,7 @@ proc session_mode {session lp vcm timing} {
     dict set session vcm $vcm
     dict set session start $start
     dict set session se $se
-    dict set session stop [expr {$se - 0.05}]
+    dict set session stop $stop
     return $session
 }
 
@@ -388,11 +389,11 @@ proc offsets {dir vcm_fast vcm_lp timing} {
     return $result
 }
 
-# Line and SE times and VBN after the tails turn on, averaged over each mode's reads
+# Line, pulse and SE times and VBN after the tails turn on, averaged over each mode's reads
 proc read_timing {reads tags} {
     set timing {}
     dict for {mode names} $tags {
-        foreach key {lines se} {
+        foreach key {lines se pulse} {
             set sum 0.0
             foreach name $names { set sum [expr {$sum + [dict get $reads ${key}_ns_$name]}] }
             dict set timing $mode $key [expr {$sum / [llength $names]}]

@@ -201,6 +201,7 @@ part of `make test`:
 | `make layout-check` | the latch-up and wide-metal scripts on the drawn array, and their tests |
 | `make layout-image` | the picture doc/gc_array_layout.png |
 | `make read-disturb` | reads one row on every cycle at fast_hot and prints the loss per read |
+| `make read-energy` | the read bench's deck at tt with a supply source for each block, and each block's charge over the first fast read |
 | `make sim-preamp` | simulates the input pair in the sense amplifier at every corner against the gm/ID program |
 | `make block BENCH=column CORNER=slow_cold` | one block deck of benches/blocks/ at one corner |
 | `make crossings` | every block deck at the crossings of doc/crossings.md |
@@ -260,9 +261,9 @@ next edge's set-up.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each, and the last two also type out the macro of the margin benches, row_decoder_margin.spice and mesogc_margin.spice |
+| spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each, and the last two also type out the macro of the margin benches, row_decoder_margin.spice and mesogc_margin.spice. mesogc.tcl also types out mesogc_meter.spice, the macro with a supply port for each block |
 | layout/ | the Magic script that draws gc_array from the kit's device generators |
-| benches/ | the sign-off decks; checkerboard.sp, read.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
+| benches/ | the sign-off decks; checkerboard.sp, read.sp, read_energy.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
 | tools/bench/ | deck.tcl, which runs a macro deck on the netlist of the run, the margin benches, the stimulus library and the block runner |
 | tools/meas/ | the error count, share, settling and settled-start measurements |
 | tools/gmid/ | the gm/ID program that sizes the preamp input pair, and its direct simulation |

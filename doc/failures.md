@@ -475,8 +475,11 @@ at their .ic levels and charges the inner node with them.
 
 ## Replica-timed read
 
-The decks named here are copies of the read bench's deck at tt on the
-extracted array, with the energy split of `make read-energy` beside them.
+These failures were met in the fourth read-energy attempt, whose circuit is
+not in the netlists (doc/attempts/read_energy.md). The decks named here are
+copies of the read bench's deck at tt on the extracted array, with the energy
+split of `make read-energy` beside them, and the fixes are those of that
+circuit.
 
 **The energy split's deck stalled in the supply ramp.** Seen in the first run
 of the split: 20 ns of the ramp had not finished after two minutes, where the
@@ -495,7 +498,7 @@ from triode to saturation and its drain rises, which moves VBN the other way
 from a source-switched leg and by about half as much. Fix: each enable line
 switches one finger at its source for every one to four at the drain, so the
 two kicks cancel. VBN at SE then stayed within 5 mV of its settled level in
-all five reads.
+all five reads at tt.
 
 **The replica-timed pulse ran longer than the old one.** Seen in the same
 run: RWLB was low for 0.75 ns and a '1' bitline fell 0.4 V by SE. Cause: the
@@ -521,3 +524,21 @@ drawing the timing cell, the extracted netlist had no named storage nodes,
 and the deck stopped on "no storage capacitor of gc_array". The same happened
 at 1.2 um. A fourth timing device does not fit the timing cell either. Fix:
 the capacitor stays at 1.9 um and three timing devices speed RTBL up.
+
+**The replica-timed read lost the signal rows at fast_hot.** Seen in two
+sense_margin samples at fast_hot of the circuit at 3.96 pJ: the '0' signal
+of the worse word fell to 87 to 91 mV and the fast-mode offset sigma rose to
+13.2 and 17.7 mV, so sample 2 had a '0' signal under six offset sigmas.
+Cause: at fast_hot the short loop ends the pulse 0.38 ns after RWLB falls,
+before the old fixed SE delay of 0.45 ns, and the pair scaled to three
+quarters of the current has less gain-bandwidth at SE. Fix: none within the
+energy row yet. The circuit was not taken, and the netlists keep the landed
+one.
+
+**The offset trials ramped the lines up to SE after the pulse had ended.**
+Seen in the same samples: the trials ramped RBL and RREF until 50 ps before
+SE, while in a replica-timed read the bitlines stop at the pulse's end and
+hold. Cause: the trials were written for a pulse that runs past SE. Fix: the
+lines ramp through the pulse and hold until SE, and for a pulse that runs
+past SE they still ramp to 50 ps before SE. This took the low-power offset
+sigma of the two samples from 11.7 and 15.5 mV to 8.8 and 11.7 mV.
