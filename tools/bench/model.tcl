@@ -397,7 +397,7 @@ proc mismatch_header {path} {
     write_deck $path $lines
 }
 
-# Tail, line and SE times of each mode's read of ones, and the common mode at SE
+# Tail, line, pulse and SE times of each mode's read of ones, and the common mode at SE
 proc path_offset_timing {path vdd vbn} {
     set data [waves_ns $path]
     set ns [dict get $data ns]
@@ -407,10 +407,11 @@ proc path_offset_timing {path vdd vbn} {
         set stop [expr {$edge + $cycles * $::period}]
         set tails [crossing $ns [column $data v(xmac.tailen)] $half rise $edge $stop]
         set lines [crossing $ns [column $data v(xmac.rwlb15)] $half fall $edge $stop]
+        set back [crossing $ns [column $data v(xmac.rwlb15)] $half rise $lines $stop]
         set fire [crossing $ns [column $data v(xmac.se)] $half rise $edge $stop]
         set common [expr {([value_at $ns [column $data v(xmac.rbl0)] $fire] + [value_at $ns [column $data v(xmac.rref)] $fire]) / 2.0}]
         set se [expr {$fire - $tails}]
-        dict set result timing $mode [dict create lines [expr {$lines - $tails}] se $se \
+        dict set result timing $mode [dict create lines [expr {$lines - $tails}] se $se pulse [expr {$back - $lines}] \
             vbn [list -0.5 $vbn [expr {$se + 0.3}] $vbn]]
         dict set result vcm_$mode $common
     }
