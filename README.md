@@ -37,10 +37,11 @@ described further below. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
-(`.ci/run` with an empty HOME) on a clean clone of the commit "Run the margin
-benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26. The
-whole CI run on the commit "Constrain DOUT from the read bench's CLK to
-DOUT…" (same day) gave every one of them again to the last digit.
+(`.ci/run` with an empty HOME) on a clean clone of the commit "Give the model
+bench's offset trials the read pulse's width…" (0abc113), 2026-12-27. The
+circuit is the one of the two CI runs before it, which gave the same figures
+but for the two low-power shares, which fell when the offset trials began to
+hold the lines from the pulse's end to SE (below).
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
@@ -50,11 +51,12 @@ DOUT…" (same day) gave every one of them again to the last digit.
 | access_fast_stretch | 3.0 ns | 1.41 ns | slow_cold |
 | access_lp | 10 ns | 3.35 ns (1.98 ns at fast_hot) | slow_cold |
 | lp_current | 30% | 23.7% (22.8 to 23.7% over the corners) | tt |
-| read_energy | 4 pJ | 4.89 pJ, unmet and pending after three attempts | tt |
+| read_energy | 4 pJ | 4.89 pJ, unmet and pending after four attempts | tt |
+| read_pulse, RWLB back less SE (the project's row) | 0 ns | 0.67 ns (0.15 to 0.67 ns), unmet and pending | slow_cold |
 | signal_fast, sigma of offset over signal | 0.1666 | 0.098 (40 samples; 0.080 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.069 (40 samples; 0.033 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.056 (40 samples; 0.030 at slow_cold) | fast_hot |
 | retention_fast, after 20 us | 0.1666 | 0.100 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.068 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.055 (40 samples) | fast_hot |
 | retention_stretch, after 100 us | 0.1666 | 0.102 (40 samples) | fast_hot |
 | bias_startup | 1000 ns | 283 ns | fs_hot, 0.1 us supply ramp |
 | gc_array: access_fast | 4.0 ns | 1.41 ns; DRC clean, LVS match (856 devices) | slow_cold |
@@ -71,6 +73,28 @@ for a '0' over the 40 samples, and 113 to 145 mV and 107 to 126 mV after the
 62 to 82 mV for a '0'. What `signoff run` still finds unmet or not built is
 listed in signoff/pending with the reason. The read-energy attempts are in
 doc/attempts/read_energy.md.
+
+In a low-power read the pulse ends well before SE, and the bitlines hold
+their difference. The offset trials of the margin benches now ramp the lines
+through the pulse and hold them to SE, as the macro does, where they used to
+ramp them until 50 ps before SE. That took the low-power shares at fast_hot
+from 0.069 to 0.056 (signal) and from 0.068 to 0.055 (retention). In a fast
+read the pulse runs past SE, so the trials ramp to SE as before and the
+fast-mode shares did not move.
+
+`make read-energy` splits the fast read's 4.89 pJ by block, each block on a
+supply source of its own (extracted, tt, commit 587b609). The sense
+amplifiers draw 1.50 pC and the bias 0.06 pC from VDDS, the control block
+1.25 pC, the outputs with their DOUT loads 0.55 pC, the precharge 0.38 pC
+and the row decoder 0.34 pC. The fourth attempt, a read timed from the
+replica path, met the row at 3.96 pJ but cost signal at fast_hot and was not
+taken (doc/attempts/read_energy.md).
+
+The checkerboard prints the largest step of VBN at SE from its settled level
+over its reads (vbn_se_mv). In the CI run it was 4.4 to 11.0 mV in fast mode,
+the most at fast_hot, and 1.9 to 4.4 mV in low-power mode; at slow_cold in
+low-power mode its measures looked for SE within the read's first cycle only
+and found none, which is mended in the deck since.
 
 A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
 on the commit of that run, 2026-12-26) lowers a stored '1' by 7.4 uV a read
@@ -94,9 +118,8 @@ parameter file, runs the model in Icarus for one read in each mode, runs the
 read bench's deck on the whole macro, and prints the difference over the
 transistor figure. A missing or garbled parameter file stops the model.
 
-The figures below come from `signoff sim` of the model bench at every corner
-on commit be92bfb (2026-12-26), and the whole CI run on the commit "Constrain
-DOUT from the read bench's CLK to DOUT…" gave the same differences. The transistor read is extracted, and the
+The figures below come from the whole CI run on commit 0abc113 (2026-12-27),
+which gave the access differences of the runs before it. The transistor read is extracted, and the
 retention is the model's at the corner's own temperature.
 
 | Corner | Fast access, transistor | Model | Difference | Low-power access, transistor | Model | Difference | Model retention |
@@ -105,7 +128,7 @@ retention is the model's at the corner's own temperature.
 | slow_cold | 1.414 ns | 1.385 ns | 2.06% | 3.354 ns | 3.305 ns | 1.46% | 1.26 s at 0 C |
 | fast_hot | 0.832 ns | 0.821 ns | 1.36% | 1.984 ns | 1.995 ns | 0.53% | 1.41 ms at 85 C |
 | sf_cold | 1.100 ns | 1.069 ns | 2.79% | 2.611 ns | 2.584 ns | 1.04% | 637 ms at 0 C |
-| fs_hot | 1.241 ns | 1.221 ns | 1.59% | 3.061 ns | 3.058 ns | 0.11% | 119 us at 85 C |
+| fs_hot | 1.241 ns | 1.221 ns | 1.59% | 3.061 ns | 3.058 ns | 0.11% | 2.86 ms at 85 C |
 
 model_fast and model_lp allow 10%. The six-sigma signal comes from offset
 sigmas of 5.6 mV (slow_cold) to 12.5 mV (fast_hot). At fast_hot the cell
@@ -116,20 +139,24 @@ The model bench also holds one extracted storage cell in each state, with its
 write bitline at the opposite level, at the corner's temperature, and prints
 the time its node takes to reach the fail level (cell_retention_us) beside
 the model's retention (model_retention_us) and their difference
-(retention_error_pct). The fs_hot retention in the table above was wrong,
-because the cell's leakage sweeps carried a gmin shunt (doc/failures.md),
-which at tt moved the model's retention at 85 C from 7.36 to 1.08 ms.
-`signoff sim` of the model bench on commit 5664563 (extracted cell, schematic
-periphery) gives:
+(retention_error_pct). No row reads these figures. The fs_hot retention of
+119 us that the model gave before was wrong, because the cell's leakage sweeps
+carried a gmin shunt (doc/failures.md). The whole CI run on commit 0abc113
+(extracted cell, schematic periphery) gives:
 
 | Corner | Cell retention | Model retention | Difference |
 |---|---|---|---|
-| tt | 177 ms at 27 C | 166 ms | 5.93% |
-| fast_hot | 1.60 ms at 85 C | 1.41 ms | 11.8% |
-| fs_hot | 3.01 ms at 85 C | 2.86 ms | 4.69% |
+| tt, 27 C | 177 ms | 166 ms | 5.93% |
+| slow_cold, 0 C | 364 ms | 1.26 s | 246% |
+| fast_hot, 85 C | 1.60 ms | 1.41 ms | 11.8% |
+| sf_cold, 0 C | 781 ms | 637 ms | 18.4% |
+| fs_hot, 85 C | 3.01 ms | 2.86 ms | 4.69% |
 
-The hold costs 1.3 s (fs_hot, three runs) to 2.6 s (tt, five runs) of CPU a
-corner.
+The model agrees within 12% at tt and at 85 C, where refresh is set. At 0 C
+it is 18% under the cell at sf_cold and more than three times over it at
+slow_cold. The cause of the cold disagreement has not been looked for yet. The
+hold costs 1.3 s (fs_hot,
+three runs) to 2.6 s (tt, five runs) of CPU a corner.
 
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its
@@ -285,39 +312,40 @@ next edge's set-up.
 The macro has about 2,860 transistors, 836 of them in the extracted array
 with its split reference fingers and dummies. Each ngspice run uses one
 thread, with the KLU solver, and its step may grow to 50 ns in the idle. The
-figures below are the times of each run in the whole CI run on the commit
-"Constrain DOUT from the read bench's CLK to DOUT…" (2026-12-26), on this
-machine of 8 cores running 8 simulations at once, where one run is slower
-than alone. Each run holds one core, and the flow two, so the CPU minutes are
+figures below are the times of each run in the whole CI run on commit 0abc113
+(2026-12-27), on this machine of 8 cores running 8 simulations at once, where
+one run is slower than alone. A run's time is from its command to its log's
+last write. Each run holds one core, and the flow two, so the CPU minutes are
 the sum of the runs' times.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 8.6 to 10.1 min | 10 (5 corners, 2 patterns) | 95 |
-| checkerboard, low-power | 10.8 to 13.6 min | 10 | 120 |
-| read | 2.6 to 2.8 min | 5 | 14 |
+| checkerboard, fast | 9.6 to 12.2 min | 10 (5 corners, 2 patterns) | 109 |
+| checkerboard, low-power | 12.0 to 15.6 min | 10 | 140 |
+| read | 3.2 to 3.4 min | 5 | 17 |
 | startup | seconds | 10 | 2 |
-| sense_margin | 2.3 to 3.2 min a sample | 80 (40 samples, 2 corners) | 218 |
-| retention | 3.2 to 4.1 min a sample | 40 | 143 |
-| model (block runs, model and one transistor read) | 4.5 to 4.9 min | 5 | 24 |
+| sense_margin | 2.5 to 3.7 min a sample | 80 (40 samples, 2 corners) | 251 |
+| retention | 3.3 to 4.3 min a sample | 40 | 149 |
+| model (block runs, cell hold, model and one transistor read) | 5.2 to 5.7 min | 5 | 28 |
 | refresh_rtl | 0.9 min | 1 | 1 |
-| refresh_flow, on two cores | 5.6 min | 1 | 11 |
-| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 433 s for the eleven runs | 11 | about 30 |
-| gc_array: DRC, LVS, extraction, five reads | 149 s for the five reads at once | 5 reads | about 13 |
+| refresh_flow, on two cores | 5.8 min | 1 | 12 |
+| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 597 s for the eleven runs | 11 | about 35 |
+| gc_array: DRC, LVS, extraction, five reads | 3.4 to 3.5 min a read, at once | 5 reads | about 17 |
 | own tests, gm/ID sweep and layout | not timed apart in this run | | about 5 |
 
-The whole `.ci/run` took 90 min 29 s of wall time (5,429 s) against the
-7,200 s that CI allows, with about 680 CPU minutes, and the spec group of
-signoff/mesogc.toml 4,824 s of it. The sign-off started the model, the flow
-and the refresh bench after the last retention samples, so they ran on a
-machine that was otherwise idle, and the three planted faults came after
-them. The run before this issue's work, on the commit "Run the margin
-benches' macro with the drivers of rows 12 to 15 only…", took 79 min 34 s
-(4,774 s, about 615 CPU minutes), and a second run of it 73 min 23 s. The
-fast checkerboard runs took 9.3 min on average here against 8.7 min then, so
-the machine ran about 7% slower. The 60 minutes and 400 CPU minutes planned,
-and the 70 minutes with the model and the flow, were not met, and stand in
-the pending list.
+The whole `.ci/run` took 104 min 5 s of wall time (6,245 s) against the
+7,200 s that CI allows, with about 765 CPU minutes, and the spec group of
+signoff/mesogc.toml 5,400 s of it. The circuit and the decks are those of the
+run on the commit "Constrain DOUT from the read bench's CLK to DOUT…", which
+took 90 min 29 s (5,429 s), 4,824 s of it in the spec group. The model bench
+now holds a cell for a few seconds more, and nothing else was added to the
+sign-off, but every run was slower: a read run took 3.2 to 3.4 min against
+2.6 to 2.8 min, a fast checkerboard run 10.9 min on average against 9.3 min,
+and the planted faults 597 s against 433 s. The same read deck took 160 s
+alone on this machine earlier the same day. So this machine ran about 15 to
+20% slower during this run, and a run of 104 minutes leaves 16 minutes to the
+limit. The 80 minutes and 700 CPU minutes that the work allowed were not met,
+and stand in the pending list.
 
 These cuts were measured and taken. Each keeps every sample's reads in both
 modes with their real timing path.

@@ -100,8 +100,28 @@ one read, times its voltage (extracted).
 | fs_hot | 22.9% | 4.07 pJ | 3.55 pJ |
 
 The specification limits the fast read to 4 pJ at tt. The 4.89 pJ misses it
-after three recorded attempts (doc/attempts/read_energy.md), and the row stays
+after four recorded attempts (doc/attempts/read_energy.md), and the row stays
 open in signoff/pending.
+
+`make read-energy` splits the same fast read by block, with a supply source
+for each block in a copy of the read bench's deck (extracted, tt, commit
+587b609):
+
+| Block and supply | Charge |
+|---|---|
+| sense amplifiers, VDDS | 1.50 pC |
+| bias, VDDS | 0.06 pC |
+| control, VDD | 1.25 pC |
+| sense amplifier outputs and DOUT loads, VDD | 0.55 pC |
+| precharge, VDDS | 0.38 pC |
+| row decoder, VDD | 0.34 pC |
+| array, level shifters and write drivers | under 0.01 pC |
+| total | 4.08 pC, 4.89 pJ |
+
+The sixteen 20 fF DOUT loads take 0.38 pC of the outputs' share, so about a
+tenth of the read's energy goes to the outputs you load. In a fast read the
+pulse still runs past SE (RWLB returns 0.37 ns after SE at tt), so a '1'
+bitline falls about 0.45 V where 0.25 V carries the signal.
 
 ## Retention and refresh
 
@@ -109,7 +129,7 @@ Retention is the time that a cell holds its data, with its write bitline at
 the opposite level, until the signal at SE falls to six sense offset sigmas.
 At fast_hot, the corner that binds, the transistor benches hold 40 mismatch
 samples for 20 us and for 100 us: the sigma of the offset over the worse
-signal of a word stays at 0.100 (fast mode) and 0.068 (low-power mode) after
+signal of a word stays at 0.100 (fast mode) and 0.055 (low-power mode) after
 20 us and 0.102 after 100 us, against 1/6, so every sampled cell holds both
 values for 100 us or more (extracted).
 
@@ -136,8 +156,8 @@ A checkerboard and its inverse were written and read back without error in
 both modes at every corner, and the same four patterns at tt (extracted, 20
 runs, 0 bits in error). The read-bitline signal at SE is at least six sense
 offset sigmas: over 40 mismatch samples, the sigma of the offset over the
-worse signal of a word is 0.098 in fast mode and 0.069 in low-power mode at
-fast_hot, and 0.080 and 0.033 at slow_cold, against 1/6 (extracted). The
+worse signal of a word is 0.098 in fast mode and 0.056 in low-power mode at
+fast_hot, and 0.080 and 0.030 at slow_cold, against 1/6 (extracted). The
 worst fast-mode signal of a word at fast_hot was 114 to 140 mV for a '1' and
 110 to 128 mV for a '0'. The bias reference settles within 283 ns of a supply
 ramp at every corner (schematic, limit 1 us).
@@ -171,10 +191,11 @@ The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
 
 | Figures | Run |
 |---|---|
-| CLK to DOUT, access, sense current and energy | `signoff sim` of the read bench at every corner, commit be92bfb, 2026-12-26 |
-| model access and retention | `signoff sim` of the model bench at every corner, commit be92bfb, 2026-12-26 |
-| function, signal and retention shares, bias start-up | the whole CI run on the commit "Run the margin benches' macro with the drivers of rows 12 to 15 only…", 2026-12-26 |
+| CLK to DOUT, access, sense current and energy | `signoff sim` of the read bench at every corner, commit be92bfb, 2026-12-26, and the whole CI run on commit 0abc113, 2026-12-27, which gave the same figures |
+| model access and retention | the whole CI run on commit 0abc113, 2026-12-27 |
+| function, signal and retention shares, bias start-up | the whole CI run on commit 0abc113, 2026-12-27 |
 | set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, 2026-12-26 |
+| energy split by block | `make read-energy` at tt, commit 587b609, 2026-12-26, extracted |
 | refresh controller | `signoff sim` of refresh_rtl on commit 9095ddd and of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…", 2026-12-26 |
 | read waveforms | the read bench at tt, commit 45c8a29, rerun with its waveforms written (`make datasheet-plots`) |
 

@@ -542,3 +542,11 @@ hold. Cause: the trials were written for a pulse that runs past SE. Fix: the
 lines ramp through the pulse and hold until SE, and for a pulse that runs
 past SE they still ramp to 50 ps before SE. This took the low-power offset
 sigma of the two samples from 11.7 and 15.5 mV to 8.8 and 11.7 mV.
+
+**The checkerboard found no SE in its low-power reads at slow_cold.** Seen in
+the whole CI run on commit 0abc113: vbn_se_mv printed no value in the two
+low-power runs at slow_cold, because its 16 measures of VBN at SE failed with
+"out of interval". Cause: each measure looked for SE within 5 ns of the
+read's edge, one cycle, while a low-power read at slow_cold fires SE about
+5.5 ns after its edge, in its second cycle. Fix: each measure looks within
+the read's own cycles, 15 ns in low-power mode.
