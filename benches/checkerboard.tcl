@@ -79,11 +79,11 @@ puts $out ".meas tran start_even find v(xmac.xarr.sn_15_0) at=${first}n"
 puts $out ".meas tran start_odd find v(xmac.xarr.sn_15_1) at=${first}n"
 puts $out ".meas tran background_start param='max(start_even,start_odd)'"
 
-puts $out "\n* VBN when SE rises in each read"
+puts $out "\n* VBN when SE rises in each read, within the read's own cycles"
 for {set row 0} {$row < $rows} {incr row} {
     set fast [expr {$stimulus::idle_end + ($rows + $row + 1) * $period}]
     set slow [expr {$stimulus::idle_end + ($rows + 3 * $row + 1) * $period}]
-    puts $out ".meas tran vbn_read$row find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from={(lp*${slow}+(1-lp)*${fast})*1n} to={(lp*${slow}+(1-lp)*${fast})*1n+5n}"
+    puts $out ".meas tran vbn_read$row find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from={(lp*${slow}+(1-lp)*${fast})*1n} to={(lp*${slow}+(1-lp)*${fast}+(2*lp+1)*5)*1n}"
 }
 set deviation "abs(vbn_read0-vbn_idle_end)"
 for {set row 1} {$row < $rows} {incr row} { set deviation "max($deviation,abs(vbn_read$row-vbn_idle_end))" }

@@ -94,7 +94,9 @@ The checkerboard prints the largest step of VBN at SE from its settled level
 over its reads (vbn_se_mv). In the CI run it was 4.4 to 11.0 mV in fast mode,
 the most at fast_hot, and 1.9 to 4.4 mV in low-power mode; at slow_cold in
 low-power mode its measures looked for SE within the read's first cycle only
-and found none, which is mended in the deck since.
+and found none. The deck now looks within the read's own cycles, and
+`signoff sim` of that run (inverse 0) with it printed 2.0 mV and 0 bits in
+error (2026-12-27).
 
 A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
 on the commit of that run, 2026-12-26) lowers a stored '1' by 7.4 uV a read
