@@ -85,10 +85,10 @@ for {set row 0} {$row < $rows} {incr row} {
     set slow [expr {$stimulus::idle_end + ($rows + 3 * $row + 1) * $period}]
     puts $out ".meas tran vbn_read$row find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from={(lp*${slow}+(1-lp)*${fast})*1n} to={(lp*${slow}+(1-lp)*${fast}+(2*lp+1)*5)*1n}"
 }
-set deviation "abs(vbn_read0-vbn_idle_end)"
-for {set row 1} {$row < $rows} {incr row} { set deviation "max($deviation,abs(vbn_read$row-vbn_idle_end))" }
+set steps {}
+for {set row 0} {$row < $rows} {incr row} { lappend steps "abs(vbn_read$row-vbn_idle_end)" }
 puts $out "* The largest step of VBN at SE from its settled level, over the reads"
-puts $out ".meas tran vbn_se_mv param='1e3*$deviation'"
+puts $out ".meas tran vbn_se_mv param='1e3*[stimulus::worst $steps]'"
 
 puts $out "\n* sample each word just before the next read's edge"
 for {set row 0} {$row < $rows} {incr row} {

@@ -54,13 +54,8 @@ foreach {name row data start stop_read lp} $measured {
     set clock "(max(first_$name,last_$name)-${start}e-9)"
     if {$lp} { lappend slow $access; lappend slow_clock $clock } else { lappend fast $access; lappend fast_clock $clock }
 }
-proc worst {terms} {
-    set expression [lindex $terms 0]
-    foreach term [lrange $terms 1 end] { set expression "max($expression,$term)" }
-    return $expression
-}
-emit ".meas tran access_fast_ns param='1e9*[worst $fast]'"
-emit ".meas tran access_lp_ns param='1e9*[worst $slow]'"
+emit ".meas tran access_fast_ns param='1e9*[stimulus::worst $fast]'"
+emit ".meas tran access_lp_ns param='1e9*[stimulus::worst $slow]'"
 emit "\n* read pulse against SE: RWLB back at 50% less SE at 50%, worst read"
 set past {}
 foreach {name row data start stop_read lp} $measured {
@@ -69,10 +64,10 @@ foreach {name row data start stop_read lp} $measured {
     emit ".meas tran se_$name when v(xmac.se)={vdd/2} rise=1 $window"
     lappend past "(rwl_end_$name-se_$name)"
 }
-emit ".meas tran pulse_past_se_ns param='1e9*[worst $past]'"
+emit ".meas tran pulse_past_se_ns param='1e9*[stimulus::worst $past]'"
 emit "\n* CLK at 50% to DOUT at 50%, for the datasheet"
-emit ".meas tran clk_to_dout_fast_ns param='1e9*[worst $fast_clock]'"
-emit ".meas tran clk_to_dout_lp_ns param='1e9*[worst $slow_clock]'"
+emit ".meas tran clk_to_dout_fast_ns param='1e9*[stimulus::worst $fast_clock]'"
+emit ".meas tran clk_to_dout_lp_ns param='1e9*[stimulus::worst $slow_clock]'"
 
 # RREF against a fresh '1' bitline, from the RWLB edge to SE of the first read
 lassign [lrange $measured 0 5] name row - start stop_read

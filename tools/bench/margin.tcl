@@ -24,9 +24,10 @@ proc word {level} { return [lrepeat 16 $level] }
 # SE rises as long after them as they did in the macro's own reads of this
 # sample. The lines ramp through the read pulse to the common mode the macro
 # has at SE, each amplifier's trim apart, and hold from the pulse's end to SE,
-# as the bitlines do once RWLB is back. VBN replays the macro's own VBN from the tails turning on to SE, so
-# the tails carry the current they carry in the macro; a bias block of the
-# trials' own would take other mismatch draws and sit a few millivolts away.
+# as the bitlines do once RWLB is back. VBN replays the macro's own VBN from
+# the tails turning on to SE, so the tails carry the current they carry in the
+# macro; a bias block of the trials' own would take other mismatch draws and
+# sit a few millivolts away.
 # The 16 amplifiers share VBN and the control lines, and their spread gives
 # the offset sigma of this sample. The deck is read once, since reading the
 # kit's models takes about 11 s: each mode alters the control sources, and

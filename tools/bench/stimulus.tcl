@@ -166,6 +166,13 @@ proc stimulus::idle_measures {background_row first_read} {
         ".meas tran background_low min v(xmac.xarr.sn_${background_row}_15) from=${first_read}n to=[expr {$first_read + 1.0}]n"]
 }
 
+# Largest of several measure expressions, as one nested max()
+proc stimulus::worst {terms} {
+    set expression [lindex $terms 0]
+    foreach term [lrange $terms 1 end] { set expression "max($expression,$term)" }
+    return $expression
+}
+
 # VBN when SE rises in a read window
 proc stimulus::vbn_at_se {name start stop} {
     return ".meas tran vbn_$name find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop}n"
