@@ -2,7 +2,8 @@
 
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
-CONFIGS := signoff/mesogc.toml signoff/gc_array.toml
+MAIN_CONFIG := signoff/mesogc.toml
+BESIDE_CONFIGS := signoff/gc_array.toml
 GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/row_decoder_margin.spice
 GENERATED += spice/mesogc.spice spice/mesogc_margin.spice spice/mesogc_meter.spice
 GENERATED += benches/checkerboard.sp benches/read.sp benches/read_energy.sp benches/read_disturb.sp
@@ -53,11 +54,26 @@ check-netlists: netlists
 	@echo "check-netlists: generated files are current"
 
 # Sign off every configuration, on the array drawn from the current netlist
+# The array's configuration runs beside the macro's, so that its five reads
+# share the cores instead of adding their minutes at the end. Its output is
+# kept in build/beside/ and printed once the macro's run is done.
 signoff: netlists layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/beside
+	@status=0; runs=""; \
+	for config in $(BESIDE_CONFIGS); do \
+		log=build/beside/$$(basename $$config .toml).log; \
+		echo "signoff run $$config, beside the macro's, into $$log"; \
+		$(SIGNOFF) run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	echo "signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	for run in $$runs; do \
+		config=$${run#*:}; \
+		wait $${run%%:*} || status=1; \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat build/beside/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 test: test-gmid test-meas test-flow check-netlists check-preamp layout-check
 	$(MAKE) signoff

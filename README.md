@@ -217,7 +217,7 @@ is on the pending list, signoff/pending, which CI prints.
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: the checkerboard at tt through `signoff sim`, with its table |
-| `make test` | the project's own tests, then `signoff run` on each configuration in signoff/ |
+| `make test` | the project's own tests, then `signoff run` on each configuration in signoff/, the array's beside the macro's |
 
 `.ci/run` installs the Debian packages that the tests use and then calls
 `make test`. `make` alone types out the generated netlists and decks and builds
@@ -239,6 +239,10 @@ part of `make test`:
 | `make refresh-sim` | the refresh controller's testbench around the model, into build/refresh |
 | `make flow FLOW_WORK=DIR` | the controller through the OpenROAD flow in DIR, about four minutes on two cores |
 | `make datasheet-plots` | the datasheet's plots from existing read and model runs (`make datasheet-venv` makes the Python environment with matplotlib) |
+
+The array's configuration (signoff/gc_array.toml) runs in the background while
+the macro's runs, and its output, kept in build/beside/, is printed after the
+macro's. `make test` fails if either run fails.
 
 `make test` runs `make layout-check` too, and the tests of the model, the
 fits, the refresh bench's reader, the flow's report reader and the datasheet's
