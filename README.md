@@ -369,9 +369,27 @@ iterations and 312 rejected points, so the rejections come from the
 truncation error), and neither did supply ramps ten times slower (246 points
 in the idle against 235). A truncation-error tolerance twice as loose
 (trtol=14) took 28% off but moved access_fast by 3.6%, and trapezoidal
-integration stopped with 'timestep too small' at 1,248 ns, during the reads. Every run of a bench is dominated by its operations, about
-23 s of CPU a read and 16 s a write at fast_hot, and the count of runs,
-samples, reads and writes is set by the locked rows.
+integration stopped with 'timestep too small' at 1,248 ns, during the reads.
+Every run of a bench is dominated by its operations, about 23 s of CPU a read
+and 16 s a write at fast_hot, and the count of runs, samples, reads and writes
+is set by the locked rows.
+
+The charge tolerance sets most of the steps, because the charges of the small
+devices and of the storage nodes are below its floor of 10 fC (chgtol=1e-14). Copies of the read
+bench's deck at tt (`signoff sim` on commit 928c618, run alone with
+`.options acct`, 2026-12-27) gave:
+
+| Charge tolerance | Iterations | Accepted points | CPU | access_fast | access_lp |
+|---|---|---|---|---|---|
+| 2e-15, five times tighter | 10,285 | 2,021 | 277 s | 0.930 ns | 2.237 ns |
+| 1e-14, as run | 7,057 | 1,286 | 179 s | 0.936 ns | 2.264 ns |
+| 3e-14 | 5,971 | 980 | 149 s | 0.967 ns | 2.283 ns |
+| 1e-13 | stopped without converging in the reads | | | | |
+
+So the tolerances as run hold the read's figures within 1.2% of a run five
+times tighter (pulse_past_se_ns 0.368 against 0.372 ns, energy 4.890 against
+4.898 pJ), and a looser one moves access_fast by 3.3% and RBL at SE by 22 mV
+for a sixth of the time. None was taken.
 
 The split of a run by phase comes from ngspice's own counts (`.options acct`)
 on copies of the run's deck that stop at 2 ns, 20 ns and 1,200 ns. A
