@@ -83,12 +83,13 @@ puts $out "\n* VBN when SE rises in each read, within the read's own cycles"
 for {set row 0} {$row < $rows} {incr row} {
     set fast [expr {$stimulus::idle_end + ($rows + $row + 1) * $period}]
     set slow [expr {$stimulus::idle_end + ($rows + 3 * $row + 1) * $period}]
-    puts $out ".meas tran vbn_read$row find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from={(lp*${slow}+(1-lp)*${fast})*1n} to={(lp*${slow}+(1-lp)*${fast}+(2*lp+1)*5)*1n}"
+    set start "lp*${slow}+(1-lp)*${fast}"
+    puts $out [stimulus::vbn_at_se_within read$row "{($start)*1n}" "{($start+(2*lp+1)*5)*1n}"]
 }
-set steps {}
-for {set row 0} {$row < $rows} {incr row} { lappend steps "abs(vbn_read$row-vbn_idle_end)" }
+set names {}
+for {set row 0} {$row < $rows} {incr row} { lappend names vbn_read$row }
 puts $out "* The largest step of VBN at SE from its settled level, over the reads"
-puts $out ".meas tran vbn_se_mv param='1e3*[stimulus::worst $steps]'"
+puts $out [stimulus::vbn_step $names]
 
 puts $out "\n* sample each word just before the next read's edge"
 for {set row 0} {$row < $rows} {incr row} {

@@ -57,14 +57,9 @@ foreach {name row data start stop_read lp} $measured {
 emit ".meas tran access_fast_ns param='1e9*[stimulus::worst $fast]'"
 emit ".meas tran access_lp_ns param='1e9*[stimulus::worst $slow]'"
 emit "\n* read pulse against SE: RWLB back at 50% less SE at 50%, worst read"
-set past {}
-foreach {name row data start stop_read lp} $measured {
-    set window "from=${start}n to=${stop_read}n"
-    emit ".meas tran rwl_end_$name when v(xmac.rwlb$row)={vdd/2} rise=1 $window"
-    emit ".meas tran se_$name when v(xmac.se)={vdd/2} rise=1 $window"
-    lappend past "(rwl_end_$name-se_$name)"
-}
-emit ".meas tran pulse_past_se_ns param='1e9*[stimulus::worst $past]'"
+set reads {}
+foreach {name row data start stop_read lp} $measured { lappend reads $name $row $start $stop_read }
+emit [join [stimulus::pulse_past_se $reads] \n]
 emit "\n* CLK at 50% to DOUT at 50%, for the datasheet"
 emit ".meas tran clk_to_dout_fast_ns param='1e9*[stimulus::worst $fast_clock]'"
 emit ".meas tran clk_to_dout_lp_ns param='1e9*[stimulus::worst $slow_clock]'"

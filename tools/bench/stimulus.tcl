@@ -173,9 +173,34 @@ proc stimulus::worst {terms} {
     return $expression
 }
 
-# VBN when SE rises in a read window
+# VBN when SE rises in a read window, its bounds in ns
 proc stimulus::vbn_at_se {name start stop} {
-    return ".meas tran vbn_$name find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from=${start}n to=${stop}n"
+    return [stimulus::vbn_at_se_within $name ${start}n ${stop}n]
+}
+
+# VBN when SE rises in a read window, its bounds as SPICE values
+proc stimulus::vbn_at_se_within {name from to} {
+    return ".meas tran vbn_$name find v(xmac.vbn) when v(xmac.se)={vdd/2} rise=1 from=$from to=$to"
+}
+
+# Largest step of VBN at SE from its level at the end of the idle, in mV
+proc stimulus::vbn_step {names} {
+    set steps [lmap name $names { string cat "abs($name-vbn_idle_end)" }]
+    return ".meas tran vbn_se_mv param='1e3*[stimulus::worst $steps]'"
+}
+
+# Read pulse against SE over reads {name row start stop}, worst read in ns
+proc stimulus::pulse_past_se {reads} {
+    set lines {}
+    set past {}
+    foreach {name row start stop} $reads {
+        set window "from=${start}n to=${stop}n"
+        lappend lines ".meas tran rwl_end_$name when v(xmac.rwlb$row)={vdd/2} rise=1 $window"
+        lappend lines ".meas tran se_$name when v(xmac.se)={vdd/2} rise=1 $window"
+        lappend past "(rwl_end_$name-se_$name)"
+    }
+    lappend lines ".meas tran pulse_past_se_ns param='1e9*[stimulus::worst $past]'"
+    return $lines
 }
 
 # Opening of a macro deck: title, supplies, inputs, the macro, ones in every
