@@ -550,3 +550,34 @@ low-power runs at slow_cold, because its 16 measures of VBN at SE failed with
 read's edge, one cycle, while a low-power read at slow_cold fires SE about
 5.5 ns after its edge, in its second cycle. Fix: each measure looks within
 the read's own cycles, 15 ns in low-power mode.
+
+**Wider cross-coupled latch devices overran the read energy.** Seen with
+`make read-energy` at tt during the fifth attempt: the cross-coupled devices
+at twice their width, with the longer loads, took the sense amplifiers from
+1.11 to 1.29 pC and the read to 4.18 pJ. Cause: their gates load the two
+latch nodes that swing fully in every read. Fix: a weak latch tail (0.3 by
+0.3 um) lowers the offset about as much and costs nothing.
+
+**The larger load drop lowered the '0' signal at fast_hot.** Seen in two
+sense_margin samples at fast_hot of the fifth attempt: the worst '0' signal
+of each word fell by about 6 mV in both modes, and the '1' stayed where it
+was. Cause: not traced. Fix: the reference has 18 fingers a row, which raised
+the worst '0' signals of the same samples by 10 to 15 mV.
+
+**The pair's direct simulation failed after the replica-timed read's tail
+change.** Seen in `make sim-preamp` on the fourth attempt's circuit, while
+`make check-preamp`, which runs the program alone, passed: the pair drew
+11.6 uA at tt where its sizing line assumed 12.4 uA, and the low-power pair
+reached 19.7 S/A at slow_cold, less than 0.5 S/A inside the band. Cause: the
+legs switched at both ends and the bias diode on the drain side give less
+current than the sizing line's figure, and the corner tracking in
+tools/gmid/gmid.tcl was still the landed bias's. Fix: the sizing line takes
+the simulated currents, gmid.tcl the simulated tracking, and the pair is
+2.72 um wide.
+
+**CLK to DOUT at slow_cold passed the flow's DOUT budget.** Seen in the read
+bench at slow_cold on the fifth attempt: a fast read's DOUT came 3.96 ns
+after CLK, where the refresh controller's constraints allow 3.91 ns and the
+fourth attempt gave 3.83 ns. Cause: the weak latch tail adds about 0.13 ns at
+slow_cold. Fix: not made. The DOUT input delay in the flow's constraints has
+to follow the read bench before the circuit can land.

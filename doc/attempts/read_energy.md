@@ -155,3 +155,209 @@ trip detector. The next attempt has to restore the signal at fast_hot at the
 same charge, for example with RREF falling faster relative to a '1' bitline
 to lift the weaker '0' signal (the '1' signal is 25 mV the stronger), or a
 pulse that tracks the cell current with less fixed loop delay.
+
+
+## Attempt 5: a larger load drop and a weak latch tail
+
+This attempt keeps the fourth attempt's timing, tails and pair and answers
+the offset at fast_hot inside the sense amplifier. The fourth attempt's
+circuit was first restored, and it gave 3.96 pJ again with the same split by
+block (`make read-energy`, tt, extracted array, settled bias, 2026-12-27).
+
+### Where the offset came from
+
+The margin bench's offset trials were run on the sense amplifier alone at
+fast_hot, with the trial timing, common mode and VBN of the fourth attempt's
+sample 1. With nominal devices, 20 mV was put in series with one gate of each
+matched pair in turn, and the amplifier's offset moved by the fraction of it
+in the table. The threshold sigmas follow from the kit's mismatch
+coefficients.
+
+| Device pair | Offset per unit of gate offset | Sigma of the pair's threshold difference | Offset sigma from the pair |
+|---|---|---|---|
+| input pair, 2.90 by 0.8 um | 1.06 | 3.6 mV | 3.8 mV |
+| latch input devices, 2 by 0.3 um | 0.85 | 7.1 mV | 6.1 mV |
+| latch cross-coupled NMOS, 1.5 by 0.3 um | 0.93 | 8.2 mV | 7.7 mV |
+| latch cross-coupled PMOS, 1 by 0.2 um | 0.39 | 7.0 mV | 2.7 mV |
+
+The latch carries about seven eighths of the variance, because the preamp
+gives a gain of only about 1.2 at SE at fast_hot. That gain is gm/ID times
+the load drop, and the drop is 0.13 V there. SE 0.15 ns later moved the latch
+inputs' factor only from 0.85 to 0.80, so the preamp has settled by SE and a
+later SE would buy little.
+
+The same trials under the mismatch of sample 2 (its seed, with VBN held at
+its level at SE) gave 16.6 mV for the fourth attempt's amplifier, against
+17.7 mV in sense_margin, and the figures below for the changes tried.
+
+| Change to the fourth attempt's amplifier | Fast-mode offset sigma, sample 2 |
+|---|---|
+| none | 16.6 mV |
+| loads half as long again | 14.5 mV |
+| loads twice as long | 14.4 mV |
+| loads half as long again, latch input devices twice as wide | 15.6 mV |
+| loads half as long again, cross-coupled devices twice as wide | 12.2 mV |
+| loads half as long again, latch tail 0.3 by 0.2 um instead of 0.5 by 0.13 um | 12.2 mV |
+| loads half as long again, latch tail 0.3 by 0.3 um | 11.7 mV |
+| loads half as long again, latch tail 0.3 by 0.5 um | 10.8 mV |
+| landed loads, latch tail 0.3 by 0.3 um | 15.0 mV |
+
+Loads twice as long settle too slowly to give more gain by SE. Wider latch
+input devices load the preamp's outputs when SE fires and lose more gain
+than their area gains. A weak latch tail lets the input devices integrate
+the preamp's difference at a low current density before the cross-coupled
+devices take over. The trials hold the tails on, while the macro turns them
+off about 0.15 ns after SE. With that turn-off added, the fourth attempt's
+amplifier gave 17.2 mV and the one with the 0.3 by 0.3 um tail 11.2 mV, so
+the held tails do not flatter the weak latch. These figures came from a
+scratch deck built on the margin bench's trial procedures, which is not in
+the repository.
+
+### What changed
+
+The four load resistors are half as long again (R 38 um, 3R 114 um), which
+raises the load drop at fast_hot from 0.13 to 0.2 V in both modes, and the
+latch tail is 0.3 by 0.3 um. Each step was measured with `make read-energy`
+in a copy of the tree (tt, extracted array, settled bias, 2026-12-27).
+
+| Step | Control | Decoder | Precharge | Sense and bias | Outputs | Energy |
+|---|---|---|---|---|---|---|
+| circuit of attempt 4, restored | 1.05 pC | 0.27 pC | 0.24 pC | 1.18 pC | 0.57 pC | 3.96 pJ |
+| loads half as long again, cross-coupled devices twice as wide | 1.05 | 0.27 | 0.24 | 1.36 | 0.57 | 4.18 pJ |
+| loads half as long again, latch tail 0.3 by 0.3 um | 1.05 | 0.27 | 0.24 | 1.15 | 0.56 | 3.93 pJ |
+
+The wider cross-coupled devices add gate capacitance to the two latch nodes
+that swing fully in every read, so they were dropped. The weak latch tail
+costs nothing, and the latch draws slightly less.
+
+### Results
+
+The read bench gave the figures below (`signoff sim signoff/mesogc.toml read
+--corner C`, extracted array, settled bias, 2026-12-27).
+
+| Corner | Fast access | Low-power access | lp_current | Pulse's end after SE | Fast read energy |
+|---|---|---|---|---|---|
+| tt | 1.270 ns | 2.700 ns | 26.2% | -0.153 ns | 3.93 pJ |
+| fast_hot | 0.977 ns | 2.229 ns | 26.4% | -0.110 ns | |
+| slow_cold | 1.972 ns | 4.102 ns | 25.1% | -0.243 ns | |
+
+Two sense_margin samples at fast_hot (`signoff sim signoff/mesogc.toml
+sense_margin --corner fast_hot --samples 2`, extracted array, settled bias,
+2026-12-27), the same seeds as the fourth attempt's, gave the figures below
+beside the fourth attempt's. Signals are the worst of the word in the
+direction of the stored data.
+
+| Circuit and sample | Offset sigma, fast | Offset sigma, low-power | '0' fast | '1' fast | '0' low-power | '1' low-power | Share, fast | Share, low-power |
+|---|---|---|---|---|---|---|---|---|
+| attempt 4, sample 1 | 13.2 mV | 8.8 mV | 87.2 mV | 120.1 mV | 74.0 mV | 154.3 mV | 0.070 | 0.057 |
+| attempt 4, sample 2 | 17.7 mV | 11.7 mV | 91.2 mV | 113.8 mV | 79.3 mV | 150.0 mV | none | 0.148 |
+| attempt 5, sample 1 | 8.0 mV | 6.2 mV | 80.8 mV | 121.1 mV | 67.1 mV | 153.0 mV | 0.087 | 0.077 |
+| attempt 5, sample 2 | 11.2 mV | 9.0 mV | 85.2 mV | 114.8 mV | 73.1 mV | 148.0 mV | 0.138 | 0.109 |
+
+Both samples now clear six offset sigmas, and the weakest signal is 7.6 of
+its sample's offset sigmas (sample 2, fast). The '0' signals fell by about 6 mV in both samples and both modes,
+which was not traced further, and left the '1' about 35 mV the stronger.
+Attempt 5 was not taken on its own, because the next attempt keeps it and
+balances the signals.
+
+## Attempt 6: the reference rebalanced and the pair at the program's width
+
+This attempt adds two changes to the fifth. The reference count went from 16
+to 18 fingers a row. spice/gc_array.tcl now shifts the first balance by the
+fifth attempt's fast_hot signals (118 mV for a '1', 83 mV for a '0') at the
+slopes it already holds, and rounds down as before.
+
+The direct simulation of the pair (`make sim-preamp`) failed for the fourth
+and fifth attempts, while the program's check (`make check-preamp`) passed.
+The pair drew 11.6 uA at tt where its sizing line assumed 12.4 uA, and the
+drain-side bias diode tracks the corners differently from the landed one, so
+the low-power pair sat at 19.7 S/A at slow_cold, inside the 10 to 20 S/A
+band by less than 0.5 S/A. The sizing line now takes the simulated currents
+(11.6 and 3.35 uA) and tools/gmid/gmid.tcl the simulated tracking, and the
+program gives a pair of 2.72 by 0.8 um (2.18 um2). Both checks then pass,
+with the fast pair at 10.56 S/A at fast_hot and the low-power pair at
+19.39 S/A at slow_cold in the direct simulation (2026-12-27).
+
+| Step | Control | Decoder | Precharge | Sense and bias | Outputs | Energy |
+|---|---|---|---|---|---|---|
+| attempt 5 with 18 reference fingers | 1.05 pC | 0.27 pC | 0.26 pC | 1.14 pC | 0.56 pC | 3.94 pJ |
+| and the pair at 2.72 um (attempt 6) | 1.05 | 0.27 | 0.26 | 1.14 | 0.56 | 3.94 pJ |
+
+(`make read-energy` in a copy of the tree, tt, extracted array, settled bias,
+2026-12-27.) RREF falls further with two more fingers, and its restore adds
+0.017 pC to the precharge.
+
+### Results
+
+The read bench gave the figures below (`signoff sim signoff/mesogc.toml read
+--corner C`, extracted array, settled bias, 2026-12-27). VBN at SE stayed
+within 4.4 mV of its settled level over the five reads at tt. At fast_hot it
+rose up to 8.5 mV, and the fourth attempt's circuit gave 8.8 mV there.
+
+| Corner | Fast access | Low-power access | lp_current | Pulse's end after SE | CLK to DOUT, fast | Fast read energy |
+|---|---|---|---|---|---|---|
+| tt | 1.267 ns | 2.698 ns | 26.4% | -0.153 ns | 2.51 ns | 3.94 pJ |
+| fast_hot | 0.973 ns | 2.232 ns | 26.4% | -0.110 ns | 1.85 ns | |
+| slow_cold | 1.967 ns | 4.094 ns | 25.1% | -0.243 ns | 3.96 ns | |
+| sf_cold | 1.553 ns | 3.243 ns | 25.9% | -0.185 ns | 3.09 ns | |
+| fs_hot | 1.641 ns | 3.595 ns | 25.7% | -0.205 ns | 3.24 ns | |
+
+Two samples each of sense_margin at fast_hot and slow_cold (`signoff sim
+signoff/mesogc.toml sense_margin --corner C --samples 2`, extracted array,
+settled bias, 2026-12-27) gave the figures below, with the same seeds as the
+fourth and fifth attempts.
+
+| Corner and sample | Offset sigma, fast | Offset sigma, low-power | '0' fast | '1' fast | '0' low-power | '1' low-power | Share, fast | Share, low-power |
+|---|---|---|---|---|---|---|---|---|
+| fast_hot, sample 1 | 8.6 mV | 6.5 mV | 96.2 mV | 115.7 mV | 82.8 mV | 147.3 mV | 0.073 | 0.062 |
+| fast_hot, sample 2 | 10.7 mV | 8.7 mV | 95.2 mV | 102.7 mV | 73.1 mV | 135.7 mV | 0.113 | 0.096 |
+| slow_cold, sample 1 | 4.7 mV | 3.9 mV | 97.1 mV | 112.3 mV | 76.5 mV | 148.9 mV | -0.043 | -0.043 |
+| slow_cold, sample 2 | 6.0 mV | 5.5 mV | 96.7 mV | 98.7 mV | 71.1 mV | 131.1 mV | -0.053 | -0.073 |
+
+The weakest signal is 8.4 of its sample's offset sigmas (fast_hot, sample
+2, low-power), where the fourth attempt's was 5.2. Two further samples at
+fast_hot with another draw (`signoff sim signoff/mesogc.toml sense_margin
+--corner fast_hot --samples 2 --seed 7`, extracted array, settled bias,
+2026-12-27) gave offset sigmas of 7.3 and 5.9 mV fast and 6.1 and 4.6 mV
+low-power, and worst signals of 95.2 and 98.1 mV for a '0' and 107.6 and
+98.8 mV for a '1' in fast mode, and 80.1 and 83.0 mV for a '0' in low-power
+mode. Two retention samples at
+each of fast_hot and slow_cold (`signoff sim signoff/mesogc.toml retention
+--corner C --samples 2`, extracted array, settled bias, 2026-12-27) gave
+these worst signals after the holds.
+
+| Corner and sample | '0' after 20 us, fast | '1' after 20 us, fast | '0' after 20 us, low-power | '1' after 20 us, low-power | '0' after 100 us, fast | '1' after 100 us, fast | Shares (fast, low-power, 100 us) |
+|---|---|---|---|---|---|---|---|
+| fast_hot, sample 1 | 92.8 mV | 118.7 mV | 84.1 mV | 149.3 mV | 91.7 mV | 113.6 mV | 0.076, 0.061, 0.077 |
+| fast_hot, sample 2 | 92.2 mV | 105.6 mV | 74.4 mV | 137.2 mV | 91.6 mV | 102.5 mV | 0.117, 0.094, 0.118 |
+| slow_cold, sample 1 | 95.9 mV | 117.4 mV | 77.9 mV | 152.3 mV | 93.3 mV | 117.4 mV | -0.044, -0.042, -0.045 |
+| slow_cold, sample 2 | 96.2 mV | 103.0 mV | 71.4 mV | 133.8 mV | 95.6 mV | 102.9 mV | -0.044, -0.072, -0.044 |
+
+The four checkerboard runs at tt (`signoff sim signoff/mesogc.toml
+checkerboard --corner tt -j 2`, extracted array, settled bias, 2026-12-27)
+read every bit right, and VBN at SE stayed within 4.4 mV of its settled
+level in every read.
+
+The array with 18 fingers passed the kit's DRC and LVS (`signoff run
+signoff/gc_array.toml --only drc,lvs`, 2026-12-27) and grew to 140.94 by
+57.92 um.
+
+The read bench's deck at slow_cold was rerun by hand with its waveforms
+written out. In the first fast read the tails turn on 1.11 ns after CLK, the
+precharge is released at 1.69 ns, RWLB falls at 2.00 ns and is back at 2.76
+ns, SE fires at 3.00 ns, and the tails turn off at 3.35 ns. A '1' bitline has
+fallen 0.27 V by SE and 0.28 V 0.3 ns later, the preamp's outputs are 0.29 V
+apart at SE, and VBN is 2.7 mV above its level at CLK. When SE falls, the
+latch's reset lifts both preamp outputs about 0.29 V above VDDS through the
+latch input devices' gates. They are back within 5 mV of VDDS 0.7 ns later,
+0.54 ns before the next read's tails turn on.
+
+### State
+
+Attempt 6 meets the read energy at 3.94 pJ and the read pulse at all five
+corners, with lp_current at most 26.4% and both gm/ID checks passing
+(extracted array, settled bias). It has not been judged by the 40-sample
+signal and retention rows at slow_cold and fast_hot, which only the whole CI
+runs, and the flow's DOUT input delay (3.91 ns) has to follow CLK to DOUT at
+slow_cold (3.96 ns). It is not taken until both are done, and read_energy and
+read_pulse stay in the pending list.
