@@ -15,7 +15,7 @@ module mesogc_model #(
 );
 
     // Parameter file names
-    localparam int PARAMETER_COUNT = 29;
+    localparam int PARAMETER_COUNT = 31;
     string parameter_names [PARAMETER_COUNT] = '{
         "temperature_c", "vdd_v", "clk_to_rwl_ns",
         "se_delay_fast_ns", "se_delay_lp_ns", "pulse_ns",
@@ -23,7 +23,8 @@ module mesogc_model #(
         "preamp_gain_fast", "preamp_tau_fast_ns", "preamp_gain_lp", "preamp_tau_lp_ns",
         "latch_tau_fast_ns", "latch_swing_fast_mv", "latch_tau_lp_ns", "latch_swing_lp_mv",
         "output_delay_ns", "storage_ff", "written_one_v", "written_zero_v",
-        "leak_one_pa", "leak_one_slope_per_c", "leak_zero_pa", "leak_zero_slope_per_c",
+        "leak_one_floor_pa", "leak_one_pa", "leak_one_slope_per_c",
+        "leak_zero_floor_pa", "leak_zero_pa", "leak_zero_slope_per_c",
         "disturb_one_uv", "disturb_zero_uv", "fail_one_v", "fail_zero_v"
     };
     real parameter_values [PARAMETER_COUNT];
@@ -35,7 +36,8 @@ module mesogc_model #(
     real preamp_gain_fast, preamp_tau_fast_ns, preamp_gain_lp, preamp_tau_lp_ns;
     real latch_tau_fast_ns, latch_swing_fast_mv, latch_tau_lp_ns, latch_swing_lp_mv;
     real output_delay_ns, storage_ff, written_one_v, written_zero_v;
-    real leak_one_pa, leak_one_slope_per_c, leak_zero_pa, leak_zero_slope_per_c;
+    real leak_one_floor_pa, leak_one_pa, leak_one_slope_per_c;
+    real leak_zero_floor_pa, leak_zero_pa, leak_zero_slope_per_c;
     real disturb_one_uv, disturb_zero_uv, fail_one_v, fail_zero_v;
 
     bit loaded = 0;
@@ -123,28 +125,40 @@ module mesogc_model #(
     // Leakage and retention
 
     function automatic real leak_one_at_pa(input real temperature);
-        return leak_one_pa * $exp(leak_one_slope_per_c * (temperature - 27.0));
+        return leak_one_floor_pa + leak_one_pa * $exp(leak_one_slope_per_c * (temperature - 27.0));
     endfunction
 
     function automatic real leak_zero_at_pa(input real temperature);
-        return leak_zero_pa * $exp(leak_zero_slope_per_c * (temperature - 27.0));
+        return leak_zero_floor_pa + leak_zero_pa * $exp(leak_zero_slope_per_c * (temperature - 27.0));
     endfunction
+
+    // A state whose net leakage pushes it away from its fail level is held,
+    // as a negative floor does to a cold '1'.
+    localparam real held_us = 1.0e30;
 
     // pA over fF is mV/us
     function automatic real droop_one_v_per_us(input real temperature);
-        return 1.0e-3 * leak_one_at_pa(temperature) / storage_ff;
+        real leak_pa;
+        leak_pa = leak_one_at_pa(temperature);
+        return leak_pa > 0.0 ? 1.0e-3 * leak_pa / storage_ff : 0.0;
     endfunction
 
     function automatic real rise_zero_v_per_us(input real temperature);
-        return 1.0e-3 * leak_zero_at_pa(temperature) / storage_ff;
+        real leak_pa;
+        leak_pa = leak_zero_at_pa(temperature);
+        return leak_pa > 0.0 ? 1.0e-3 * leak_pa / storage_ff : 0.0;
     endfunction
 
     function automatic real retention_one_us(input real temperature);
-        return (written_one_v - fail_one_v) / droop_one_v_per_us(temperature);
+        real droop;
+        droop = droop_one_v_per_us(temperature);
+        return droop > 0.0 ? (written_one_v - fail_one_v) / droop : held_us;
     endfunction
 
     function automatic real retention_zero_us(input real temperature);
-        return (fail_zero_v - written_zero_v) / rise_zero_v_per_us(temperature);
+        real rise;
+        rise = rise_zero_v_per_us(temperature);
+        return rise > 0.0 ? (fail_zero_v - written_zero_v) / rise : held_us;
     endfunction
 
     function automatic real retention_us(input real temperature_c);
@@ -326,8 +340,10 @@ module mesogc_model #(
         storage_ff = parameter_value("storage_ff");
         written_one_v = parameter_value("written_one_v");
         written_zero_v = parameter_value("written_zero_v");
+        leak_one_floor_pa = parameter_value("leak_one_floor_pa");
         leak_one_pa = parameter_value("leak_one_pa");
         leak_one_slope_per_c = parameter_value("leak_one_slope_per_c");
+        leak_zero_floor_pa = parameter_value("leak_zero_floor_pa");
         leak_zero_pa = parameter_value("leak_zero_pa");
         leak_zero_slope_per_c = parameter_value("leak_zero_slope_per_c");
         disturb_one_uv = parameter_value("disturb_one_uv");
@@ -355,6 +371,8 @@ module mesogc_model #(
         if (!(preamp_at_se_v(1'b0) > 0.0) || !(preamp_at_se_v(1'b1) > 0.0))
             $fatal(1, "mesogc_model: no preamp signal at SE (fast %g V, low-power %g V)",
                    preamp_at_se_v(1'b0), preamp_at_se_v(1'b1));
+        if (leak_one_pa < 0.0 || leak_zero_pa < 0.0)
+            $fatal(1, "mesogc_model: leakage currents must not be negative");
         if (fail_zero_v <= written_zero_v || fail_one_v >= written_one_v)
             $fatal(1, "mesogc_model: fail levels must lie between the written levels");
     endtask

@@ -19,9 +19,14 @@ proc within {value expected tolerance} {
     return "$value, expected $expected within $tolerance"
 }
 
+# Round a value for comparison, dropping the sign of a rounded zero
+proc round_to {value digits} {
+    regsub {^-(0\.0+)$} [format %.${digits}f $value] {\1}
+}
+
 # Round every value of a dict for comparison
 proc rounded {values {digits 4}} {
-    dict map {name value} $values { format %.${digits}f $value }
+    dict map {name value} $values { round_to $value $digits }
 }
 
 # Triangle: rises 0 to 1 from 1 to 3, holds to 6, falls to 0 at 8
@@ -201,7 +206,64 @@ test fit-leakage-negative {a non-positive current fails} -body {
 
 test fit-leakage-same {one temperature three times fails} -body {
     leakage_fit {27 27 27} {1e-12 2e-12 3e-12}
-} -returnCodes error -result {leakage fit needs different temperatures}
+} -returnCodes error -result {leakage fit needs three different temperatures}
+
+test fit-leakage-two-different {three currents at two temperatures fail} -body {
+    leakage_fit {0 27 27} {1e-12 2e-12 3e-12}
+} -returnCodes error -result {leakage fit needs three different temperatures}
+
+test fit-leakage-garbled {a current that is not a number fails} -body {
+    leakage_fit {0 27 85} {1e-12 2e-l2 4e-12}
+} -returnCodes error -result {leakage current at 27 C is not positive: 2e-l2}
+
+# A floor of 0.8 pA under 0.5 pA exp(0.08 (T - 27)), as a cold cell's '1':
+# the floor is 0.63 of the current at 0 C and 0.01 of it at 85 C.
+proc floor_currents {temperatures} {
+    lmap t $temperatures { expr {0.8e-12 + 0.5e-12 * exp(0.08 * ($t - 27))} }
+}
+
+proc leakage_rounded {fit} {
+    list [round_to [expr {1e12 * [dict get $fit floor]}] 6] \
+        [round_to [expr {1e12 * [dict get $fit current]}] 6] [round_to [dict get $fit slope] 6]
+}
+
+test fit-leakage-floor {a floor under an exponential at five temperatures} -body {
+    leakage_rounded [leakage_fit {0 27 45 65 85} [floor_currents {0 27 45 65 85}]]
+} -result {0.800000 0.500000 0.080000}
+
+test fit-leakage-floor-order {the temperatures in any order give the same fit} -body {
+    leakage_rounded [leakage_fit {85 0 65 27 45} [floor_currents {85 0 65 27 45}]]
+} -result {0.800000 0.500000 0.080000}
+
+test fit-leakage-floor-three {three temperatures fix the three values} -body {
+    leakage_rounded [leakage_fit {0 45 85} [floor_currents {0 45 85}]]
+} -result {0.800000 0.500000 0.080000}
+
+test fit-leakage-no-floor {an exact exponential gets no floor} -body {
+    set currents [lmap t {0 27 45 65 85} { expr {2e-12 * exp(0.05 * ($t - 27))} }]
+    leakage_rounded [leakage_fit {0 27 45 65 85} $currents]
+} -result {0.000000 2.000000 0.050000}
+
+# A current that does not move with temperature is all floor or all
+# exponential with no slope; either way it is 3 pA at every temperature.
+test fit-leakage-flat {a flat current is met at every temperature} -body {
+    set fit [leakage_fit {0 27 85} {3e-12 3e-12 3e-12}]
+    lmap t {0 27 85} {
+        format %.6f [expr {1e12 * ([dict get $fit floor] + [dict get $fit current] * exp([dict get $fit slope] * ($t - 27)))}]
+    }
+} -result {3.000000 3.000000 3.000000}
+
+# Tunnelling of 0.2 pA into a '1' against a loss of exp(0.02 (T - 27)) pA
+test fit-leakage-negative-floor {a current that falls faster when cold gets a negative floor} -body {
+    set currents [lmap t {0 27 45 65 85} { expr {1e-12 * exp(0.02 * ($t - 27)) - 0.2e-12} }]
+    leakage_rounded [leakage_fit {0 27 45 65 85} $currents]
+} -result {-0.200000 1.000000 0.020000}
+
+# A hump, 4.5 pA at 0 C up to 6.5 pA at 65 C and down again, as a cold '0'
+test fit-leakage-floor-bound {a hump's floor stops at minus the smallest current} -body {
+    set fit [leakage_fit {0 27 45 65 85} {4.5e-12 5.5e-12 6.1e-12 6.5e-12 5.5e-12}]
+    list [format %.6f [expr {1e12 * [dict get $fit floor]}]] [expr {[dict get $fit current] > 0}]
+} -result {-4.500000 1}
 
 # A current of 3 / (1 + V) pA halves over 1 V; 1/I is linear, so the
 # trapezoid is exact and the harmonic mean is 2 pA, not the 2.25 pA average.
@@ -362,6 +424,16 @@ test fit-cell-curves {currents come out positive where the cell sinks them} -bod
         [format %.3e [lindex [dict get $curves one_27] 100]]
 } -result {1.000 2.000e-05 2.000e-12 5.000e-12}
 
+test fit-cell-curves-source-current {a sweep of the storage source's current is refused} -body {
+    set dir [file join [temporaryDirectory] fit_cells_source]
+    file delete -force $dir
+    file copy [case_path fit_cells] $dir
+    file copy -force [case_path fit_cells_source_current.dat] [file join $dir zero_27.dat]
+    cell_curves $dir
+} -cleanup {
+    file delete -force $dir
+} -returnCodes error -match glob -result {no vector zero_leakage among *}
+
 test fit-cell-curves-missing {a missing temperature fails} -body {
     set dir [file join [temporaryDirectory] fit_cells_short]
     file delete -force $dir
@@ -389,7 +461,19 @@ test fit-fail-levels-pulse-first {the pulse ending before SE sets the time} -bod
 test fit-leakage-params {each state's leakage over its own swing} -body {
     set params {written_zero_v 0.1 fail_zero_v 0.44 fail_one_v 0.56 written_one_v 1.0}
     rounded [leakage_params [cell_curves [case_path fit_cells]] $params]
-} -result {leak_zero_pa 2.0000 leak_zero_slope_per_c 0.0500 leak_one_pa 5.0000 leak_one_slope_per_c 0.0300}
+} -result {leak_zero_floor_pa 0.0000 leak_zero_pa 2.0000 leak_zero_slope_per_c 0.0500 leak_one_floor_pa 0.0000 leak_one_pa 5.0000 leak_one_slope_per_c 0.0300}
+
+# Gate tunnelling of 0.8 pA holds the '1' flat below 27 C
+test fit-leakage-params-floor {a state's floor comes through to its parameters} -body {
+    set levels {0.0 0.5 1.0}
+    set curves [dict create levels $levels]
+    foreach temperature {0 27 45 65 85} current [floor_currents {0 27 45 65 85}] {
+        dict set curves zero_$temperature [lrepeat 3 [expr {1e-12 * exp(0.05 * ($temperature - 27))}]]
+        dict set curves one_$temperature [lrepeat 3 $current]
+    }
+    set params {written_zero_v 0.0 fail_zero_v 0.5 fail_one_v 0.5 written_one_v 1.0}
+    rounded [leakage_params $curves $params]
+} -result {leak_zero_floor_pa 0.0000 leak_zero_pa 1.0000 leak_zero_slope_per_c 0.0500 leak_one_floor_pa 0.8000 leak_one_pa 0.5000 leak_one_slope_per_c 0.0800}
 
 # A '1' pushed up by tunnelling at three of five temperatures is held
 test fit-leakage-held-one {a state that droops at two temperatures only is held} -body {
@@ -402,4 +486,4 @@ test fit-leakage-held-one {a state that droops at two temperatures only is held}
     }
     set params {written_zero_v 0.0 fail_zero_v 0.5 fail_one_v 0.5 written_one_v 1.0}
     rounded [leakage_params $curves $params]
-} -result {leak_zero_pa 1.0000 leak_zero_slope_per_c 0.0500 leak_one_pa 0.0000 leak_one_slope_per_c 0.0000}
+} -result {leak_zero_floor_pa 0.0000 leak_zero_pa 1.0000 leak_zero_slope_per_c 0.0500 leak_one_floor_pa 0.0000 leak_one_pa 0.0000 leak_one_slope_per_c 0.0000}

@@ -129,6 +129,55 @@ test model-hold-times {the holds are 0.9 and 1.1 times the retention} -body {
         [near [dict get $synthetic long_hold_us] 1650.0 0.05]
 } -result {1 1}
 
+# Retention with a leakage floor, in us
+#   '0' floor 2 pA: 0.3 V / (1e-3 * (2 + 2 exp(0.02 (T - 27))) pA / 10)
+#     0 C 947.719, 27 C 750.000, and at 85 C the '1' still limits at 48.288
+#   '1' floor 10 pA: 0.5 V / (1e-3 * (10 + exp(0.08 (T - 27))) pA / 10)
+#     0 C 494.299 against the '0' at 2574.010, 27 C 454.545 against 1500
+test model-retention-zero-floor {a floor under the stored zero's leakage shortens its retention} -body {
+    set floor [figures_of [variant zero_floor {leak_zero_floor_pa 2.0}] zero_floor]
+    list [near [dict get $floor retention_0c_us] 947.719 0.5] \
+        [near [dict get $floor retention_27c_us] 750.000 0.5] \
+        [near [dict get $floor retention_85c_us] 48.288 0.02]
+} -result {1 1 1}
+
+test model-retention-one-floor {a floor under the stored one's leakage makes it limit when cold} -body {
+    set floor [figures_of [variant one_floor {leak_one_floor_pa 10}] one_floor]
+    list [near [dict get $floor retention_0c_us] 494.299 0.5] \
+        [near [dict get $floor retention_27c_us] 454.545 0.5] \
+        [dict get $floor long_hold_wrong_bits]
+} -result {1 1 12}
+
+# A floor of -1 pA under the '1' and 0.01 pA of '0' leakage at 27 C
+#   0 C:  the '1' gains charge and is held, the '0' limits at 514802.06
+#   27 C: the '1' nets to nothing and is held, the '0' limits at 300000
+#   85 C: the '1' loses 102.535 pA and limits at 48.759
+test model-retention-held-one {a negative floor holds a cold one and leaves the zero to limit} -body {
+    set held [figures_of [variant held_one {leak_one_floor_pa -1.0 leak_zero_pa 0.01}] held_one]
+    list [near [dict get $held retention_0c_us] 514802.06 1.0] \
+        [near [dict get $held retention_27c_us] 300000.0 1.0] \
+        [near [dict get $held retention_85c_us] 48.759 0.02] \
+        [dict get $held long_hold_wrong_bits]
+} -result {1 1 1 4}
+
+test model-negative-current {a negative leakage current fails} -body {
+    figures_of [variant negative_current {leak_zero_pa -0.5}] negative_current
+} -returnCodes error -match glob -result {*leakage currents must not be negative*}
+
+test model-no-floor {a parameter file without the leakage floors fails} -body {
+    set handle [open [case_file synthetic]]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^leak_[a-z]+_floor_pa .*\n} $text {} text
+    set path [file join [temporaryDirectory] no_floor.params]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    figures_of $path no_floor
+} -cleanup {
+    file delete [file join [temporaryDirectory] no_floor.params]
+} -returnCodes error -match glob -result {*leak_one_floor_pa missing*}
+
 # Parameter files that must stop the run
 test model-missing-file {a missing parameter file fails} -body {
     figures_of [case_file no_such] missing_file

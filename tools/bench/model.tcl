@@ -435,7 +435,7 @@ proc offset_sigma {dir timing} {
 # The devices and capacitors on SN_14_0 come from the array netlist of the
 # run, with the nets of its row and column renamed to the cell's ports.
 # Coupling capacitors to other lines go to ground.
-proc cell_subcircuit {} {
+proc cell_subcircuit {{capacitor cap_cmim}} {
     set rename {sn_14_0 sn wwl14 wwl wbl0 wbl rbl0 rbl rwlb14 rwlb vss vss}
     set out [list ".subckt model_cell sn wwl wbl rbl rwlb vss"]
     set devices 0
@@ -445,7 +445,9 @@ proc cell_subcircuit {} {
         set mapped {}
         foreach word $words {
             set key [string tolower $word]
-            if {[string match *=* $word] || $word eq [lindex $words 0] || [regexp {^(sg13_|cap_)} $key] || [string is double -strict $word]} {
+            if {$key eq "cap_cmim"} {
+                lappend mapped $capacitor
+            } elseif {[string match *=* $word] || $word eq [lindex $words 0] || [regexp {^(sg13_|cap_)} $key] || [string is double -strict $word]} {
                 lappend mapped $word
             } elseif {[dict exists $rename $key]} {
                 lappend mapped [dict get $rename $key]
@@ -463,16 +465,33 @@ proc cell_subcircuit {} {
     return $out
 }
 
+# The MIM capacitor's core without the kit's 55 mOhm series resistor
+# A floating storage node keeps its charge through that resistor's 18 S, on
+# which a double resolves the current only to 2 fA at 0.5 to 1 V. A cold
+# cell leaks about that much, so the hold uses the core alone; the
+# resistor's time constant is under a femtosecond.
+proc core_capacitor {} {
+    list ".subckt model_capacitor plus minus l=7u w=7u" \
+        "C1 plus minus cmim_core l='l*1e6' w='w*1e6'" \
+        ".ends model_capacitor"
+}
+
 # Leakage into a held '0' and out of a held '1', and the read current, against
 # the storage level, from 0 to 85 C
+# Each leaking cell has a source on every port, and its leakage is the sum of
+# the other five ports' currents. The storage source's own current also
+# carries the capacitor's series resistor, and with it 1 or 2 fA of rounding.
 set temperatures {0 27 45 65 85}
 proc cell_dc_deck {dir levels} {
     set lines [header "storage cell leakage and read current"]
     lappend lines {*}[cell_subcircuit] \
         "VHIGH high 0 {vdd}" \
-        "XZERO sn0 0 high high high 0 model_cell" "VSN0 sn0 0 0" \
-        "XONE sn1 0 0 high high 0 model_cell" "VSN1 sn1 0 0" \
         "XREAD snr 0 0 rblr 0 0 model_cell" "VSNR snr 0 0" "VRBLR rblr 0 {vdd}"
+    foreach {state wbl} {zero {vdd} one 0} {
+        lappend lines "X$state sn_$state wwl_$state wbl_$state rbl_$state rwlb_$state vss_$state model_cell" \
+            "VSN_$state sn_$state 0 0" "VWWL_$state wwl_$state 0 0" "VWBL_$state wbl_$state 0 $wbl" \
+            "VRBL_$state rbl_$state 0 {vdd}" "VRWLB_$state rwlb_$state 0 {vdd}" "VVSS_$state vss_$state 0 0"
+    }
     foreach {state name wbl} {one ONR 0 zero ZERORD high} {
         set node [string tolower $name]
         lappend lines "X$name sn_$node 0 $wbl rbl_$node 0 0 model_cell" \
@@ -489,9 +508,13 @@ proc cell_dc_deck {dir levels} {
         "let read_zero_current = i(vsn_zerord)" "print read_zero_current" \
         "dc vsnr -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir read.dat] i(vrblr)"
     foreach temperature $::temperatures {
-        lappend lines "option temp=$temperature" \
-            "dc vsn0 -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir zero_$temperature.dat] i(vsn0)" \
-            "dc vsn1 -0.1 $::env(SIGNOFF_VDD) 0.01" "wrdata [file join $dir one_$temperature.dat] i(vsn1)"
+        lappend lines "option temp=$temperature"
+        foreach {state sign} {zero - one ""} {
+            set ports [lmap port {wwl wbl rbl rwlb vss} { format "i(v${port}_$state)" }]
+            lappend lines "dc vsn_$state -0.1 $::env(SIGNOFF_VDD) 0.01" \
+                "let ${state}_leakage = ${sign}([join $ports +])" \
+                "wrdata [file join $dir ${state}_$temperature.dat] ${state}_leakage"
+        }
     }
     lappend lines ".endc" ".end"
     set deck [file join $dir cell_dc.sp]
@@ -536,8 +559,8 @@ proc cell_curves {dir} {
     foreach temperature $::temperatures {
         set zero [wrdata_read [file join $dir zero_$temperature.dat]]
         set one [wrdata_read [file join $dir one_$temperature.dat]]
-        dict set curves zero_$temperature [column $zero i(vsn0)]
-        dict set curves one_$temperature [lmap current [column $one i(vsn1)] { expr {-$current} }]
+        dict set curves zero_$temperature [column $zero zero_leakage]
+        dict set curves one_$temperature [column $one one_leakage]
     }
     return $curves
 }
@@ -588,11 +611,13 @@ proc leakage_params {curves params} {
         }
         if {[llength $drooping] < 3} {
             puts stderr "model.tcl: a stored $state moves towards its fail level at [llength $drooping] of [llength $::temperatures] temperatures, taken as held"
+            dict set result leak_${state}_floor_pa 0.0
             dict set result leak_${state}_pa 0.0
             dict set result leak_${state}_slope_per_c 0.0
             continue
         }
         set fit [leakage_fit $drooping $currents]
+        dict set result leak_${state}_floor_pa [expr {1e12 * [dict get $fit floor]}]
         dict set result leak_${state}_pa [expr {1e12 * [dict get $fit current]}]
         dict set result leak_${state}_slope_per_c [dict get $fit slope]
     }
@@ -608,12 +633,10 @@ proc swing_levels {from to} {
 }
 
 # Hold of one cell in each state with its write bitline at the opposite level
-# The nodes start at the written levels by .ic through the operating point,
-# because under uic the inner node of cap_cmim starts at zero and pulls the
-# storage node down by charge sharing.
+# The nodes start at the written levels by .ic through the operating point.
 proc cell_hold_deck {dir params stop_us} {
     set lines [header "storage cell hold"]
-    lappend lines {*}[cell_subcircuit] \
+    lappend lines {*}[core_capacitor] {*}[cell_subcircuit model_capacitor] \
         "VHIGH high 0 {vdd}" \
         "XONE sn_one 0 0 high high 0 model_cell" \
         "XZERO sn_zero 0 high high high 0 model_cell" \
@@ -705,7 +728,8 @@ set parameter_names {
     preamp_gain_fast preamp_tau_fast_ns preamp_gain_lp preamp_tau_lp_ns
     latch_tau_fast_ns latch_swing_fast_mv latch_tau_lp_ns latch_swing_lp_mv output_delay_ns
     storage_ff written_one_v written_zero_v
-    leak_one_pa leak_one_slope_per_c leak_zero_pa leak_zero_slope_per_c
+    leak_one_floor_pa leak_one_pa leak_one_slope_per_c
+    leak_zero_floor_pa leak_zero_pa leak_zero_slope_per_c
     disturb_one_uv disturb_zero_uv fail_one_v fail_zero_v
 }
 

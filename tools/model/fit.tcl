@@ -142,32 +142,101 @@ proc latch_fit {v1 delay1 v2 delay2 output} {
     return [dict create tau $tau swing $swing]
 }
 
-# Exponential fit of leakage against temperature, least squares on ln(I)
-# Returns the current at the reference temperature and the slope per degree.
+# Leakage against temperature as a floor and an exponential
+# I(T) = floor + current exp(slope (T - reference)), fitted on the relative
+# error. For a given slope the floor and the current are linear least
+# squares; the slope is taken from a scan and refined by golden section.
+# The floor stands for the gate tunnelling, which hardly moves with
+# temperature and outweighs the subthreshold and junction leakage of a cold
+# cell. It takes either sign, because the tunnelling from RWLB and RBL pushes
+# a '1' up against its loss.
+set leakage_slopes {-0.2 0.3}
+
 proc leakage_fit {temperatures currents {reference 27.0}} {
     if {[llength $temperatures] < 3 || [llength $temperatures] != [llength $currents]} {
         error "leakage fit needs three or more temperatures with a current each"
     }
-    set count [llength $temperatures]
-    set sum_t 0.0; set sum_y 0.0; set sum_tt 0.0; set sum_ty 0.0
     foreach temperature $temperatures current $currents {
-        if {$current <= 0} {
+        if {![string is double -strict $current] || $current <= 0} {
             error "leakage current at $temperature C is not positive: $current"
         }
-        set y [expr {log($current)}]
-        set t [expr {$temperature - $reference}]
-        set sum_t [expr {$sum_t + $t}]
-        set sum_y [expr {$sum_y + $y}]
-        set sum_tt [expr {$sum_tt + $t * $t}]
-        set sum_ty [expr {$sum_ty + $t * $y}]
     }
-    set denominator [expr {$count * $sum_tt - $sum_t * $sum_t}]
-    if {$denominator == 0} {
-        error "leakage fit needs different temperatures"
+    if {[llength [lsort -unique -real $temperatures]] < 3} {
+        error "leakage fit needs three different temperatures"
     }
-    set slope [expr {($count * $sum_ty - $sum_t * $sum_y) / $denominator}]
-    set intercept [expr {($sum_y - $slope * $sum_t) / $count}]
-    return [dict create current [expr {exp($intercept)}] slope $slope]
+
+    # Scan the slope
+    lassign $::leakage_slopes low high
+    set step 0.001
+    set best ""
+    for {set index 0} {$low + $index * $step <= $high} {incr index} {
+        set slope [expr {$low + $index * $step}]
+        set fit [leakage_fit_at $temperatures $currents $reference $slope]
+        if {$best eq "" || [dict get $fit error] < [dict get $best error]} {
+            set best $fit
+        }
+    }
+
+    # Refine it by golden section
+    set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set a [expr {[dict get $best slope] - $step}]
+    set b [expr {[dict get $best slope] + $step}]
+    while {$b - $a > 1e-10} {
+        set c [expr {$b - $ratio * ($b - $a)}]
+        set d [expr {$a + $ratio * ($b - $a)}]
+        set fit_c [leakage_fit_at $temperatures $currents $reference $c]
+        set fit_d [leakage_fit_at $temperatures $currents $reference $d]
+        if {[dict get $fit_c error] < [dict get $fit_d error]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set fit [leakage_fit_at $temperatures $currents $reference [expr {($a + $b) / 2.0}]]
+    if {[dict get $fit error] > [dict get $best error]} {
+        set fit $best
+    }
+    return [dict remove $fit error]
+}
+
+# Floor and current at one slope, the current not negative, and the squared relative error
+proc leakage_fit_at {temperatures currents reference slope} {
+    set aa 0.0; set ab 0.0; set bb 0.0; set ay 0.0; set by 0.0
+    foreach temperature $temperatures current $currents {
+        set a [expr {1.0 / $current}]
+        set b [expr {exp($slope * ($temperature - $reference)) / $current}]
+        set aa [expr {$aa + $a * $a}]
+        set ab [expr {$ab + $a * $b}]
+        set bb [expr {$bb + $b * $b}]
+        set ay [expr {$ay + $a}]
+        set by [expr {$by + $b}]
+    }
+    set determinant [expr {$aa * $bb - $ab * $ab}]
+    set scale -1.0
+    if {$determinant > 1e-12 * $aa * $bb} {
+        set floor [expr {($ay * $bb - $by * $ab) / $determinant}]
+        set scale [expr {($aa * $by - $ab * $ay) / $determinant}]
+    }
+
+    # Keep the floor above minus the smallest current
+    # A hump that the two terms cannot follow otherwise comes out as two
+    # large terms of opposite sign, which cancel to a few femtoamps and lose
+    # them in the parameter file's six digits.
+    set bound [expr {-[tcl::mathfunc::min {*}$currents]}]
+    if {$scale >= 0 && $floor < $bound} {
+        set floor $bound
+        set scale [expr {($by - $floor * $ab) / $bb}]
+    }
+    if {$scale < 0} {
+        set floor [expr {$ay / $aa}]
+        set scale 0.0
+    }
+    set error 0.0
+    foreach temperature $temperatures current $currents {
+        set modelled [expr {$floor + $scale * exp($slope * ($temperature - $reference))}]
+        set error [expr {$error + ($modelled / $current - 1.0) ** 2}]
+    }
+    return [dict create floor $floor current $scale slope $slope error $error]
 }
 
 # Leakage that moves a node over a swing in the same time as the real one

@@ -89,8 +89,9 @@ wrdata fit_capacitance_empty.dat {time i(vsnc)} [lmap row $rows { list [lindex $
 # Storage cell curves from 0 to 1.2 V: read current 20 uA per volt, and
 # leakage of 2 pA at 27 C for a '0' and 5 pA for a '1', with slopes of 0.05
 # and 0.03 per degree. Each leakage is 100 times larger beyond 0.5 V on the
-# far side of its swing, so a wrong swing shows. The source currents come out
-# negative where the cell sinks from them.
+# far side of its swing, so a wrong swing shows. The read source's current
+# comes out negative where the cell sinks from it, and each leakage is
+# positive in the direction that moves its node towards the fail level.
 file mkdir [file join $here fit_cells]
 set levels {}
 for {set step 0} {$step <= 120} {incr step} { lappend levels [expr {0.01 * $step}] }
@@ -99,11 +100,15 @@ wrdata [file join fit_cells read.dat] {v-sweep i(vrblr)} \
 foreach temperature {0 27 45 65 85} {
     set zero [expr {2e-12 * exp(0.05 * ($temperature - 27))}]
     set one [expr {5e-12 * exp(0.03 * ($temperature - 27))}]
-    wrdata [file join fit_cells zero_$temperature.dat] {v-sweep i(vsn0)} \
+    wrdata [file join fit_cells zero_$temperature.dat] {v-sweep zero_leakage} \
         [lmap level $levels { list $level [expr {$zero * [pwl {0.5 1 0.51 100} $level]}] }]
-    wrdata [file join fit_cells one_$temperature.dat] {v-sweep i(vsn1)} \
-        [lmap level $levels { list $level [expr {-$one * [pwl {0.49 100 0.5 1} $level]}] }]
+    wrdata [file join fit_cells one_$temperature.dat] {v-sweep one_leakage} \
+        [lmap level $levels { list $level [expr {$one * [pwl {0.49 100 0.5 1} $level]}] }]
 }
+
+# A '0' sweep as the storage source's current, the vector before the port sums
+wrdata fit_cells_source_current.dat {v-sweep i(vsn0)} \
+    [lmap level $levels { list $level 2e-12 }]
 
 # Cell holds sampled every 10 us to 4 ms. In the first, a '1' falls from
 # 1.0 V at 1 mV/us through 0.85 V at 150 us and a '0' rises from -0.05 V at
