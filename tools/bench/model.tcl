@@ -468,7 +468,7 @@ proc cell_subcircuit {{capacitor cap_cmim}} {
 # The MIM capacitor's core without the kit's 55 mOhm series resistor
 # A floating storage node keeps its charge through that resistor's 18 S, on
 # which a double resolves the current only to 2 fA at 0.5 to 1 V. A cold
-# cell leaks about that much, so the hold uses the core alone; the
+# cell leaks about that much, so the hold uses the core alone. The
 # resistor's time constant is under a femtosecond.
 proc core_capacitor {} {
     list ".subckt model_capacitor plus minus l=7u w=7u" \
