@@ -473,6 +473,53 @@ starts at zero, and the storage node shared its charge with it in the first
 step. Fix: the hold runs without uic, so the operating point holds the nodes
 at their .ic levels and charges the inner node with them.
 
+**The model's retention at slow_cold was three times the cell's hold.** Seen
+in the whole CI run on 0abc113 and again in the model run at slow_cold on
+809faf0: 1.26 s against 364 ms, while the other corners differed by 5 to 18%.
+Cause: not the fit, but rounding. The kit's MIM capacitor carries a 55 mOhm
+series resistor, an 18 S branch on the storage node, and a double resolves a
+node near 0.5 to 1 V only to 1.1e-16 V, which is 2 fA through that branch. A
+cold slow cell leaks 1 to 6 fA, so both the leakage sweeps and the hold were
+set by the rounding. The sweeps of the storage source's current came in steps
+of 1.01 fA below 0.5 V and 2.02 fA above, and a held '1' at 0 C read zero from
+0.6 to 0.9 V. In the hold the '1' lost 3 to 4 fA and failed at 364 ms, while
+the '0' stopped at 0.580 V, short of its fail level of 0.740 V. With the
+capacitor's core alone the same hold gives 1.50 s for the '0' and 1.63 s for
+the '1', and the sum of the cell's other port currents gives 1.51 s and
+1.63 s from the same levels, so the deck and the hold agree once the rounding
+is gone. Leaving the resistor out of the leakage sweeps was tried too, but the
+sweeps then stopped with 'timestep too small'. Fix: the leakage is the sum of
+the currents of the cell's five other ports, each on a source of its own, and
+the hold deck uses the capacitor's core without the resistor, whose time
+constant is under a femtosecond.
+
+The clean sweeps showed a second fault. A held '1' at slow_cold leaks 0.85 fA
+at 0 C and 58 fA at 85 C, flattening when cold where gate tunnelling takes
+over, and the single exponential gave 0.50 and 39 fA. Each state's leakage is
+now fitted as a floor beside an exponential, and the parameter file carries
+the floors as leak_one_floor_pa and leak_zero_floor_pa. The floor takes either
+sign. At fs_hot the tunnelling holds a cold '1' up, so its net loss climbs
+from 3.2 fA at 27 C to 426 fA at 85 C faster than one exponential, and a floor
+kept positive left the model 9.9% short of the hold there. A state whose net
+leakage is not positive is held by the model. The floor is kept above minus
+the smallest fitted current, because a '0' at slow_cold rises from 4.5 fA at
+0 C to 6.5 fA at 65 C and falls to 5.5 fA at 85 C, and an unbounded fit followed
+that hump with two terms of 277 pA and opposite sign, which the parameter
+file's six digits cannot hold. The hump is also why slow_cold keeps the
+largest difference below.
+
+The model bench's figures after the fix come from signoff sim of the model
+bench at each corner on commit c99d7b5, 2026-12-27, with the model's retention
+against the hold of one extracted cell at the corner's temperature.
+
+| Corner | Cell retention | Model retention | Difference |
+|---|---|---|---|
+| tt, 27 C | 168 ms | 169 ms | 0.33% |
+| slow_cold, 0 C | 1.50 s | 1.40 s | 7.1% |
+| fast_hot, 85 C | 1.60 ms | 1.61 ms | 0.40% |
+| sf_cold, 0 C | 705 ms | 695 ms | 1.5% |
+| fs_hot, 85 C | 3.01 ms | 2.96 ms | 1.6% |
+
 ## Replica-timed read
 
 These failures were met in the fourth read-energy attempt, whose circuit is
