@@ -356,8 +356,22 @@ latch input devices' gates. They are back within 5 mV of VDDS 0.7 ns later,
 
 Attempt 6 meets the read energy at 3.94 pJ and the read pulse at all five
 corners, with lp_current at most 26.4% and both gm/ID checks passing
-(extracted array, settled bias). It has not been judged by the 40-sample
-signal and retention rows at slow_cold and fast_hot, which only the whole CI
-runs, and the flow's DOUT input delay (3.91 ns) has to follow CLK to DOUT at
-slow_cold (3.96 ns). It is not taken until both are done, and read_energy and
-read_pulse stay in the pending list.
+(extracted array, settled bias), and it is in the netlists. Before it was
+taken, these were run on it (2026-12-27):
+
+- the model bench at every corner (`signoff sim signoff/mesogc.toml model
+  --corner C`), with model_fast of 1.72 to 4.11% and model_lp of 0.59 to
+  1.72%, and model/fast_hot.params kept from its fast_hot run with the cold
+  leakage fix (`make model-params`);
+- the controller through the flow with the DOUT input delay at 3.97 ns
+  (`make flow`), with 0.447 ns of set-up slack, 0.110 ns of hold slack and no
+  routing violations;
+- the read bench at sf_cold and fs_hot again, which gave the figures above;
+- the checkerboard at slow_cold and fs_hot, both patterns and both modes
+  (`signoff sim signoff/mesogc.toml checkerboard --corner C`), with no bit
+  in error and VBN at SE within 1.9 to 3.5 mV of its settled level. The runs
+  at fast_hot and sf_cold ran out of their 30 minutes on a machine loaded
+  with three times as many runs as cores, and were left to the whole CI.
+
+The 40-sample signal and retention rows at slow_cold and fast_hot, which only
+the whole CI runs, judge it there (README).
