@@ -74,20 +74,25 @@ for a '0' over the 40 samples, and 113 to 145 mV and 107 to 126 mV after the
 listed in signoff/pending with the reason. The read-energy attempts are in
 doc/attempts/read_energy.md.
 
-The read is timed from the replica path. The trip detector on the replica
-bitline RTBL ends the read pulse through a short loop, and SE fires from the
-return of the replica wordline RTWLB, in low-power mode after the low-power
-delay. So the pulse has ended when SE fires in both modes, the bitlines hold
-their difference, and the signal at SE follows the cell current across the
-corners. The offset trials of the margin benches ramp the lines through the
-pulse and hold them to SE, as the macro does.
+In a low-power read the pulse ends well before SE, and the bitlines hold
+their difference. The offset trials of the margin benches now ramp the lines
+through the pulse and hold them to SE, as the macro does, where they used to
+ramp them until 50 ps before SE. That took the low-power shares at fast_hot
+from 0.069 to 0.056 (signal) and from 0.068 to 0.055 (retention). In a fast
+read the pulse runs past SE, so the trials ramp to SE as before and the
+fast-mode shares did not move.
 
-`make read-energy` splits the fast read's 3.94 pJ by block, each block on a
-supply source of its own (extracted, tt, the sixth attempt's circuit,
-2026-12-27). The control block draws 1.05 pC, the sense amplifiers with the
-bias 1.14 pC, the outputs with their DOUT loads 0.56 pC, the row decoder
-0.27 pC and the precharge 0.26 pC. The landed circuit before it drew
-4.89 pJ. Six attempts are recorded in doc/attempts/read_energy.md.
+`make read-energy` splits the fast read's 4.89 pJ by block, each block on a
+supply source of its own (extracted, tt, commit 587b609). The sense
+amplifiers draw 1.50 pC and the bias 0.06 pC from VDDS, the control block
+1.25 pC, the outputs with their DOUT loads 0.55 pC, the precharge 0.38 pC
+and the row decoder 0.34 pC. The fourth attempt, a read timed from the
+replica path, met the row at 3.96 pJ but cost signal at fast_hot. The sixth
+restored the signal with longer preamp loads, a weak latch tail and 18
+reference fingers a row, and met every row at 3.94 pJ in the whole CI run on
+commit 76565c5 (2026-12-27), but its margin and model benches ran so much
+longer that the run went past CI's 120 minutes, so it is not in the netlists
+(doc/attempts/read_energy.md).
 
 The checkerboard prints the largest step of VBN at SE from its settled level
 over its reads (vbn_se_mv). In the CI run it was 4.4 to 11.0 mV in fast mode,
@@ -140,24 +145,26 @@ The model bench also holds one extracted storage cell in each state, with its
 write bitline at the opposite level, at the corner's temperature, and prints
 the time its node takes to reach the fail level (cell_retention_us) beside
 the model's retention (model_retention_us) and their difference
-(retention_error_pct). No row reads these figures. The fs_hot retention of
-119 us that the model gave before was wrong, because the cell's leakage sweeps
-carried a gmin shunt (doc/failures.md). The whole CI run on commit 0abc113
-(extracted cell, schematic periphery) gives:
+(retention_error_pct). No row reads these figures. Each state's leakage is
+fitted as a floor beside an exponential in temperature, and the cell's
+leakage is the sum of its port currents with the storage capacitor held on
+its core, because the capacitor's 55 mOhm series resistor rounded the cold
+leakage to whole femtoamperes (doc/failures.md). The model bench at each
+corner on the bench code of commit c99d7b5 (`signoff sim signoff/mesogc.toml
+model --corner C`, extracted cell, schematic periphery, the landed circuit,
+2026-12-27) gives:
 
 | Corner | Cell retention | Model retention | Difference |
 |---|---|---|---|
-| tt, 27 C | 177 ms | 166 ms | 5.93% |
-| slow_cold, 0 C | 364 ms | 1.26 s | 246% |
-| fast_hot, 85 C | 1.60 ms | 1.41 ms | 11.8% |
-| sf_cold, 0 C | 781 ms | 637 ms | 18.4% |
-| fs_hot, 85 C | 3.01 ms | 2.86 ms | 4.69% |
+| tt, 27 C | 168 ms | 169 ms | 0.33% |
+| slow_cold, 0 C | 1.50 s | 1.40 s | 7.1% |
+| fast_hot, 85 C | 1.60 ms | 1.61 ms | 0.40% |
+| sf_cold, 0 C | 705 ms | 695 ms | 1.5% |
+| fs_hot, 85 C | 3.01 ms | 2.96 ms | 1.6% |
 
-The model agrees within 12% at tt and at 85 C, where refresh is set. At 0 C
-it is 18% under the cell at sf_cold and more than three times over it at
-slow_cold. The cause of the cold disagreement has not been looked for yet. The
-hold costs 1.3 s (fs_hot,
-three runs) to 2.6 s (tt, five runs) of CPU a corner.
+At slow_cold the leakage of a stored '0' rises and then falls with
+temperature, which a floor beside an exponential cannot follow, and that
+leaves the 7.1%.
 
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its

@@ -626,5 +626,16 @@ the simulated currents, gmid.tcl the simulated tracking, and the pair is
 bench at slow_cold on the fifth attempt: a fast read's DOUT came 3.96 ns
 after CLK, where the refresh controller's constraints allow 3.91 ns and the
 fourth attempt gave 3.83 ns. Cause: the weak latch tail adds about 0.13 ns at
-slow_cold. Fix: the DOUT input delay in the flow's constraints is 3.97 ns,
-from the sixth attempt's 3.960 ns at slow_cold in the read bench.
+slow_cold. Fix: none in the netlists, because the sixth attempt was not
+taken. A copy with the DOUT input delay at 3.97 ns passed the flow with
+0.447 ns of set-up slack (`make flow`, 2026-12-27).
+
+**The sixth read-energy attempt took CI past its time.** Seen in the whole CI
+run on commit 76565c5 (2026-12-27), which met every row with the sixth
+attempt's circuit: each retention sample took 6.3 to 9.7 min against 3.3 to
+4.3 min, each model bench run 8.5 to 8.8 min against 5.2 to 5.7 min, and
+each sense_margin sample 3.3 to 5.0 min against 2.5 to 3.7 min, so the run
+went past the 120 minutes that CI allows. Cause: not traced; the read and
+checkerboard runs took as long as before, so the extra time is in the
+margin benches' and the model bench's runs of the new amplifier. Fix: the
+netlists keep the landed circuit until the cost is found.
