@@ -62,7 +62,7 @@ test cut-mos-draws {a left-out transistor's stand-in makes the 24 draws of a kit
     regexp -all {agauss\(} $body
 } -result 24
 
-test cut-draws {every device of the cut macro draws as in the whole macro, and 288 transistors are gone} -body {
+test cut-draws {every device of the cut macro draws as in the whole macro, and 736 transistors are gone: 288 of the idle rows and 448 of the write registers} -body {
     set whole [draws_of mesogc]
     set cut [draws_of mesogc_margin]
     set moved 0
@@ -71,4 +71,4 @@ test cut-draws {every device of the cut macro draws as in the whole macro, and 2
     }
     list [expr {[dict size [dict get $whole devices]] - [dict size [dict get $cut devices]]}] \
         $moved [expr {[dict get $whole count] == [dict get $cut count]}]
-} -result {288 0 1}
+} -result {736 0 1}

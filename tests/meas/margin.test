@@ -119,6 +119,16 @@ test margin-ramp {a supply ramp is 21 points from zero at its start to the level
     list [llength $points] [lrange $points 0 1] [lrange $points end-1 end] [lrange $points 20 21]
 } -result {42 {1n vpp*0} {2n vpp*1} {1.5n vpp*0.5}}
 
+test margin-ramp-coarse {the margin benches' core ramp is 11 points and their wordline ramp one segment after 1 ns} -body {
+    lassign [stimulus::supplies 1] core cores wordline
+    list [regexp -all {\d+(\.\d+)?n } $core] [lindex [regexp -inline {pwl\(.*\)} $wordline] 0]
+} -result {11 {pwl(0 0 1n {vpp*0} 2n {vpp*1})}}
+
+test margin-ramp-fine {the other benches' core ramp is 21 points} -body {
+    lassign [stimulus::supplies] core
+    regexp -all {\d+(\.\d+)?n } $core
+} -result 21
+
 test margin-plan-end {the last edge of a plan is the sum of its holds after the idle, 20 us in} -body {
     plan_end {{5.0 write 15 1 0 ""} {20000.0 read 15 1 0 hold} {5.0 nop 0 0 0 ""}}
 } -result 21210.0
@@ -180,6 +190,24 @@ test margin-average-wave {two reads average point by point, in either order} -bo
 test margin-vbn-points {the replayed VBN starts at its first level and drops points at or before 0.05 ns} -body {
     vbn_points {-0.5 0.30 -0.2 0.31 0.0 0.32 0.5 0.33}
 } -result {0 0.3 0.25e-9 0.32 0.75e-9 0.33}
+
+test margin-vbn-points-line {a straight VBN keeps its two ends only} -body {
+    vbn_points {-0.2 0.300 -0.1 0.3015 0.0 0.3025 0.1 0.3035 0.2 0.3045 0.3 0.3055}
+} -result {0 0.3 0.55e-9 0.3055}
+
+test margin-simplify-kink {a bend of 1 mV is kept and one of 0.05 mV is dropped} -body {
+    list [simplify_wave {0 0.30 1 0.30 2 0.301 3 0.30 4 0.30} 1e-4] \
+        [simplify_wave {0 0.30 1 0.30 2 0.30005 3 0.30 4 0.30} 1e-4]
+} -result {{0 0.30 1 0.30 2 0.301 3 0.30 4 0.30} {0 0.30 4 0.30}}
+
+test margin-simplify-worst {the larger of two bends is kept first, in either order} -body {
+    list [simplify_wave {0 0 1 0.002 2 0 3 0.0005 4 0} 1e-3] \
+        [simplify_wave {0 0 1 0.0005 2 0 3 0.002 4 0} 1e-3]
+} -result {{0 0 1 0.002 2 0 4 0} {0 0 2 0 3 0.002 4 0}}
+
+test margin-simplify-short {a wave of two points comes back as it is} -body {
+    simplify_wave {0 0.3 1 0.4} 1e-4
+} -result {0 0.3 1 0.4}
 
 test margin-pulse-rtbl {a trip before the pulse ends counts as ended by RTBL, one after it does not} -body {
     list [pulse_figures {pulse_ns_r 0.6 trip_ns_r -0.2} r] [pulse_figures {pulse_ns_r 0.9 trip_ns_r 0.1} r]

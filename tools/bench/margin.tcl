@@ -116,13 +116,64 @@ proc session_command {session commands} {
 }
 
 # Points of the VBN source: {ns_after_tails volts ...} moved to tails at 0.25 ns
+# Only the samples where VBN bends by more than 0.1 mV from a straight line are
+# kept, because every corner of the source is a breakpoint that cuts the step.
+# A fast trial at fast_hot took 120 time points where every sample gave 135,
+# with the same 16 decisions and VBN at SE 0.02 mV apart.
 proc vbn_points {samples} {
-    set points [format "0 %.6g" [lindex $samples 1]]
+    set wave [list 0 [lindex $samples 1]]
     foreach {time level} $samples {
         if {0.25 + $time <= 0.05} { continue }
-        append points [format " %.4ge-9 %.6g" [expr {0.25 + $time}] $level]
+        lappend wave [expr {0.25 + $time}] $level
     }
-    return $points
+    set points {}
+    foreach {time level} [simplify_wave $wave 1e-4] {
+        if {$time == 0} {
+            lappend points 0 [format %.6g $level]
+        } else {
+            lappend points [format %.4ge-9 $time] [format %.6g $level]
+        }
+    }
+    return [join $points " "]
+}
+
+# Drop the points of a wave {time level ...} that lie within tolerance of the
+# straight line through the points kept on either side
+proc simplify_wave {wave tolerance} {
+    set count [expr {[llength $wave] / 2}]
+    if {$count <= 2} { return $wave }
+    set keep [lrepeat $count 0]
+    lset keep 0 1
+    lset keep end 1
+    set spans [list [list 0 [expr {$count - 1}]]]
+    while {[llength $spans] > 0} {
+        set spans [lassign $spans span]
+        lassign $span first last
+        lassign [lrange $wave [expr {2 * $first}] [expr {2 * $first + 1}]] t0 v0
+        lassign [lrange $wave [expr {2 * $last}] [expr {2 * $last + 1}]] t1 v1
+        set worst 0.0
+        set at -1
+        for {set index [expr {$first + 1}]} {$index < $last} {incr index} {
+            lassign [lrange $wave [expr {2 * $index}] [expr {2 * $index + 1}]] time level
+            set line [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+            set distance [expr {abs($level - $line)}]
+            if {$distance > $worst} {
+                set worst $distance
+                set at $index
+            }
+        }
+        if {$at >= 0 && $worst > $tolerance} {
+            lset keep $at 1
+            lappend spans [list $first $at] [list $at $last]
+        }
+    }
+    set result {}
+    for {set index 0} {$index < $count} {incr index} {
+        if {[lindex $keep $index]} {
+            lappend result {*}[lrange $wave [expr {2 * $index}] [expr {2 * $index + 1}]]
+        }
+    }
+    return $result
 }
 
 # Points of a line source: at VDD until start ns, then a ramp to level at stop ns
@@ -333,7 +384,7 @@ proc macro_run {dir plan stop} {
     set lines [header "macro reads"]
     lappend lines ".include [file join $::root spice row_decoder_margin.spice]"
     lappend lines ".include $top"
-    lappend lines {*}[stimulus::supplies] {*}[stimulus::inputs $ops] {*}[stimulus::macro mesogc_margin]
+    lappend lines {*}[stimulus::supplies 1] {*}[stimulus::inputs $ops] {*}[stimulus::macro mesogc_margin]
     set map [capacitor_map $::env(SIGNOFF_NETLIST)]
     foreach line [stimulus::capacitor_nodes [column_fill $plan]] {
         lappend lines [rename_capacitor_nodes $line $map]

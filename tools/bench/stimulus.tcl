@@ -117,21 +117,30 @@ proc stimulus::macro {{name mesogc}} {
 # corners are breakpoints that keep the time step at 0.05 ns or less while
 # every node comes up from zero. Runs that let the step grow in the ramp
 # stopped there with 'timestep too small' (doc/failures.md).
-proc stimulus::supplies {} {
-    set core [stimulus::ramp 0 1 {vdd}]
-    set wordline "0 0 [stimulus::ramp 1 2 {vpp}]"
+# The margin benches take the coarse ramps, the core in 10 segments and the
+# wordline supply in one, which save 5% of their macro runs. The start levels
+# of the floating cells move with them, which matters only where a cell is
+# read before it is written, as in the checkerboard's settled check.
+proc stimulus::supplies {{coarse 0}} {
+    if {$coarse} {
+        set core [stimulus::ramp 0 1 {vdd} 10]
+        set wordline "0 0 [stimulus::ramp 1 2 {vpp} 1]"
+    } else {
+        set core [stimulus::ramp 0 1 {vdd}]
+        set wordline "0 0 [stimulus::ramp 1 2 {vpp}]"
+    }
     return [list \
         "VDD vdd 0 pwl($core)" \
         "VDDS vdds 0 pwl($core)" \
         "VPP vpp 0 pwl($wordline)"]
 }
 
-# Points of a straight ramp from 0 at start_ns to level at stop_ns, 20 segments
-proc stimulus::ramp {start stop level} {
+# Points of a straight ramp from 0 at start_ns to level at stop_ns
+proc stimulus::ramp {start stop level {segments 20}} {
     set points {}
-    for {set index 0} {$index <= 20} {incr index} {
-        set time [expr {$start + ($stop - $start) * $index / 20.0}]
-        lappend points [format %.4gn $time] [format "{%s*%g}" $level [expr {$index / 20.0}]]
+    for {set index 0} {$index <= $segments} {incr index} {
+        set time [expr {$start + ($stop - $start) * $index / double($segments)}]
+        lappend points [format %.4gn $time] [format "{%s*%g}" $level [expr {$index / double($segments)}]]
     }
     return [join $points " "]
 }

@@ -427,7 +427,9 @@ on the checkerboard and read benches at tt, and not taken.
 The ramps' breakpoints do more than keep the start from stopping with
 'timestep too small'. They set how well the floating storage nodes follow
 the supplies up, so every coarser ramp moved the start levels of the cells
-away from the capped run, and the ramps stay as they are.
+away from the capped run. The checkerboard and the read bench keep the fine
+ramps. The margin benches write every cell that they read, and moved by no
+more than 0.08% with the coarse ones, so they take the first cut of the table.
 
 The margin benches run the macro as mesogc_margin, which keeps the row
 drivers and level shifters of rows 12 to 15 only, the rows that the benches
@@ -447,3 +449,20 @@ control. Two sense_margin samples at slow_cold moved no signal, share, timing
 or VBN figure by more than 1.6%, and the macro run took 109 s against 131 s.
 The offset sigmas that the samples print beside their shares moved by up to
 3.6%, where one amplifier's offset crossed one bisection step of 0.94 mV.
+
+The margin macro also takes each write driver's data register out, 28
+transistors a column, and keeps its bitline buffer. An ideal master-slave
+pair on WCLK takes DIN, delayed by 0.4 ns in place of the register's hold
+delay, and drives the buffer through a delay and an RC that give WBL the
+register's delay from WCLK at tt (81 ps early at slow_cold and 34 ps late at
+fast_hot, benches/blocks/write_standin.sp). WCLK keeps the register's input
+load of 1.79 fF a column (benches/blocks/write_clock_load.sp), and the 448
+transistors left out leave their mismatch draws (tests/meas/cut.test). The
+margin benches also take the coarse supply ramps measured above. Side by side
+with the unchanged benches (`signoff sim`, two samples each, 2026-12-27), the
+macro run took 15 to 20% less: 139 and 132 s against 170 and 165 s for
+sense_margin at fast_hot, 137 and 145 s against 172 and 178 s at slow_cold,
+and 235 s against 278 s for a retention sample. No signal, share, offset,
+timing or VBN figure moved by more than 0.44% (a '1' signal at fast_hot, from
+0.1285 to 0.1291 V), and VBN at SE in the offset trials stayed within
+0.06 mV of the macro's, as before.
