@@ -255,7 +255,7 @@ on the pending list.
      - major
      - The controller takes DOUT into its DIN register on the edge after the
        read and writes it back on the edge after that. The flow constrains
-       DOUT with a 3.91 ns input delay, from the 3.907 ns that the read
+       DOUT with a 3.97 ns input delay, from the 3.960 ns that the read
        bench measures at slow_cold.
      - refresh_reset (0 unknown outputs), refresh_bench, refresh_setup and
        refresh_hold.
@@ -284,14 +284,17 @@ on the pending list.
        before RWLB, and without the cancel capacitors VBN sagged by SE.
      - major
      - Each cut is measured with the per-block split before it is taken
-       (`make read-energy`, doc/attempts/read_energy.md). The fourth attempt
-       answered the VBN kick in the circuit, with one leg finger switched at
-       its source for every one to four at its drain, and held the lines on
-       the precharge through the tails-first wait. It reached 3.96 pJ at tt
-       but cost signal at fast_hot, so it is not in the netlists.
-     - read_energy at tt, still missed at 4.89 pJ and listed in
-       signoff/pending; VBN at SE in every checkerboard read (vbn_se_mv) and
-       in every read of the read bench.
+       (`make read-energy`, doc/attempts/read_energy.md). The read is timed
+       from the replica path. The VBN kick is answered in the circuit, with
+       one leg finger switched at its source for every one to four at its
+       drain, and the lines are held on the precharge through the
+       tails-first wait. The fourth attempt reached 3.96 pJ at tt but cost
+       signal at fast_hot. The sixth, in the netlists, restores it with
+       longer preamp loads, a weak latch tail and 18 reference fingers a row,
+       at 3.94 pJ.
+     - read_energy at tt; VBN at SE in every checkerboard read (vbn_se_mv)
+       and in every read of the read bench; the 40-sample signal and
+       retention rows.
    * - R24
      - The refresh bench keeps one longest interval over all its cases, so
        an adaptive-mode case would fail the 20 us refresh_interval row and
@@ -323,17 +326,17 @@ read is about 0.1 aC, not fC (the model carries it in microvolts a read of
 the storage level). A circuit fault that the model's own rows judge is not
 caught, because the model takes its parameters from the same faulty blocks,
 so the second planted circuit fault, lp_select_polarity, is judged by
-lp_current, and the model's low-power access is recorded beside it in the
-README. Retention against temperature comes from a sweep of the storage cell
+lp_current at tt (the project's row lp_current_typical, which runs one read
+where lp_current runs five), and the model's low-power access is recorded
+beside it in the README. Retention against temperature comes from a sweep of the storage cell
 at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
-the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.907 ns at slow_cold).
+the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.960 ns at slow_cold).
 
 Lesser points on the read-energy redesign. With SE fired shortly after the
-trip, RWLB still returns 0.4 to 0.6 ns later. The read bench's read_pulse row
-now measures it (RWLB back less SE, worst read), and the fourth read-energy
-attempt fired SE from the replica wordline's return, which met that row at
-every corner, but the attempt is not in the netlists, so the row is listed in
-signoff/pending. MREQ, the monitor's request, comes
+trip, RWLB still returned 0.4 to 0.6 ns later. The read bench's read_pulse row
+measures it (RWLB back less SE, worst read). SE now fires from the replica
+wordline's return, and the pulse ends 0.11 to 0.24 ns before SE at every
+corner in the read bench. MREQ, the monitor's request, comes
 after CLK to DOUT and a compare, so the controller will register it and act
 a cycle later, and the monitor is restored and a round run at reset and on
 entering adaptive mode. Each monitor bitline must match a data RBL's

@@ -20,9 +20,10 @@ XR6 r5 r6 VSS rppd w=0.5u l=19u b=0
 XR7 r6 VSS VSS rppd w=0.5u l=19u b=0
 
 * Bias the tail legs
-* XMDSW copies the drop of a leg switch at the same current density.
-XMDIODE VBN VBN diode_source VSS sg13_lv_nmos w=1u l=0.5u   ; one leg finger
-XMDSW diode_source VDDS VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* XMDSW copies the drop of a leg switch at the same current density, on the
+* drain side as in the legs.
+XMDSW VBN VDDS diode_drain VSS sg13_lv_nmos w=0.5u l=0.13u
+XMDIODE diode_drain VBN VSS VSS sg13_lv_nmos w=1u l=0.5u   ; one leg finger
 XCVBN VBN VSS cap_cmim w=30u l=30u                   ; about 1.4 pF holds VBN against the legs' kick
 
 * Start the core from zero current

@@ -14,9 +14,21 @@ XP2 Y N VDD VDD sg13_lv_pmos w=6u l=0.13u
 XN2 Y N VSS VSS sg13_lv_nmos w=3u l=0.13u
 .ends ctl_buf
 
+* tail enable drivers, sized to 16 leg switches and the line
+* The NMOS turns the tails off after SE and is the stronger side.
+.subckt ctl_invtail A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends ctl_invtail
+
+.subckt ctl_invtailf A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=3u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends ctl_invtailf
+
 * timing bitline detector, trips near 0.75 V so the pulse ends early
 .subckt ctl_trip A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=3u l=0.13u    ; drives the pulse NOR and the trip latch
 XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends ctl_trip
 
@@ -49,6 +61,34 @@ XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ctl_nor2
 
+* read pulse line driver
+* B ends the pulse, so its NMOS is strong and its PMOS, which only starts the
+* next pulse, is kept small to load the trip detector lightly.
+.subckt ctl_rpnor A B Y VDD VSS
+XPA M A VDD VDD sg13_lv_pmos w=8u l=0.13u
+XPB Y B M VDD sg13_lv_pmos w=4u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends ctl_rpnor
+
+* sense enable driver, a strong NAND
+.subckt ctl_nand2x4 A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=4u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=4u l=0.13u
+XNA Y A M VSS sg13_lv_nmos w=3u l=0.13u
+XNB M B VSS VSS sg13_lv_nmos w=3u l=0.13u
+.ends ctl_nand2x4
+
+* NAND3 sized to drive ctl_nand2x4
+.subckt ctl_nand3x2 A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA Y A M1 VSS sg13_lv_nmos w=2u l=0.13u
+XNB M1 B M2 VSS sg13_lv_nmos w=2u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=2u l=0.13u
+.ends ctl_nand3x2
+
 .subckt ctl_and2 A B Y VDD VSS
 X1 A B N VDD VSS ctl_nand2
 X2 N Y VDD VSS ctl_inv
@@ -59,11 +99,6 @@ X1 A B C N VDD VSS ctl_nand3
 X2 N Y VDD VSS ctl_inv
 .ends ctl_and3
 
-.subckt ctl_or2 A B Y VDD VSS
-X1 A B N VDD VSS ctl_nor2
-X2 N Y VDD VSS ctl_inv
-.ends ctl_or2
-
 * delay stage: slow rise, fast fall
 * The weak long devices set the rising delay, so the chain recovers within a
 * few gate delays after its input falls and a back-to-back operation starts clean.
@@ -73,6 +108,24 @@ XN1 N A VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 XP2 Y N VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 XN2 Y N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends ctl_dly
+
+* short delay stage for the tails-first wait
+* The tail node settles in about 0.25 ns at tt, so the precharge is released
+* and the read pulse starts that long after the tails turn on.
+.subckt ctl_dlyshort A Y VDD VSS
+XP1 N A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 N A VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+XP2 Y N VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XN2 Y N VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends ctl_dlyshort
+
+* line driver for about 50 fF
+.subckt ctl_bufhalf A Y VDD VSS
+XP1 N A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN1 N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP2 Y N VDD VDD sg13_lv_pmos w=3u l=0.13u
+XN2 Y N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+.ends ctl_bufhalf
 
 * hold delay of an input, four weak inverters
 .subckt ctl_hold A Y VDD VSS
@@ -115,7 +168,7 @@ XTN4 SF CKB S VSS sg13_lv_nmos w=0.3u l=0.13u
 XTP4 SF CKI S VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends ctl_dff
 
-.subckt control CLK REN WEN LP A0 A1 A2 A3 RTBL AQ0 AQ1 AQ2 AQ3 RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK VDD VSS
+.subckt control CLK REN WEN LP A0 A1 A2 A3 RTBL RTWLB AQ0 AQ1 AQ2 AQ3 RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK VDD VSS
 
 * gate the clock on REN or WEN
 * An edge with REN and WEN low neither starts an operation nor touches the
@@ -167,51 +220,49 @@ XWQB RQ RQB VDD VSS ctl_inv
 XRD BUSY RQ RD VDD VSS ctl_and2
 XWR BUSY WQ RQB WR VDD VSS ctl_and3
 
-* tails first, then release the precharge together with the read pulse
+* tails first, then the read pulse, and the precharge released as RWLB falls
+* The input pairs draw their gate charge from the lines as the tails turn on,
+* so the precharge holds the lines until the pulse has started.
 * The tails turn off three gate delays after SE, once the latch has taken the
 * preamp's difference, and not when the read ends about 0.5 ns later.
-XSED1 SE SEDB VDD VSS ctl_inv
-XSED2 SEDB SED VDD VSS ctl_inv
-XSED3 SED SEOFF VDD VSS ctl_inv
-XTEA RD SEOFF TEN VDD VSS ctl_nand2
-XTEI TEN TEI VDD VSS ctl_inv
-XTE TEI TAILEN VDD VSS ctl_buf
-XTFA RD LQB SEOFF TFN VDD VSS ctl_nand3
-XTFB TFN TFB VDD VSS ctl_inv
-XTF TFB TAILF VDD VSS ctl_buf
-XD1 RD D1 VDD VSS ctl_dly
-XPO RD D1 POFF VDD VSS ctl_and2
-XPB POFF PREB VDD VSS ctl_buf
+XSEB SE SEB VDD VSS ctl_inv
+XTEA RD SEB TEN VDD VSS ctl_nand2
+XTE TEN TAILEN VDD VSS ctl_invtail
+XTFA RD LQB SEB TFN VDD VSS ctl_nand3
+XTF TFN TAILF VDD VSS ctl_invtailf
+XD1 RD D1 VDD VSS ctl_dlyshort
+XD2 D1 D2 VDD VSS ctl_dlyshort
+XPO RD D2 POFF VDD VSS ctl_and2
+XPB POFF PREB VDD VSS ctl_bufhalf
 XPFN POFF LQ PFN VDD VSS ctl_nor2
 XPFI PFN PFI VDD VSS ctl_inv
-XPF PFI PREBF VDD VSS ctl_buf
+XPF PFI PREBF VDD VSS ctl_bufhalf
 
 * read pulse, ended by the timing bitline
 * The trip is latched until the read ends, because the selected timing device
-* recharges RTBL from its own wordline once that returns high.
+* recharges RTBL from its own wordline once that returns high. RTLOW also ends
+* RP directly, two gates ahead of the latch, to keep the loop from RTBL back
+* to RWLB short.
 XT1 RTBL RTLOW VDD VSS ctl_trip
 XRDB RD RDB VDD VSS ctl_inv
 XTRQ RDB TRIPB TRIP VDD VSS ctl_nor2
 XTRQB RTLOW TRIP TRIPB VDD VSS ctl_nor2
 XRPN RD D1 TRIPB RPN VDD VSS ctl_nand3
-XRP RPN RP VDD VSS ctl_invx4
+XRP RPN RTLOW RP VDD VSS ctl_rpnor
 
-* sense enable, one delay for each mode
-XSF1 D1 F1 VDD VSS ctl_dly
-XSF2 F1 F2 VDD VSS ctl_dly
-* The low-power chain runs in low-power reads only
-XSLG F2 LQ L0 VDD VSS ctl_and2
+* sense enable from the end of the pulse
+* The pulse has ended once the trip is latched and the replica wordline
+* RTWLB is back high, so SE never fires while a cell still pulls its bitline.
+* Fast reads fire SE there, and low-power reads start their delay there.
+XSMF RTWLB TRIP LQB SMF VDD VSS ctl_nand3x2
+XSLG TRIP RTWLB LQ L0 VDD VSS ctl_and3
 XSL1 L0 L1 VDD VSS ctl_dly
 XSL2 L1 L2 VDD VSS ctl_dly
 XSL3 L2 L3 VDD VSS ctl_dly
 XSL4 L3 L4 VDD VSS ctl_dly
 XSL5 L4 L5 VDD VSS ctl_dly
-XSMF F2 LQB SMF VDD VSS ctl_nand2
 XSML L5 LQ SML VDD VSS ctl_nand2
-XSMX SMF SML SDLY VDD VSS ctl_nand2
-XSEN RD SDLY SEN VDD VSS ctl_nand2
-XSEI SEN SEI VDD VSS ctl_inv
-XSE SEI SE VDD VSS ctl_buf
+XSE SMF SML SE VDD VSS ctl_nand2x4
 
 * done: the output latch has taken the data, or the write pulse has ended
 XRE1 SE RE1 VDD VSS ctl_dly

@@ -58,6 +58,19 @@ set balanced [expr {$low_count + ($low_zero - $low_one) / ($one_slope - $zero_sl
 if {$half_rate_fingers != $low_count} {
     error "the balance was measured from $low_count fingers, the half-rate count is $half_rate_fingers"
 }
+
+# Rebalance for the replica-timed read
+# SE now fires as the pulse ends, about 0.12 ns after it at fast_hot, and the
+# '0' signal came out the weaker again: sense_margin at fast_hot (two samples)
+# gave 118 mV for a '1' and 83 mV for a '0' with 16 fingers. The slopes above
+# move that balance up by 2.6 fingers, and rounding down again leaves the '1'
+# the stronger.
+set replica_balance [list 16 118.0 83.0]
+lassign $replica_balance replica_count replica_one replica_zero
+if {$replica_count != int(floor($balanced))} {
+    error "the replica-timed balance was measured from $replica_count fingers, the first balance gives [expr {int(floor($balanced))}]"
+}
+set balanced [expr {$replica_count + ($replica_zero - $replica_one) / ($one_slope - $zero_slope)}]
 set ref_per_row [expr {int(floor($balanced))}]
 
 # Count the RREF precharge blocks
@@ -79,7 +92,7 @@ for {set pass 0} {$pass < 20} {incr pass} {
 # trip latch and the row driver measured 0.4 to 0.6 ns at tt in the first
 # macro runs, so two timing devices drive the line and the control trips at
 # about 0.75 V instead of mid-supply.
-set timing_devices 2
+set timing_devices 3
 set timing_cap_side 1.9
 
 # Write the netlist

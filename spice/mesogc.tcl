@@ -161,7 +161,7 @@ proc top {path title name decoder_cell driven {metered 0}} {
     puts $out [wrap [concat .subckt $name VDD VDDS VPP VSS CLK [bus A 4] REN WEN LP [bus DIN $cols] [bus DOUT $cols] $meters]]
 
     puts $out "\n* control and row decoder"
-    puts $out [wrap [concat XCTL CLK REN WEN LP [bus A 4] RTBL [bus AQ 4] RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK $control VSS control]]
+    puts $out [wrap [concat XCTL CLK REN WEN LP [bus A 4] RTBL RTWLB [bus AQ 4] RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK $control VSS control]]
     set rwlb [lmap row $driven { string cat RWLB $row }]
     set wselb [lmap row $driven { string cat WSELB $row }]
     puts $out [wrap [concat XDEC [bus AQ 4] RP WP $rwlb $wselb RTWLB $decoder VSS $decoder_cell]]

@@ -25,17 +25,40 @@ XNB M1 B M2 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNC M2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends dec_nand3
 
+* row select NAND of the read driver
+* RP (input C) ends the pulse by pulling N1 up, so its PMOS is the strong one.
+.subckt dec_rwl_nand A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA Y A M1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNB M1 B M2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+.ends dec_rwl_nand
+
 * read wordline driver
 * The last NMOS sinks the read current of a whole row, sixteen cells and the
 * row's reference devices, with about 0.1 V on RWLB.
 .subckt dec_rwl A B C RWLB VDD VSS
-X1 A B C N1 VDD VSS dec_nand3
+X1 A B C N1 VDD VSS dec_rwl_nand
 XP2 N2 N1 VDD VDD sg13_lv_pmos w=3u l=0.13u
 XN2 N2 N1 VSS VSS sg13_lv_nmos w=3u l=0.13u
-* The pull-up ends the read pulse: RWLB returns 0.23 ns after RP falls at tt.
+* The pull-up ends the read pulse
 XP3 RWLB N2 VDD VDD sg13_lv_pmos w=8u l=0.13u
 XN3 RWLB N2 VSS VSS sg13_lv_nmos w=16u l=0.13u
 .ends dec_rwl
+
+* replica read wordline driver
+* RTWLB carries only the timing devices and its wire, so the driver is about
+* a quarter of a row's. Its fall stays ahead of a data row's, and its return
+* about level with it, so SE, which follows the return, fires once RWLB is back.
+.subckt dec_rwl_replica C RWLB VDD VSS
+X1 VDD VDD C N1 VDD VSS dec_rwl_nand
+XP2 N2 N1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XN2 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u
+XP3 RWLB N2 VDD VDD sg13_lv_pmos w=3u l=0.13u
+XN3 RWLB N2 VSS VSS sg13_lv_nmos w=4u l=0.13u
+.ends dec_rwl_replica
 }
 
 # Count the transistors of a gate, through the gates it instances
@@ -96,8 +119,8 @@ proc decoder {out name driven} {
     # Read and write row gates
     puts $out "\n* read wordline drivers"
     row_gates $out XRW RP RWLB dec_rwl $driven
-    puts $out "\n* replica read wordline, the same driver with its selects tied high"
-    puts $out "XRWT VDD VDD RP RTWLB VDD VSS dec_rwl"
+    puts $out "\n* replica read wordline"
+    puts $out "XRWT RP RTWLB VDD VSS dec_rwl_replica"
     puts $out "\n* write selects to the level shifters"
     row_gates $out XWS WP WSELB dec_nand3 $driven
     puts $out ".ends $name"
@@ -131,7 +154,7 @@ puts $out ".ends mos_draws"
 
 puts $out {
 * stand-ins for the gates of the rows without drivers
-* Each keeps the input load of its dec_nand3 with B low and the output high,
+* Each keeps the input load of its NAND with B low and the output high,
 * the charge of a pin over a full swing at tt from
 * benches/blocks/decoder_load.sp, which lies within 7% of it at fast_hot and
 * slow_cold.}
@@ -143,9 +166,17 @@ for {set index 1} {$index <= [transistors dec_nand3]} {incr index} {
     puts $out "XD$index VSS mos_draws"
 }
 puts $out ".ends dec_nand3_idle"
+puts $out "\n.subckt dec_rwl_nand_idle A B C VSS"
+puts $out "CA A VSS 2.00f"
+puts $out "CB B VSS 2.03f"
+puts $out "CC C VSS 4.83f"
+for {set index 1} {$index <= [transistors dec_rwl_nand]} {incr index} {
+    puts $out "XD$index VSS mos_draws"
+}
+puts $out ".ends dec_rwl_nand_idle"
 puts $out "\n.subckt dec_rwl_idle A B C VSS"
-puts $out "X1 A B C VSS dec_nand3_idle"
-for {set index 1} {$index <= [transistors dec_rwl] - [transistors dec_nand3]} {incr index} {
+puts $out "X1 A B C VSS dec_rwl_nand_idle"
+for {set index 1} {$index <= [transistors dec_rwl] - [transistors dec_rwl_nand]} {incr index} {
     puts $out "XD$index VSS mos_draws"
 }
 puts $out ".ends dec_rwl_idle\n"

@@ -26,7 +26,7 @@ RA1 a1s a1 200
 RA2 a2s a2 200
 RA3 a3s a3 200
 
-XC clk ren wen lp a0 a1 a2 a3 rtbl aq0 aq1 aq2 aq3 rp wp tailen tailf lpq preb prebf se wclk vdd 0 control
+XC clk ren wen lp a0 a1 a2 a3 rtbl rtwlb aq0 aq1 aq2 aq3 rp wp tailen tailf lpq preb prebf se wclk vdd 0 control
 XD aq0 aq1 aq2 aq3 rp wp
 + rwlb0 rwlb1 rwlb2 rwlb3 rwlb4 rwlb5 rwlb6 rwlb7 rwlb8 rwlb9 rwlb10 rwlb11 rwlb12 rwlb13 rwlb14 rwlb15
 + wselb0 wselb1 wselb2 wselb3 wselb4 wselb5 wselb6 wselb7 wselb8 wselb9 wselb10 wselb11 wselb12 wselb13 wselb14 wselb15

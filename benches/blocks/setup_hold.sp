@@ -44,7 +44,7 @@ ra3 a3 0 200
 rlp lp 0 200
 
 * Control and one write driver
-xc clk ren wen lp a0 a1 a2 a3 rtbl aq0 aq1 aq2 aq3 rp wp tailen tailf lpq preb prebf se wclk vdd 0 control
+xc clk ren wen lp a0 a1 a2 a3 rtbl rtwlb aq0 aq1 aq2 aq3 rp wp tailen tailf lpq preb prebf se wclk vdd 0 control
 xw din wclk wbl vdd 0 write_driver
 
 * Load the outputs
@@ -81,6 +81,8 @@ xwl15 wclk vdd 0 wclk_load
 * The read pulse then lasts until the read ends, which the registers never see.
 xpt rtbl preb vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xrtbl rtbl 0 cparasitic c={c_rtbl}
+* The replica wordline idles high, as its driver holds it
+rrtwlb rtwlb vdd 200
 
 * Start from zero with the busy latch clear
 * The operating point needs source stepping here and costs as much as a run,

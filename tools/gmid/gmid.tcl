@@ -19,10 +19,10 @@ namespace eval gmid {
     # less than tt. The program would otherwise take the tt current everywhere.
     variable tracking {
         tt        1.0
-        slow_cold 0.997
-        fast_hot  0.852
-        sf_cold   1.057
-        fs_hot    0.748
+        slow_cold 0.979
+        fast_hot  0.891
+        sf_cold   1.041
+        fs_hot    0.765
     }
 }
 

@@ -74,25 +74,20 @@ for a '0' over the 40 samples, and 113 to 145 mV and 107 to 126 mV after the
 listed in signoff/pending with the reason. The read-energy attempts are in
 doc/attempts/read_energy.md.
 
-In a low-power read the pulse ends well before SE, and the bitlines hold
-their difference. The offset trials of the margin benches now ramp the lines
-through the pulse and hold them to SE, as the macro does, where they used to
-ramp them until 50 ps before SE. That took the low-power shares at fast_hot
-from 0.069 to 0.056 (signal) and from 0.068 to 0.055 (retention). In a fast
-read the pulse runs past SE, so the trials ramp to SE as before and the
-fast-mode shares did not move.
+The read is timed from the replica path. The trip detector on the replica
+bitline RTBL ends the read pulse through a short loop, and SE fires from the
+return of the replica wordline RTWLB, in low-power mode after the low-power
+delay. So the pulse has ended when SE fires in both modes, the bitlines hold
+their difference, and the signal at SE follows the cell current across the
+corners. The offset trials of the margin benches ramp the lines through the
+pulse and hold them to SE, as the macro does.
 
-`make read-energy` splits the fast read's 4.89 pJ by block, each block on a
-supply source of its own (extracted, tt, commit 587b609). The sense
-amplifiers draw 1.50 pC and the bias 0.06 pC from VDDS, the control block
-1.25 pC, the outputs with their DOUT loads 0.55 pC, the precharge 0.38 pC
-and the row decoder 0.34 pC. The fourth attempt, a read timed from the
-replica path, met the row at 3.96 pJ but cost signal at fast_hot. The sixth
-restored the signal with longer preamp loads, a weak latch tail and 18
-reference fingers a row, and met every row at 3.94 pJ in the whole CI run on
-commit 76565c5 (2026-12-27), but its margin and model benches ran so much
-longer that the run went past CI's 120 minutes, so it is not in the netlists
-(doc/attempts/read_energy.md).
+`make read-energy` splits the fast read's 3.94 pJ by block, each block on a
+supply source of its own (extracted, tt, the sixth attempt's circuit,
+2026-12-27). The control block draws 1.05 pC, the sense amplifiers with the
+bias 1.14 pC, the outputs with their DOUT loads 0.56 pC, the row decoder
+0.27 pC and the precharge 0.26 pC. The landed circuit before it drew
+4.89 pJ. Six attempts are recorded in doc/attempts/read_energy.md.
 
 The checkerboard prints the largest step of VBN at SE from its settled level
 over its reads (vbn_se_mv). In the CI run it was 4.4 to 11.0 mV in fast mode,

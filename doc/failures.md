@@ -626,16 +626,20 @@ the simulated currents, gmid.tcl the simulated tracking, and the pair is
 bench at slow_cold on the fifth attempt: a fast read's DOUT came 3.96 ns
 after CLK, where the refresh controller's constraints allow 3.91 ns and the
 fourth attempt gave 3.83 ns. Cause: the weak latch tail adds about 0.13 ns at
-slow_cold. Fix: none in the netlists, because the sixth attempt was not
-taken. A copy with the DOUT input delay at 3.97 ns passed the flow with
-0.447 ns of set-up slack (`make flow`, 2026-12-27).
+slow_cold. Fix: the DOUT input delay in the flow's constraints is 3.97 ns,
+from the sixth attempt's 3.960 ns at slow_cold in the read bench.
 
-**The sixth read-energy attempt took CI past its time.** Seen in the whole CI
-run on commit 76565c5 (2026-12-27), which met every row with the sixth
-attempt's circuit: each retention sample took 6.3 to 9.7 min against 3.3 to
-4.3 min, each model bench run 8.5 to 8.8 min against 5.2 to 5.7 min, and
-each sense_margin sample 3.3 to 5.0 min against 2.5 to 3.7 min, so the run
-went past the 120 minutes that CI allows. Cause: not traced; the read and
-checkerboard runs took as long as before, so the extra time is in the
-margin benches' and the model bench's runs of the new amplifier. Fix: the
-netlists keep the landed circuit until the cost is found.
+**A whole CI run went past its time.** Seen in the whole CI run on commit
+76565c5 (2026-12-27), which met every row with the sixth read-energy
+attempt's circuit in 8,135 s: each retention sample took 6.3 to 9.7 min
+against 3.3 to 4.3 min in the run on commit 0abc113, each model bench run 8.5
+to 8.8 min against 5.2 to 5.7 min, and the project's CI on the landed circuit
+had also stopped at its 7,200 s. Cause: the machine's speed, which varies by
+half from hour to hour. The same read deck took 160 s alone one morning and
+254 s with one other run that afternoon, and two retention samples of each
+circuit run side by side took 288 and 284 s a macro run with the sixth
+attempt against 298 and 292 s with the landed circuit. Fix: the sixth attempt
+is back in the netlists, the margin benches' macro is cut further (an ideal
+data register in each write driver, the coarse ramps, a VBN replay with only
+its bends), the two read faults run at tt only, and the README's cost table
+gives the figures of the last whole run.

@@ -356,21 +356,35 @@ latch input devices' gates. They are back within 5 mV of VDDS 0.7 ns later,
 
 Attempt 6 meets the read energy at 3.94 pJ and the read pulse at all five
 corners, with lp_current at most 26.4% and both gm/ID checks passing
-(extracted array, settled bias). Before the whole CI, these were run on it
-(2026-12-27): the model bench at every corner (`signoff sim
-signoff/mesogc.toml model --corner C`), with model_fast of 1.72 to 4.11% and
-model_lp of 0.59 to 1.72%; the controller through the flow with the DOUT
-input delay at 3.97 ns (`make flow`), with 0.447 ns of set-up slack; and the
-checkerboard at slow_cold and fs_hot, with no bit in error.
+(extracted array, settled bias), and it is in the netlists. Before it was
+taken, these were run on it (2026-12-27):
 
-The whole CI run on commit 76565c5 (2026-12-27, extracted array) then met
-every row with it: 3.94 pJ at tt, the pulse ending 0.110 to 0.243 ns before
-SE at every corner, no bit in error in the 20 checkerboard runs, and sigmas
-of offset over signal of 0.085 (fast) and 0.082 (low-power) at fast_hot, 0.068
+- the model bench at every corner (`signoff sim signoff/mesogc.toml model
+  --corner C`), with model_fast of 1.72 to 4.11% and model_lp of 0.59 to
+  1.72%, and model/fast_hot.params kept from its fast_hot run with the cold
+  leakage fix (`make model-params`);
+- the controller through the flow with the DOUT input delay at 3.97 ns
+  (`make flow`), with 0.447 ns of set-up slack, 0.110 ns of hold slack and no
+  routing violations;
+- the read bench at sf_cold and fs_hot again, which gave the figures above;
+- the checkerboard at slow_cold and fs_hot, both patterns and both modes
+  (`signoff sim signoff/mesogc.toml checkerboard --corner C`), with no bit
+  in error and VBN at SE within 1.9 to 3.5 mV of its settled level. The runs
+  at fast_hot and sf_cold ran out of their 30 minutes on a machine loaded
+  with three times as many runs as cores, and were left to the whole CI.
+
+The 40-sample signal and retention rows at slow_cold and fast_hot, which only
+the whole CI runs, judge it there (README).
+
+The whole CI run on commit 76565c5 (2026-12-27, extracted array) met every
+row with it: 3.94 pJ at tt, the pulse ending 0.110 to 0.243 ns before SE at
+every corner, no bit in error in the 20 checkerboard runs, and sigmas of
+offset over signal of 0.085 (fast) and 0.082 (low-power) at fast_hot, 0.068
 and 0.058 at slow_cold, and 0.087, 0.081 and 0.088 after the holds, against
-1/6. VBN still moved 7.9 mV at SE in the fast reads at fast_hot. But the run
-took about 130 minutes, past the 120 that CI allows, because the retention
-samples and the model bench took half as long again to twice as long as with
-the landed circuit (doc/failures.md). So attempt 6 is not in the netlists,
-and read_energy and read_pulse stay in the pending list with its figures as
-the best reached, until the cost of simulating its amplifier is found.
+1/6. VBN still moved 7.9 mV at SE in the fast reads at fast_hot. That run took
+8,135 s, past the 120 minutes that CI allows, so the attempt was taken out
+again (commit bfdefc7). Two retention samples at fast_hot of each circuit,
+run side by side afterwards (`signoff sim`, 2026-12-27), took 288 and 284 s a
+macro run with attempt 6 against 298 and 292 s with the landed circuit, so
+the long run came from the machine's speed on the day and not from the new
+amplifier (doc/failures.md). Attempt 6 is back in the netlists.
