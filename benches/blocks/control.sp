@@ -2,7 +2,9 @@
 .include ../../spice/control.spice
 .include ../../spice/row_decoder.spice
 .param tr=100p
-.option method=gear reltol=1e-4
+* A 1e12 ohm shunt on every node lets the operating point converge with slow
+* MOS at 0 C, where it stopped with 'timestep too small' at the trip latch.
+.option method=gear reltol=1e-4 rshunt=1e12
 
 VDD vdd 0 {vdd}
 
