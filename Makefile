@@ -6,7 +6,8 @@ MAIN_CONFIG := signoff/mesogc.toml
 BESIDE_CONFIGS := signoff/gc_array.toml
 GENERATED := spice/gc_array.spice spice/row_decoder.spice spice/row_decoder_margin.spice
 GENERATED += spice/mesogc.spice spice/mesogc_margin.spice spice/mesogc_meter.spice
-GENERATED += benches/checkerboard.sp benches/read.sp benches/read_energy.sp benches/read_disturb.sp
+GENERATED += benches/checkerboard.sp benches/read.sp benches/read_energy.sp benches/read_model.sp
+GENERATED += benches/read_disturb.sp
 
 include mk/gmid.mk
 include mk/layout.mk

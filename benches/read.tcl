@@ -40,22 +40,13 @@ foreach {name row data start stop_read lp} $measured {
 }
 
 emit "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word"
-set fast {}
-set slow {}
+emit [join [stimulus::access_measures $measured] \n]
 set fast_clock {}
 set slow_clock {}
 foreach {name row data start stop_read lp} $measured {
-    set edge [expr {$data ? "rise" : "fall"}]
-    set window "from=${start}n to=${stop_read}n"
-    emit ".meas tran rwl_$name when v(xmac.rwlb$row)={vdd/2} fall=1 $window"
-    emit ".meas tran first_$name when v(dout0)={vdd/2} $edge=1 $window"
-    emit ".meas tran last_$name when v(dout15)={vdd/2} $edge=1 $window"
-    set access "(max(first_$name,last_$name)-rwl_$name)"
     set clock "(max(first_$name,last_$name)-${start}e-9)"
-    if {$lp} { lappend slow $access; lappend slow_clock $clock } else { lappend fast $access; lappend fast_clock $clock }
+    if {$lp} { lappend slow_clock $clock } else { lappend fast_clock $clock }
 }
-emit ".meas tran access_fast_ns param='1e9*[stimulus::worst $fast]'"
-emit ".meas tran access_lp_ns param='1e9*[stimulus::worst $slow]'"
 emit "\n* read pulse against SE: RWLB back at 50% less SE at 50%, worst read"
 set reads {}
 foreach {name row data start stop_read lp} $measured { lappend reads $name $row $start $stop_read }
@@ -139,3 +130,25 @@ foreach line [split [join $deck \n] \n] {
 }
 close $out
 puts "read.tcl: wrote benches/read_energy.sp"
+
+# The model bench's deck: the same ops up to the end of the last low-power
+# read, with the settled start and the access measures only
+# The model bench compares its model with the worst read of each mode, so its
+# deck stops before r5. That read repeats r1, a fast read of ones, which was
+# 0.1 to 0.17 ns faster than r2's read of zeros at tt and slow_cold.
+set model_reads [lrange $measured 0 23]
+set model_stop [lindex $model_reads end-1]
+set model_ops [lmap op $ops { if {[lindex $op 0] >= $model_stop} continue; set op }]
+set lines [stimulus::deck_head "mesogc read access for the model bench" benches/read.tcl \
+    $model_ops [list $ones $zeros]]
+lappend lines "\n* settled start: VBN flat over the end of the idle, background ones in place" \
+    {*}[stimulus::idle_measures 0 [lindex $model_reads 3]] \
+    "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word" \
+    {*}[stimulus::access_measures $model_reads] \
+    "\n* The run skips the operating point, as the read deck does." \
+    ".tran 50p ${model_stop}n 0 ${stimulus::tmax}n uic" \
+    ".end"
+set out [open [file join $here read_model.sp] w]
+puts $out [join $lines \n]
+close $out
+puts "read.tcl: wrote benches/read_model.sp"

@@ -255,7 +255,7 @@ proc path_ops {} {
     set time $::path_first
     set ops {}
     foreach {kind row din lp} [list write 15 $ones 0 write 14 $zeros 0 read 15 {} 0 \
-            read 14 {} 0 read 15 {} 1 nop 0 {} 0 nop 0 {} 0 read 14 {} 0] {
+            read 14 {} 0 read 15 {} 1 nop 0 {} 0 nop 0 {} 0] {
         lappend ops [list $time $kind $row $din $lp]
         set time [expr {$time + $::period}]
     }
@@ -782,12 +782,13 @@ proc block_runs {dir} {
     return [dict create params $ordered sigma $sigma vbn $vbn]
 }
 
-# Transistor read of the whole macro, the read bench's deck
+# Transistor read of the whole macro, the read bench's reads up to its last
+# low-power one
 proc transistor_read {dir} {
     file mkdir $dir
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh [file join $::root tools bench deck.tcl] benches/read.sp 2>@1} output]
+    set status [catch {exec tclsh [file join $::root tools bench deck.tcl] benches/read_model.sp 2>@1} output]
     set ::env(SIGNOFF_DIR) $saved
     if {$status} {
         error "transistor read failed: $output"

@@ -189,6 +189,30 @@ proc stimulus::vbn_step {names} {
     return ".meas tran vbn_se_mv param='1e3*[stimulus::worst $steps]'"
 }
 
+# Access over reads {name row data start stop lp}, worst read of each mode in ns
+# A read runs from RWLB at 50% to the later of DOUT0 and DOUT15 at 50%, on
+# the edge of the stored data.
+proc stimulus::access_measures {reads} {
+    set lines {}
+    set worst [dict create fast {} lp {}]
+    foreach {name row data start stop lp} $reads {
+        set edge [expr {$data ? "rise" : "fall"}]
+        set window "from=${start}n to=${stop}n"
+        lappend lines \
+            ".meas tran rwl_$name when v(xmac.rwlb$row)={vdd/2} fall=1 $window" \
+            ".meas tran first_$name when v(dout0)={vdd/2} $edge=1 $window" \
+            ".meas tran last_$name when v(dout15)={vdd/2} $edge=1 $window"
+        dict lappend worst [expr {$lp ? "lp" : "fast"}] "(max(first_$name,last_$name)-rwl_$name)"
+    }
+    dict for {mode terms} $worst {
+        if {[llength $terms] == 0} {
+            error "no $mode read to measure the access of"
+        }
+        lappend lines ".meas tran access_${mode}_ns param='1e9*[stimulus::worst $terms]'"
+    }
+    return $lines
+}
+
 # Read pulse against SE over reads {name row start stop}, worst read in ns
 proc stimulus::pulse_past_se {reads} {
     set lines {}

@@ -121,8 +121,9 @@ amplifiers with the corner's mismatch sections (the six-sigma signal), and
 one storage cell as extracted (its read current, its leakage at 0, 27, 45, 65
 and 85 C, its read disturb and its capacitance). The bench writes the
 parameter file, runs the model in Icarus for one read in each mode, runs the
-read bench's deck on the whole macro, and prints the difference over the
-transistor figure. A missing or garbled parameter file stops the model.
+read bench's reads on the whole macro up to its last low-power read
+(benches/read_model.sp), and prints the difference over the transistor
+figure. A missing or garbled parameter file stops the model.
 
 The figures below come from the whole CI run on commit 0abc113 (2026-12-27),
 which gave the access differences of the runs before it. The transistor read is extracted, and the
@@ -367,6 +368,8 @@ modes with their real timing path.
 | the step may grow to 50 ns in the idle, where it was capped at 5 ns | 8% of a read run at tt | no figure of the read bench at tt by more than 0.54% (the wordline charge, 6e-18 C) |
 | both modes' offset searches in one ngspice process | 3 to 5 s a sample | no share, in two samples at fast_hot; one sample's low-power offset sigma by 1.1% |
 | the offset trials' step at 50 ps, where it was 20 ps | about a third of the searches | single amplifiers by one bisection step (0.94 mV); amplifier 0, whose offset makes the share, in neither sample nor mode |
+| the model bench's read path run ends after its low-power read, where it read row 14 once more | 130 of 959 accepted points, 144 s to 114 s at tt | no parameter at tt or slow_cold |
+| the model bench's transistor read ends after r4, where it ran the read bench's deck with r5, a repeat of r1 | 248 s to 207 s at tt | no figure at tt or slow_cold |
 | the margin benches' macro cut to rows 12 to 15 (below) | about 10% of a macro run, 13 to 22 s a sample | no share or signal by more than 1.6%, but for one retention '0' signal by 2.8% |
 
 These were tried on the read bench at tt and not taken. A Newton limit of
