@@ -782,38 +782,68 @@ proc block_runs {dir} {
     return [dict create params $ordered sigma $sigma vbn $vbn]
 }
 
-# Transistor read of the whole macro, the read bench's reads up to its last
-# low-power one
-proc transistor_read {dir} {
+# Start the transistor read of the whole macro: the read bench's reads up to
+# its last low-power one
+# It takes nothing from the block runs, so it runs beside them, and its
+# ngspice process is the bench's second.
+proc transistor_read_start {dir} {
     file mkdir $dir
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $dir
-    set status [catch {exec tclsh [file join $::root tools bench deck.tcl] benches/read_model.sp 2>@1} output]
+    set command [list tclsh [file join $::root tools bench deck.tcl] benches/read_model.sp]
+    set status [catch {open "|$command 2>@1" r} channel]
     set ::env(SIGNOFF_DIR) $saved
     if {$status} {
+        error "transistor read did not start: $channel"
+    }
+    return [dict create channel $channel dir $dir]
+}
+
+# Wait for the transistor read and return its figures
+proc transistor_read_finish {read} {
+    set channel [dict get $read channel]
+    set output [string trimright [read $channel]]
+    if {[catch {close $channel} message]} {
         error "transistor read failed: $output"
     }
-    set log [file join $dir figures.log]
+    set log [file join [dict get $read dir] figures.log]
     write_deck $log [list $output]
     return [readlog $log]
 }
 
+# Stop a transistor read that is still running, and its ngspice, so that
+# nothing writes into the run folder after the bench has failed
+proc transistor_read_stop {read} {
+    foreach process [pid [dict get $read channel]] {
+        catch {exec pkill -P $process}
+        catch {exec kill $process}
+    }
+    catch {close [dict get $read channel]}
+}
+
 proc main {argv} {
     set dir $::env(SIGNOFF_DIR)
-    set blocks [block_runs $dir]
-    set params [dict get $blocks params]
-    set file [file join $dir model.params]
-    params_write $file [list \
-        "mesogc model parameters, written by tools/bench/model.tcl from block runs" \
-        "corner $::env(SIGNOFF_CORNER), offset sigma [format %.3f [expr {1e3 * [dict get $blocks sigma]}]] mV"] $params
-    dict for {name value} $params { puts "param_$name = [format %.6g $value]" }
-    puts "offset_sigma_mv = [format %.4g [expr {1e3 * [dict get $blocks sigma]}]]"
+    puts stderr "model.tcl: transistor read, beside the block runs"
+    set read [transistor_read_start [file join $dir read]]
+    try {
+        set blocks [block_runs $dir]
+        set params [dict get $blocks params]
+        set file [file join $dir model.params]
+        params_write $file [list \
+            "mesogc model parameters, written by tools/bench/model.tcl from block runs" \
+            "corner $::env(SIGNOFF_CORNER), offset sigma [format %.3f [expr {1e3 * [dict get $blocks sigma]}]] mV"] $params
+        dict for {name value} $params { puts "param_$name = [format %.6g $value]" }
+        puts "offset_sigma_mv = [format %.4g [expr {1e3 * [dict get $blocks sigma]}]]"
 
-    puts stderr "model.tcl: model run in Icarus"
-    set model [model_run $file [file join $dir icarus]]
+        puts stderr "model.tcl: model run in Icarus"
+        set model [model_run $file [file join $dir icarus]]
+    } on error {message options} {
+        transistor_read_stop $read
+        return -options $options $message
+    }
 
-    puts stderr "model.tcl: transistor read"
-    set transistor [transistor_read [file join $dir read]]
+    puts stderr "model.tcl: waiting for the transistor read"
+    set transistor [transistor_read_finish $read]
 
     foreach mode {fast lp} {
         set modelled [figure $model access_${mode}_ns]

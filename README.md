@@ -120,10 +120,11 @@ rate and the written levels), the margin benches' trim search on 16
 amplifiers with the corner's mismatch sections (the six-sigma signal), and
 one storage cell as extracted (its read current, its leakage at 0, 27, 45, 65
 and 85 C, its read disturb and its capacitance). The bench writes the
-parameter file, runs the model in Icarus for one read in each mode, runs the
-read bench's reads on the whole macro up to its last low-power read
-(benches/read_model.sp), and prints the difference over the transistor
-figure. A missing or garbled parameter file stops the model.
+parameter file, runs the model in Icarus for one read in each mode, and
+prints the difference over the transistor figure of the read bench's reads on
+the whole macro up to its last low-power read (benches/read_model.sp). That
+transistor read takes nothing from the block runs, so it runs beside them in
+a second ngspice process. A missing or garbled parameter file stops the model.
 
 The figures below come from the whole CI run on commit 0abc113 (2026-12-27),
 which gave the access differences of the runs before it. The transistor read is extracted, and the
@@ -329,7 +330,8 @@ figures below are the times of each run in the whole CI run on commit 0abc113
 (2026-12-27), on this machine of 8 cores running 8 simulations at once, where
 one run is slower than alone. A run's time is from its command to its log's
 last write. Each run holds one core, and the flow two, so the CPU minutes are
-the sum of the runs' times.
+the sum of the runs' times. The model bench now holds two cores while its
+transistor read runs beside its block runs.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
@@ -370,6 +372,7 @@ modes with their real timing path.
 | the offset trials' step at 50 ps, where it was 20 ps | about a third of the searches | single amplifiers by one bisection step (0.94 mV); amplifier 0, whose offset makes the share, in neither sample nor mode |
 | the model bench's read path run ends after its low-power read, where it read row 14 once more | 130 of 959 accepted points, 144 s to 114 s at tt | no parameter at tt or slow_cold |
 | the model bench's transistor read ends after r4, where it ran the read bench's deck with r5, a repeat of r1 | 248 s to 207 s at tt | no figure at tt or slow_cold |
+| the model bench's transistor read beside its block runs, in a second ngspice process | 365 s to 225 s at tt and 368 s to 234 s at slow_cold, with six other simulations on the machine during the latter runs; the same CPU | nothing |
 | the margin benches' macro cut to rows 12 to 15 (below) | about 10% of a macro run, 13 to 22 s a sample | no share or signal by more than 1.6%, but for one retention '0' signal by 2.8% |
 
 These were tried on the read bench at tt and not taken. A Newton limit of
