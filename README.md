@@ -304,7 +304,7 @@ next edge's set-up.
 |---|---|
 | spice/ | one subcircuit a leaf block, and the top netlist mesogc.spice. gc_array, row_decoder and mesogc are typed out by the Tcl script beside each, and the last two also type out the macro of the margin benches, row_decoder_margin.spice and mesogc_margin.spice. mesogc.tcl also types out mesogc_meter.spice, the macro with a supply port for each block |
 | layout/ | the Magic script that draws gc_array from the kit's device generators |
-| benches/ | the sign-off decks; checkerboard.sp, read.sp, read_energy.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
+| benches/ | the sign-off decks; checkerboard.sp, read.sp, read_energy.sp, read_model.sp and read_disturb.sp are typed out by the script beside each. benches/blocks/ holds one deck a block, run at a corner by tools/bench/block.tcl |
 | tools/bench/ | deck.tcl, which runs a macro deck on the netlist of the run, the margin benches, the stimulus library and the block runner |
 | tools/meas/ | the error count, share, settling and settled-start measurements |
 | tools/gmid/ | the gm/ID program that sizes the preamp input pair, and its direct simulation |
