@@ -96,4 +96,3 @@ test access-no-low-power {reads without a low-power one fail} -body {
     stimulus::access_measures [lrange [access_windows [reads {0.8 0.9} {1.1 1.0} {2.5 2.4} {2.2 2.2}]] 0 11]
 } -returnCodes error -result {no lp read to measure the access of}
 
-cleanupTests
