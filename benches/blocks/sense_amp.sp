@@ -65,7 +65,9 @@ rstatic_off static_off 0 200
 xfast static_in static_ref vbn static_on static_on static_off static_off dout_fast sup sup 0 sense_amp
 xlow static_in static_ref vbn static_on static_off static_on static_off dout_low sup sup 0 sense_amp
 
-.option method=gear reltol=1e-4
+* A 1e12 ohm shunt on every node lets the operating point start clean, where
+* the bias resistor's inner nodes made the first matrix singular.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(rbl) v(rref) v(se) v(dout) v(xamp.out_bl) v(xamp.out_ref) i(vamp) i(vcore) i(vbias)
 .save v(xfast.out_bl) v(xfast.out_ref) v(xlow.out_bl) v(xlow.out_ref)
 .save @n.xfast.xminp.nsg13_lv_nmos[vsat] @n.xlow.xminp.nsg13_lv_nmos[vsat]
