@@ -21,8 +21,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.05
 
 # Floorplan
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.55
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 
 # Clock tree
@@ -34,6 +34,12 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Routing
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Reuse the access points that global routing stored, because a second pin access costs another 40 s.
+# On the same global routes the detailed router gave the same violations at every iteration with and without them.
+# The variable replaces the stock arguments, so the end iteration, verbosity and report step are given again.
+# An antenna repair after routing would insert diodes without access points, so drop -no_pin_access if 5_2_route.log ever shows a second detailed_route.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # Fill, no decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

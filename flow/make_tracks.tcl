@@ -1,6 +1,7 @@
 # Routing tracks on the cell grid
 
-# Lay Metal1 to Metal5 on the site pitch across and the row track pitch up, because the platform's own tracks miss the cell pins.
+# Lay Metal1 to Metal5 on the site pitch across and the row track pitch up, as the technology LEF gives them.
+# The platform's own tracks swap the Metal1 and Metal2 pitches, which takes most cells off the grid and pin access from 40 s to over 3 min.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
     make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }

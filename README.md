@@ -243,7 +243,7 @@ part of `make test`:
 | `make model-params` | the model bench at fast_hot, kept as model/fast_hot.params for the refresh bench |
 | `make model-run MODEL_PARAMS=FILE` | the model testbench's figures for one parameter file |
 | `make refresh-sim` | the refresh controller's testbench around the model, into build/refresh |
-| `make flow FLOW_WORK=DIR` | the controller through the OpenROAD flow in DIR, about four minutes on two cores |
+| `make flow FLOW_WORK=DIR` | the controller through the OpenROAD flow in DIR, about four and a half minutes on two cores |
 | `make datasheet-plots` | the datasheet's plots from existing read and model runs (`make datasheet-venv` makes the Python environment with matplotlib) |
 
 The array's configuration (signoff/gc_array.toml) runs in the background while

@@ -639,3 +639,32 @@ went past the 120 minutes that CI allows. Cause: not traced; the read and
 checkerboard runs took as long as before, so the extra time is in the
 margin benches' and the model bench's runs of the new amplifier. Fix: the
 netlists keep the landed circuit until the cost is found.
+
+## Refresh controller flow
+
+**Detailed routing took six minutes for 2,400 cells.** Seen in `make flow` on
+commit 1b7c568: 5_2_route took 353 s of the flow's 500 s, with 695 violations
+after the 0th iteration, and pin access took 40 s in both the global and the
+detailed routing stage. Cause: global routing put 98% of the wire on Metal2
+and Metal3 and left Metal4 and Metal5 all but empty, so the vertical trunks
+shared Metal2 with the Via1 of every pin. Most of the violations were Metal2
+spacing and shorts at these vias and at the short jogs beside them. Fix:
+global routing may use only 40% of Metal2 and 60% of Metal3, which gave 459
+violations on the same placement, the core is filled to 50% at a placement
+density of 0.55, and detailed routing takes the access points that global
+routing stored.
+
+**The platform's tracks put most cells off the track grid.** Seen in a pin
+access run on the flow's placement with the platform's make_tracks.tcl: 938
+unique instances and 219 s, where the flow's tracks give 71 and 40 s. Cause:
+the platform lays Metal1 on a 0.48 um and Metal2 on a 0.42 um pitch, the
+other way round from the technology LEF and the cells. Fix: none needed, the
+flow keeps its own tracks on the LEF pitches. Tracks made from the LEF alone
+gave 656 violations against 695, so the track grid was not the cause above.
+
+**A denser core alone did not clear the 0th iteration.** Seen in `make flow`
+at 50% utilization and 0.55 placement density with the old layer adjustment:
+564 violations after the 0th iteration. A run at 55% and 0.62, with 30% of
+Metal2 and 50% of Metal3 for global routing, gave 549 and still had 2
+violations after the 4th iteration, so it was stopped. Cause: the crowding is
+at the pins, not in the placement density. Fix: the layer adjustment above.
