@@ -312,8 +312,10 @@ on the pending list.
      - No new mismatch run goes on the macro. The model bench's new
        transistor hold runs one extracted cell at the corner without
        mismatch, and each new analog configuration will run three corners.
-     - The README's cost table from the whole CI run; the model bench's
-       hold costs seconds a corner.
+     - The README's cost table from the whole CI run on commit c44175d
+       (930 CPU minutes in 6,933 s, on a machine a third slower than in the
+       run before); the model bench's hold costs seconds a corner. The
+       budget itself is not met and stands in signoff/pending.
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the
@@ -330,7 +332,7 @@ lp_current at tt (the project's row lp_current_typical, which runs one read
 where lp_current runs five), and the model's low-power access is recorded
 beside it in the README. Retention against temperature comes from a sweep of the storage cell
 at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
-the macro's measured set-up (469 ps), hold (-78 ps) and CLK to DOUT (3.960 ns at slow_cold).
+the macro's measured set-up (484 ps), hold (-62.5 ps) and CLK to DOUT (3.960 ns at slow_cold).
 
 Lesser points on the read-energy redesign. With SE fired shortly after the
 trip, RWLB still returned 0.4 to 0.6 ns later. The read bench's read_pulse row

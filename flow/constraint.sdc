@@ -18,10 +18,10 @@ set_load 0.010 [all_outputs]
 set outside [at_mean_arrival clk]
 
 # Macro inputs
-# The macro's set-up is at most 469 ps and its hold at most -78 ps at every corner.
+# The macro's set-up is at most 484 ps and its hold at most -62.5 ps at every corner.
 set macro_inputs [get_ports {ADDR[*] REN WEN LP DIN[*]}]
-set_output_delay {*}$outside -max 0.469 $macro_inputs
-set_output_delay {*}$outside -min 0.078 $macro_inputs
+set_output_delay {*}$outside -max 0.484 $macro_inputs
+set_output_delay {*}$outside -min 0.0625 $macro_inputs
 
 # Macro read data
 # CLK to DOUT of a fast read is at most 3.97 ns (3.960 ns at slow_cold in the read bench, extracted array).

@@ -20,9 +20,8 @@ datasheet-venv:
 # The read run is signoff sim's read bench at one corner, and the model run is
 # its model bench at one corner or all five. The read deck is rerun with wrdata,
 # which takes a few minutes, and the model is run every 5 C from 0 to 85 C.
-# The committed read plot came from signoff sim's read bench at tt on commit
-# 45c8a29, the access plot from its model bench at every corner on be92bfb,
-# and the retention plot from model/fast_hot.params kept from that run.
+# The committed plots came from the whole CI run on commit c44175d: its read
+# bench at tt, its model bench at every corner, and model/fast_hot.params.
 datasheet-plots:
 	$(DATASHEET_PYTHON) tools/datasheet/plots.py \
 		--read-run $(DATASHEET_READ_RUN) --read-corner $(DATASHEET_READ_CORNER) \

@@ -3,7 +3,7 @@
 `timescale 1ns/1ps
 
 module mesogc_model #(
-    parameter real setup_ns = 0.469
+    parameter real setup_ns = 0.484
 ) (
     input  logic        CLK,
     input  logic [3:0]  ADDR,

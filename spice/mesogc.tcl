@@ -51,29 +51,28 @@ proc wrap {words} {
     return [join $lines \n]
 }
 
-# Count the transistors of the level shifter
-proc shifter_transistors {} {
+# Read the body of a leaf block's subcircuit from its file under spice/
+proc subckt_body {cell} {
     global here
-    set channel [open [file join $here wl_shifter.spice] r]
+    set channel [open [file join $here $cell.spice] r]
     set text [read $channel]
     close $channel
-    if {![regexp {\.subckt wl_shifter .*?\.ends} $text body]} {
-        error "wl_shifter.spice has no wl_shifter"
+    if {![regexp "\\.subckt $cell .*?\\.ends" $text body]} {
+        error "$cell.spice has no $cell"
     }
-    return [regexp -all -line {^X\S*(\s+\S+){4}\s+sg13_} $body]
+    return $body
+}
+
+# Count the transistors of the level shifter
+proc shifter_transistors {} {
+    return [regexp -all -line {^X\S*(\s+\S+){4}\s+sg13_} [subckt_body wl_shifter]]
 }
 
 # Split the write driver into its register transistors and its bitline buffer
 # The buffer is the transistors named XB, which must come last, so that the
 # draws of the register's transistors come first in the stand-in too.
 proc write_driver_parts {} {
-    global here
-    set channel [open [file join $here write_driver.spice] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp {\.subckt write_driver .*?\.ends} $text body]} {
-        error "write_driver.spice has no write_driver"
-    }
+    set body [subckt_body write_driver]
     set register 0
     set buffer {}
     foreach line [regexp -all -inline -line {^X\S*(?:\s+\S+){4}\s+sg13_.*$} $body] {

@@ -218,6 +218,8 @@ def rerun_read(run, corner, work):
     with open(need_file(os.path.join(init, ".spiceinit"), "ngspice init file")) as handle:
         if "set num_threads=1" not in handle.read():
             raise PlotError(f"{init}/.spiceinit does not hold ngspice to one thread")
+    # Take the folder as absolute, because ngspice runs inside it
+    work = os.path.abspath(work)
     os.makedirs(work, exist_ok=True)
     waves = os.path.join(work, f"read_{corner}.txt")
     copy = os.path.join(work, f"read_{corner}.sp")

@@ -28,7 +28,7 @@ A read takes one 5 ns cycle in fast mode and three cycles in low-power mode
 
 ## Results
 
-The array is drawn (layout/gc_array.tcl, 138.06 by 57.92 um, 7,996 um2) and
+The array is drawn (layout/gc_array.tcl, 140.94 by 57.92 um, 8,163 um2, with 18 reference fingers a row) and
 every row runs on its extracted netlist, with capacitances only, under the
 schematic periphery: the other leaf blocks as transistors with estimated wire
 loads, in ngspice with the kit's models. The real-number model, the refresh
@@ -37,40 +37,38 @@ described further below. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
-(`.ci/run` with an empty HOME) on a clean clone of the commit "Give the model
-bench's offset trials the read pulse's width…" (0abc113), 2026-12-27. The
-circuit is the one of the two CI runs before it, which gave the same figures
-but for the two low-power shares, which fell when the offset trials began to
-hold the lines from the pulse's end to SE (below).
+(`.ci/run` with an empty HOME) on a clean clone of commit c44175d,
+2026-12-27, with the replica-timed read of the sixth read-energy attempt.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | function_typical | 0 bits | 0 bits in all four patterns | tt |
 | checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
-| access_fast | 4.0 ns | 1.41 ns (0.83 ns at fast_hot) | slow_cold |
-| access_fast_stretch | 3.0 ns | 1.41 ns | slow_cold |
-| access_lp | 10 ns | 3.35 ns (1.98 ns at fast_hot) | slow_cold |
-| lp_current | 30% | 23.7% (22.8 to 23.7% over the corners) | tt |
-| read_energy | 4 pJ | 4.89 pJ, unmet and pending after four attempts | tt |
-| read_pulse, RWLB back less SE (the project's row) | 0 ns | 0.67 ns (0.15 to 0.67 ns), unmet and pending | slow_cold |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.098 (40 samples; 0.080 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.056 (40 samples; 0.030 at slow_cold) | fast_hot |
-| retention_fast, after 20 us | 0.1666 | 0.100 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.055 (40 samples) | fast_hot |
-| retention_stretch, after 100 us | 0.1666 | 0.102 (40 samples) | fast_hot |
-| bias_startup | 1000 ns | 283 ns | fs_hot, 0.1 us supply ramp |
-| gc_array: access_fast | 4.0 ns | 1.41 ns; DRC clean, LVS match (856 devices) | slow_cold |
+| access_fast | 4.0 ns | 1.97 ns (0.97 ns at fast_hot) | slow_cold |
+| access_fast_stretch | 3.0 ns | 1.97 ns | slow_cold |
+| access_lp | 10 ns | 4.09 ns (2.23 ns at fast_hot) | slow_cold |
+| lp_current | 30% | 26.4% (25.1 to 26.4% over the corners) | tt |
+| read_energy | 4 pJ | 3.94 pJ | tt |
+| read_pulse, RWLB back less SE (the project's row) | 0 ns | -0.110 ns (-0.243 to -0.110 ns) | fast_hot |
+| access_fast_typical and lp_current_typical (the project's rows for the planted faults) | 4.0 ns, 30% | 1.27 ns, 26.4% | tt |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.085 (40 samples; 0.067 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.082 (40 samples; 0.058 at slow_cold) | fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.087 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.081 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | 0.088 (40 samples) | fast_hot |
+| bias_startup | 1000 ns | 593 ns | tt, 100 us supply ramp |
+| gc_array: access_fast | 4.0 ns | 1.97 ns; DRC clean, LVS match (789 devices) | slow_cold |
 
 The signal rows print no figure for a sample whose worse signal over the
 word is under six offset sigmas of its own 16 sense amplifiers, or whose read
 pulse was not ended by RTBL, so a weak cell fails its row rather than hiding
 in the sigma. In that run RTBL ended every read of every sample, with pulses
-of 0.58 to 0.62 ns at fast_hot and 1.21 to 1.32 ns at slow_cold. The
+of 0.37 to 0.40 ns at fast_hot and 0.74 to 0.80 ns at slow_cold. The
 reference count balances the two stored values at fast_hot: the worst
-fast-mode signal over the word was 114 to 140 mV for a '1' and 110 to 128 mV
-for a '0' over the 40 samples, and 113 to 145 mV and 107 to 126 mV after the
-20 us hold. At slow_cold the fast-mode signals are 70 to 95 mV for a '1' and
-62 to 82 mV for a '0'. What `signoff run` still finds unmet or not built is
+fast-mode signal over the word was 99 to 116 mV for a '1' and 92 to 103 mV
+for a '0' over the 40 samples, and 102 to 119 mV and 88 to 101 mV after the
+20 us hold. At slow_cold the fast-mode signals are 92 to 114 mV for a '1' and
+92 to 104 mV for a '0'. What `signoff run` still finds unmet or not built is
 listed in signoff/pending with the reason. The read-energy attempts are in
 doc/attempts/read_energy.md.
 
@@ -83,22 +81,21 @@ corners. The offset trials of the margin benches ramp the lines through the
 pulse and hold them to SE, as the macro does.
 
 `make read-energy` splits the fast read's 3.94 pJ by block, each block on a
-supply source of its own (extracted, tt, the sixth attempt's circuit,
+supply source of its own (extracted, tt, `signoff sim` on commit c44175d,
 2026-12-27). The control block draws 1.05 pC, the sense amplifiers with the
 bias 1.14 pC, the outputs with their DOUT loads 0.56 pC, the row decoder
 0.27 pC and the precharge 0.26 pC. The landed circuit before it drew
 4.89 pJ. Six attempts are recorded in doc/attempts/read_energy.md.
 
 The checkerboard prints the largest step of VBN at SE from its settled level
-over its reads (vbn_se_mv). In the CI run it was 4.4 to 11.0 mV in fast mode,
-the most at fast_hot, and 1.9 to 4.4 mV in low-power mode; at slow_cold in
-low-power mode its measures looked for SE within the read's first cycle only
-and found none. The deck now looks within the read's own cycles, and
-`signoff sim` of that run (inverse 0) with it printed 2.0 mV and 0 bits in
-error (2026-12-27).
+over its reads (vbn_se_mv). In the CI run it was 1.9 to 7.9 mV in fast mode,
+the most at fast_hot and at most 4.4 mV elsewhere, and 2.1 to 3.4 mV in
+low-power mode. The plan allows 5 mV, so the fast reads at fast_hot stay in
+signoff/pending.
 
 A read of one row on every cycle at fast_hot (`make read-disturb`, extracted,
-on the commit of that run, 2026-12-26) lowers a stored '1' by 7.4 uV a read
+on the landed circuit before the replica-timed read, 2026-12-26, not rerun on
+this one) lowers a stored '1' by 7.4 uV a read
 and raises a stored '0' by 8.8 uV a read beyond their leakage, about 30 and
 35 mV over 4,000 reads.
 
@@ -121,22 +118,24 @@ the whole macro up to its last low-power read (benches/read_model.sp). That
 transistor read takes nothing from the block runs, so it runs beside them in
 a second ngspice process. A missing or garbled parameter file stops the model.
 
-The figures below come from the whole CI run on commit 0abc113 (2026-12-27),
-which gave the access differences of the runs before it. The transistor read is extracted, and the
-retention is the model's at the corner's own temperature.
+The figures below come from the whole CI run on commit c44175d (2026-12-27).
+The transistor read is extracted, and the retention is the model's at the
+corner's own temperature.
 
 | Corner | Fast access, transistor | Model | Difference | Low-power access, transistor | Model | Difference | Model retention |
 |---|---|---|---|---|---|---|---|
-| tt | 0.936 ns | 0.925 ns | 1.13% | 2.264 ns | 2.238 ns | 1.14% | 166 ms at 27 C |
-| slow_cold | 1.414 ns | 1.385 ns | 2.06% | 3.354 ns | 3.305 ns | 1.46% | 1.26 s at 0 C |
-| fast_hot | 0.832 ns | 0.821 ns | 1.36% | 1.984 ns | 1.995 ns | 0.53% | 1.41 ms at 85 C |
-| sf_cold | 1.100 ns | 1.069 ns | 2.79% | 2.611 ns | 2.584 ns | 1.04% | 637 ms at 0 C |
-| fs_hot | 1.241 ns | 1.221 ns | 1.59% | 3.061 ns | 3.058 ns | 0.11% | 2.86 ms at 85 C |
+| tt | 1.267 ns | 1.236 ns | 2.44% | 2.698 ns | 2.651 ns | 1.72% | 266 ms at 27 C |
+| slow_cold | 1.967 ns | 1.904 ns | 3.21% | 4.094 ns | 4.034 ns | 1.46% | 1.65 s at 0 C |
+| fast_hot | 0.973 ns | 0.956 ns | 1.72% | 2.232 ns | 2.219 ns | 0.59% | 1.56 ms at 85 C |
+| sf_cold | 1.553 ns | 1.510 ns | 2.79% | 3.243 ns | 3.206 ns | 1.15% | 1.02 s at 0 C |
+| fs_hot | 1.641 ns | 1.574 ns | 4.11% | 3.595 ns | 3.537 ns | 1.60% | 3.10 ms at 85 C |
 
 model_fast and model_lp allow 10%. The six-sigma signal comes from offset
-sigmas of 5.6 mV (slow_cold) to 12.5 mV (fast_hot). At fast_hot the cell
-run puts the read disturb of a '1' at 10.2 uV a read and of a '0' at 2.4 uV,
-against 7.4 and 8.8 uV in `make read-disturb` on the whole macro.
+sigmas of 3.8 mV (slow_cold) to 6.9 mV (fast_hot). At fast_hot the cell
+run puts the read disturb of a '1' at 6.8 uV a read and of a '0' at 1.6 uV,
+with the shorter read pulse of the replica-timed read. `make read-disturb` on
+the whole macro gave 7.4 and 8.8 uV with the read before it (below), and was
+not rerun.
 
 The model bench also holds one extracted storage cell in each state, with its
 write bitline at the opposite level, at the corner's temperature, and prints
@@ -146,22 +145,17 @@ the model's retention (model_retention_us) and their difference
 fitted as a floor beside an exponential in temperature, and the cell's
 leakage is the sum of its port currents with the storage capacitor held on
 its core, because the capacitor's 55 mOhm series resistor rounded the cold
-leakage to whole femtoamperes (doc/failures.md). The model bench at each
-corner on the bench code of commit c99d7b5 (`signoff sim signoff/mesogc.toml
-model --corner C`, extracted cell, schematic periphery, the landed circuit,
-2026-12-27) gives:
+leakage to whole femtoamperes (doc/failures.md). The same CI run gives:
 
 | Corner | Cell retention | Model retention | Difference |
 |---|---|---|---|
-| tt, 27 C | 168 ms | 169 ms | 0.33% |
-| slow_cold, 0 C | 1.50 s | 1.40 s | 7.1% |
-| fast_hot, 85 C | 1.60 ms | 1.61 ms | 0.40% |
-| sf_cold, 0 C | 705 ms | 695 ms | 1.5% |
-| fs_hot, 85 C | 3.01 ms | 2.96 ms | 1.6% |
+| tt, 27 C | 264 ms | 266 ms | 0.98% |
+| slow_cold, 0 C | 1.61 s | 1.65 s | 2.8% |
+| fast_hot, 85 C | 1.56 ms | 1.56 ms | 0.40% |
+| sf_cold, 0 C | 1.07 s | 1.02 s | 4.6% |
+| fs_hot, 85 C | 3.24 ms | 3.10 ms | 4.5% |
 
-At slow_cold the leakage of a stored '0' rises and then falls with
-temperature, which a floor beside an exponential cannot follow, and that
-leaves the 7.1%.
+The model stays within 4.6% of the held cell at every corner.
 
 The refresh controller (rtl/refresh_controller.sv) sits between the user
 port and the macro. Each row keeps its age since its last restore and its
@@ -177,34 +171,42 @@ of both modes, one row read on every cycle, and all 16 deadlines together,
 and a reset test. flow/ takes the controller through the PDK's stock
 OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
 
-| Row | Limit | Figure | Run |
-|---|---|---|---|
-| refresh_bench, failed checks | 0 | 0 | `signoff sim` of refresh_rtl on commit 9095ddd |
-| refresh_reset, unknown outputs after reset | 0 | 0 | the same |
-| refresh_interval | 20 us | 19.665 us | the same |
-| refresh_setup, worst of slow and fast, 5% derate | 0 ns or more | 0.294 ns | `signoff sim` of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…" |
-| refresh_hold | 0 ns or more | 0.115 ns | the same |
-| refresh_derate | 5% or more | 5% | the same |
-| refresh_period | 5 ns at most | 5 ns | the same |
-| refresh_routed, violations after detailed routing | 0 | 0 | the same |
+| Row | Limit | Figure |
+|---|---|---|
+| refresh_bench, failed checks | 0 | 0 |
+| refresh_reset, unknown outputs after reset | 0 | 0 |
+| refresh_interval | 20 us | 19.665 us |
+| refresh_setup, worst of slow and fast, 5% derate | 0 ns or more | 0.442 ns |
+| refresh_hold | 0 ns or more | 0.114 ns |
+| refresh_derate | 5% or more | 5% |
+| refresh_period | 5 ns at most | 5 ns |
+| refresh_routed, violations after detailed routing | 0 | 0 |
 
-The whole CI run on the commit "Constrain DOUT from the read bench's CLK to
-DOUT…" gave every figure of this table again.
+The figures come from the whole CI run on commit c44175d (2026-12-27). The
+flow's constraints give DOUT a 3.97 ns input delay, from the read bench's
+3.960 ns at slow_cold. After that run, the macro's set-up in the constraints
+and the model went from 469 to 484 ps and its hold from -78 to -62.5 ps
+(below), and `signoff sim` of refresh_flow and refresh_rtl gave the same
+figures.
 
 Four planted faults are patches under tests/faults/, each applied to a copy
 by the sign-off and caught by the row named. The model takes its parameters
 from the same faulty blocks, so the circuit fault that moves the model is
-judged by lp_current.
+judged by lp_current. The two read faults are judged at tt by the project's
+rows access_fast_typical and lp_current_typical, which hold the same limits
+as access_fast and lp_current at that corner alone, so that each fault runs
+one read instead of five.
 
 | Fault | What it is | Caught by |
 |---|---|---|
-| swapped_reference | RBL0 and RREF swapped at column 0's amplifier | access_fast (no DOUT0 edge) |
-| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current (62.2% at tt against 30%) |
+| swapped_reference | RBL0 and RREF swapped at column 0's amplifier | access_fast_typical (no DOUT0 edge at tt) |
+| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current_typical (59.5% at tt against 30%) |
 | missing_node_via | the Via4 of the storage-node stack left out of the cell | gc_array LVS |
-| skipped_row_count | the controller's row loop one row short, so row 15 never falls due | refresh_interval |
+| skipped_row_count | the controller's row loop one row short, so row 15 never falls due | refresh_interval (121 us against 20 us) |
 
-With lp_select_polarity applied to a copy, the read bench at tt gave an
-lp_current of 62.2% (commit a9b92c1), and the model bench at tt (commit
+With lp_select_polarity applied to a copy of the circuit before the
+replica-timed read, the read bench at tt gave an lp_current of 62.2% (commit
+a9b92c1), and the model bench at tt (commit
 c6fc251) moved the model's fast access from 0.925 to 0.963 ns and its
 low-power access from 2.238 to 2.391 ns, while the model stayed within 0.32%
 and 3.82% of the transistors, which moved with it (0.966 and 2.486 ns).
@@ -275,23 +277,24 @@ alone. Each input register has a hold delay in front of it.
 
 The set-up and hold times below were measured by benches/blocks/setup_hold.sp
 (the control block and a write driver, inputs through 200 ohm with 0.1 ns
-edges, schematic, 2026-12-26) between the 50% points of CLK and the input at
-its source. A negative hold time means that the input may change that long
-before the edge.
+edges, schematic, on commit c44175d, 2026-12-27) between the 50% points of
+CLK and the input at its source, in steps of 15.6 ps. A negative hold time
+means that the input may change that long before the edge.
 
 | Input | Set-up, worst corner | Hold, worst corner |
 |---|---|---|
-| ADDR, rising | 469 ps (slow_cold) | -281 ps (fast_hot) |
-| ADDR, falling | 250 ps (slow_cold) | -141 ps (fast_hot) |
-| REN, rising | 469 ps (slow_cold) | -266 ps (fast_hot) |
+| ADDR, rising | 484 ps (fs_hot) | -281 ps (fast_hot) |
+| ADDR, falling | 234 ps (slow_cold, fs_hot) | -156 ps (tt, fast_hot) |
+| REN, rising | 484 ps (fs_hot) | -266 ps (fast_hot) |
 | REN, falling | 250 ps (slow_cold) | -78 ps (fast_hot) |
-| DIN, rising | 250 ps (slow_cold) | -156 ps (tt) |
-| DIN, falling | 125 ps (slow_cold) | -78 ps (tt) |
+| DIN, rising | 297 ps (fs_hot) | -141 ps (sf_cold) |
+| DIN, falling | 156 ps (fs_hot) | -62 ps (sf_cold) |
 
 The testbenches change every input 0.3 ns after the rising edge, with
 0.1 ns edges through 200 ohm, so an input crosses 50% 0.35 ns after CLK:
-428 ps clear of the hold at every corner measured, and 4.18 ns clear of the
-next edge's set-up.
+412 ps clear of the hold at every corner, and 4.17 ns clear of the next
+edge's set-up. The flow's constraints and the model take the worst set-up,
+484 ps, and the worst hold, -62.5 ps.
 
 ## Layout of the project
 
@@ -318,44 +321,46 @@ next edge's set-up.
 
 ## Bench cost
 
-The macro has about 2,860 transistors, 836 of them in the extracted array
-with its split reference fingers and dummies. Each ngspice run uses one
+The extracted array holds 869 transistors with its split reference fingers
+and dummies, and the 16 sense amplifiers add 592 and the 16 write drivers
+512, every one evaluated at every time point. Each ngspice run uses one
 thread, with the KLU solver, and its step may grow to 50 ns in the idle. The
-figures below are the times of each run in the whole CI run on commit 0abc113
+figures below are the times of each run in the whole CI run on commit c44175d
 (2026-12-27), on this machine of 8 cores running 8 simulations at once, where
 one run is slower than alone. A run's time is from its command to its log's
-last write. Each run holds one core, and the flow two, so the CPU minutes are
-the sum of the runs' times. The model bench now holds two cores while its
-transistor read runs beside its block runs.
+last write. Each run holds one core, the flow two, and the model bench two
+while its transistor read runs beside its block runs, so the CPU minutes are
+the sum of the runs' times with those added.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 9.6 to 12.2 min | 10 (5 corners, 2 patterns) | 109 |
-| checkerboard, low-power | 12.0 to 15.6 min | 10 | 140 |
-| read | 3.2 to 3.4 min | 5 | 17 |
+| checkerboard, fast | 11.9 to 15.5 min | 10 (5 corners, 2 patterns) | 140 |
+| checkerboard, low-power | 16.3 to 19.4 min | 10 | 182 |
+| read | 4.0 to 4.7 min | 5 | 22 |
 | startup | seconds | 10 | 2 |
-| sense_margin | 2.5 to 3.7 min a sample | 80 (40 samples, 2 corners) | 251 |
-| retention | 3.3 to 4.3 min a sample | 40 | 149 |
-| model (block runs, cell hold, model and one transistor read) | 5.2 to 5.7 min | 5 | 28 |
-| refresh_rtl | 0.9 min | 1 | 1 |
-| refresh_flow, on two cores | 5.8 min | 1 | 12 |
-| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 597 s for the eleven runs | 11 | about 35 |
-| gc_array: DRC, LVS, extraction, five reads | 3.4 to 3.5 min a read, at once | 5 reads | about 17 |
-| own tests, gm/ID sweep and layout | not timed apart in this run | | about 5 |
+| sense_margin | 3.0 to 4.1 min a sample | 80 (40 samples, 2 corners) | 275 |
+| retention | 4.6 to 5.8 min a sample | 40 | 202 |
+| model (block runs, cell hold, model, and one transistor read beside them) | 4.6 to 5.2 min | 5 | about 42 |
+| refresh_rtl | 1.9 min | 1 | 2 |
+| refresh_flow, on two cores | 5.7 min | 1 | 11 |
+| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 270 s for the three runs | 3 | 10 |
+| gc_array: DRC, LVS, extraction, five reads | 6.4 to 7.2 min a read, at once | 5 reads | about 35 |
+| own tests, gm/ID sweep and layout | about half a minute | | about 1 |
 
-The whole `.ci/run` took 104 min 5 s of wall time (6,245 s) against the
-7,200 s that CI allows, with about 765 CPU minutes, and the spec group of
-signoff/mesogc.toml 5,400 s of it. The circuit and the decks are those of the
-run on the commit "Constrain DOUT from the read bench's CLK to DOUT…", which
-took 90 min 29 s (5,429 s), 4,824 s of it in the spec group. The model bench
-now holds a cell for a few seconds more, and nothing else was added to the
-sign-off, but every run was slower: a read run took 3.2 to 3.4 min against
-2.6 to 2.8 min, a fast checkerboard run 10.9 min on average against 9.3 min,
-and the planted faults 597 s against 433 s. The same read deck took 160 s
-alone on this machine earlier the same day. So this machine ran about 15 to
-20% slower during this run, and a run of 104 minutes leaves 16 minutes to the
-limit. The 80 minutes and 700 CPU minutes that the work allowed were not met,
-and stand in the pending list.
+The whole `.ci/run` took 115 min 33 s of wall time (6,933 s) against the
+7,200 s that CI allows, with about 930 CPU minutes, 6,637 s of it in the spec
+group of signoff/mesogc.toml, and passed: SIGNOFF PASS for signoff/mesogc.toml
+(24 rows, 3 faults) and for signoff/gc_array.toml. Every bench ran slower
+than in the run on commit 0abc113 (104 min, about 765 CPU minutes), though
+the margin benches' macro runs were cut by 15 to 20% in between (below): the
+read bench's runs took 4.0 to 4.7 min against 3.2 to 3.4 min, a low-power
+checkerboard run 16.3 to 19.4 min against 12.0 to 15.6 min, and the controller
+flow 5.7 min where it took 4.5 min alone. The same read deck took 160 s alone
+on this machine in the morning and 254 s beside one other run in the
+afternoon, and the replica-timed read's retention samples ran as fast as the
+landed circuit's side by side, so the machine ran about a third slower than
+in the 0abc113 run. The 80 minutes and 700 CPU minutes that the work allowed
+were not met, and stand in the pending list.
 
 These cuts were measured and taken. Each keeps every sample's reads in both
 modes with their real timing path.
@@ -369,6 +374,10 @@ modes with their real timing path.
 | the model bench's transistor read ends after r4, where it ran the read bench's deck with r5, a repeat of r1 | 248 s to 207 s at tt | no figure at tt or slow_cold |
 | the model bench's transistor read beside its block runs, in a second ngspice process | 365 s to 225 s at tt and 368 s to 234 s at slow_cold, with six other simulations on the machine during the latter runs; the same CPU | nothing |
 | the margin benches' macro cut to rows 12 to 15 (below) | about 10% of a macro run, 13 to 22 s a sample | no share or signal by more than 1.6%, but for one retention '0' signal by 2.8% |
+| the margin benches' write drivers with an ideal data register, and their coarse supply ramps (below) | 15 to 20% of a macro run, 33 to 43 s a sample | no share, signal, offset, timing or VBN figure by more than 0.44% |
+| the offset trials' VBN replay with only the samples where it bends by more than 0.1 mV | a fast trial at fast_hot in 120 time points where it took 135 | no decision of its 16 amplifiers, and VBN at SE by 0.02 mV |
+| the two read faults judged at tt by the project's rows access_fast_typical and lp_current_typical | 8 of the 11 fault runs | nothing; each fault still fails its row |
+| the controller's global routing kept off Metal2 and Metal3, with a denser core and the stored pin access (doc/failures.md) | the flow in 268 s where it took 500 s, on two cores | setup slack from 0.294 to 0.510 ns (flow run with the DOUT delay at 3.91 ns) |
 
 These were tried on the read bench at tt and not taken. A Newton limit of
 40 iterations a time point in place of 10 saved nothing (the same 7,057

@@ -10,7 +10,7 @@ charge leaks, so every word must be rewritten within the refresh interval,
 which the refresh controller in rtl/ does for you.
 
 The core runs from 1.08 to 1.32 V and the write wordlines from 3.0 to 3.6 V,
-over 0 to 85 C. The drawn array is 138.06 by 57.92 um (7,996 um2).
+over 0 to 85 C. The drawn array is 140.94 by 57.92 um (8,163 um2).
 
 Every figure below says where it comes from: **extracted** (the drawn array
 extracted by Magic with its capacitances, under the periphery's schematics,
@@ -50,9 +50,9 @@ the edge.
 
 | Input | Set-up, worst corner | Hold, worst corner |
 |---|---|---|
-| ADDR | 469 ps (slow_cold) | -141 ps (fast_hot) |
-| REN | 469 ps (slow_cold) | -78 ps (fast_hot) |
-| DIN | 250 ps (slow_cold) | -78 ps (tt) |
+| ADDR | 484 ps (fs_hot) | -156 ps (tt, fast_hot) |
+| REN | 484 ps (fs_hot) | -78 ps (fast_hot) |
+| DIN | 297 ps (fs_hot) | -62 ps (sf_cold) |
 
 The read timing at each corner is below. CLK to DOUT runs from CLK at 50% to
 the later of DOUT0 and DOUT15 at 50%, and access from the selected RWLB at
@@ -62,15 +62,15 @@ every corner.
 
 | Corner | Process, VDD, VPP, temperature | CLK to DOUT, fast | CLK to DOUT, low-power | Access, fast | Model | Access, low-power | Model |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 3.3 V, 27 C | 2.54 ns | 3.87 ns | 0.936 ns | 0.925 ns | 2.264 ns | 2.238 ns |
-| slow_cold | ss, 1.08 V, 3.0 V, 0 C | 3.91 ns | 5.83 ns | 1.414 ns | 1.385 ns | 3.354 ns | 3.305 ns |
-| fast_hot | ff, 1.32 V, 3.6 V, 85 C | 2.04 ns | 3.20 ns | 0.832 ns | 0.821 ns | 1.984 ns | 1.995 ns |
-| sf_cold | sf, 1.08 V, 3.6 V, 0 C | 3.06 ns | 4.57 ns | 1.100 ns | 1.069 ns | 2.611 ns | 2.584 ns |
-| fs_hot | fs, 1.08 V, 3.0 V, 85 C | 3.36 ns | 5.17 ns | 1.241 ns | 1.221 ns | 3.061 ns | 3.058 ns |
+| tt | tt, 1.20 V, 3.3 V, 27 C | 2.51 ns | 3.94 ns | 1.267 ns | 1.236 ns | 2.698 ns | 2.651 ns |
+| slow_cold | ss, 1.08 V, 3.0 V, 0 C | 3.96 ns | 6.09 ns | 1.967 ns | 1.904 ns | 4.094 ns | 4.034 ns |
+| fast_hot | ff, 1.32 V, 3.6 V, 85 C | 1.85 ns | 3.11 ns | 0.973 ns | 0.956 ns | 2.232 ns | 2.219 ns |
+| sf_cold | sf, 1.08 V, 3.6 V, 0 C | 3.09 ns | 4.78 ns | 1.553 ns | 1.510 ns | 3.243 ns | 3.206 ns |
+| fs_hot | fs, 1.08 V, 3.0 V, 85 C | 3.24 ns | 5.19 ns | 1.641 ns | 1.574 ns | 3.595 ns | 3.537 ns |
 
 CLK to DOUT and access are extracted; the model columns are the model's.
-A fast read's DOUT is valid 3.91 ns after CLK at the worst corner, so you can
-register it on the next edge. A low-power read's DOUT can take up to 5.83 ns,
+A fast read's DOUT is valid 3.96 ns after CLK at the worst corner, so you can
+register it on the next edge. A low-power read's DOUT can take up to 6.09 ns,
 so register it on the third edge after its own.
 
 ![Access time at each corner](datasheet_access.png)
@@ -78,11 +78,13 @@ so register it on the third edge after its own.
 ![Read waveforms](datasheet_read.png)
 
 The plot shows a fast read and a low-power read of a word of ones at tt. The
-selected RWLB falls, RBL0 falls with the cell's current and RREF at about half
-its rate, and the replica timing bitline ends the read pulse. In fast mode SE
-fires while the pulse is still on. In low-power mode the pulse ends first,
-the lines hold their difference, and SE fires about 1.8 ns after the
-wordline.
+selected RWLB falls, RBL0 falls with the cell's current and RREF at about 0.6
+of its rate (302 and 187 mV by SE in the fast read), and the replica timing
+bitline RTBL trips and ends the read pulse.
+SE fires from the return of the replica wordline, in low-power mode after a
+further delay, so in both modes the pulse has ended when SE fires and the
+lines hold their difference. RWLB is back 0.11 to 0.24 ns before SE at every
+corner.
 
 ## Sense current and energy
 
@@ -93,35 +95,30 @@ one read, times its voltage (extracted).
 
 | Corner | Low-power sense current over fast (limit 30%) | Energy, fast read | Energy, low-power read |
 |---|---|---|---|
-| tt | 23.7% | 4.89 pJ | 4.29 pJ |
-| slow_cold | 23.3% | 4.43 pJ | 3.73 pJ |
-| fast_hot | 22.8% | 5.80 pJ | 5.26 pJ |
-| sf_cold | 23.4% | 4.22 pJ | 3.60 pJ |
-| fs_hot | 22.9% | 4.07 pJ | 3.55 pJ |
+| tt | 26.4% | 3.94 pJ | 3.80 pJ |
+| slow_cold | 25.1% | 3.48 pJ | 3.19 pJ |
+| fast_hot | 26.4% | 4.64 pJ | 4.65 pJ |
+| sf_cold | 25.9% | 3.35 pJ | 3.15 pJ |
+| fs_hot | 25.7% | 3.24 pJ | 3.08 pJ |
 
-The specification limits the fast read to 4 pJ at tt. The 4.89 pJ misses it
-after four recorded attempts (doc/attempts/read_energy.md), and the row stays
-open in signoff/pending.
+The specification limits the fast read to 4 pJ at tt, and it takes 3.94 pJ.
 
 `make read-energy` splits the same fast read by block, with a supply source
-for each block in a copy of the read bench's deck (extracted, tt, commit
-587b609):
+for each block in a copy of the read bench's deck (extracted, tt, `signoff sim` on commit c44175d, 2026-12-27):
 
 | Block and supply | Charge |
 |---|---|
-| sense amplifiers, VDDS | 1.50 pC |
+| sense amplifiers, VDDS | 1.08 pC |
 | bias, VDDS | 0.06 pC |
-| control, VDD | 1.25 pC |
-| sense amplifier outputs and DOUT loads, VDD | 0.55 pC |
-| precharge, VDDS | 0.38 pC |
-| row decoder, VDD | 0.34 pC |
+| control, VDD | 1.05 pC |
+| sense amplifier outputs and DOUT loads, VDD | 0.56 pC |
+| precharge, VDDS | 0.26 pC |
+| row decoder, VDD | 0.27 pC |
 | array, level shifters and write drivers | under 0.01 pC |
-| total | 4.08 pC, 4.89 pJ |
+| total | 3.28 pC, 3.94 pJ |
 
-The sixteen 20 fF DOUT loads take 0.38 pC of the outputs' share, so about a
-tenth of the read's energy goes to the outputs you load. In a fast read the
-pulse still runs past SE (RWLB returns 0.37 ns after SE at tt), so a '1'
-bitline falls about 0.45 V where 0.25 V carries the signal.
+The sixteen 20 fF DOUT loads take about 0.38 pC of the outputs' share, so
+about a tenth of the read's energy goes to the outputs you load.
 
 ## Retention and refresh
 
@@ -129,24 +126,23 @@ Retention is the time that a cell holds its data, with its write bitline at
 the opposite level, until the signal at SE falls to six sense offset sigmas.
 At fast_hot, the corner that binds, the transistor benches hold 40 mismatch
 samples for 20 us and for 100 us: the sigma of the offset over the worse
-signal of a word stays at 0.100 (fast mode) and 0.055 (low-power mode) after
-20 us and 0.102 after 100 us, against 1/6, so every sampled cell holds both
+signal of a word stays at 0.087 (fast mode) and 0.081 (low-power mode) after
+20 us and 0.088 after 100 us, against 1/6, so every sampled cell holds both
 values for 100 us or more (extracted).
 
 The model gives retention against temperature from the storage node's
 leakage, fitted at 0, 27, 45, 65 and 85 C, the written levels and the
-six-sigma signal. With the fast_hot parameters it is 28.9 ms at 0 C, 22.6 ms
-at 27 C and 1.41 ms at 85 C. At the other corners at 85 C the model gives
-7.36 ms (tt), 25.7 ms (slow_cold), 9.0 ms (sf_cold) and 2.86 ms (fs_hot). A
-stored '0' limits it when cold and a stored '1' when hot. At fs_hot and
-fast_hot one extracted cell held at 85 C keeps its '1' for 3.01 ms and
-1.60 ms.
+six-sigma signal. With the fast_hot parameters it is 47.2 ms at 0 C, 36.1 ms
+at 27 C and 1.56 ms at 85 C. At the other corners at 85 C the model gives
+6.91 ms (tt), 23.0 ms (slow_cold), 8.69 ms (sf_cold) and 3.10 ms (fs_hot).
+At fs_hot and fast_hot one extracted cell held at 85 C keeps its data for
+3.24 ms and 1.56 ms.
 
-Each read of a row lowers its stored ones by about 10 uV at fast_hot (the
-model's cell run gives 10.2 uV, the whole macro 7.4 uV), so the refresh
-controller also refreshes a row after 256 reads. Refresh every row at least
+Each read of a row lowers its stored ones by a few microvolts at fast_hot (the
+model's cell run gives 6.8 uV), so the refresh controller also refreshes a row
+after 256 reads. Refresh every row at least
 every 20 us at 85 C: the refresh controller does, with the longest interval
-at 19.7 us under full traffic.
+at 19.665 us under full traffic.
 
 ![Retention against temperature](datasheet_retention.png)
 
@@ -156,10 +152,10 @@ A checkerboard and its inverse were written and read back without error in
 both modes at every corner, and the same four patterns at tt (extracted, 20
 runs, 0 bits in error). The read-bitline signal at SE is at least six sense
 offset sigmas: over 40 mismatch samples, the sigma of the offset over the
-worse signal of a word is 0.098 in fast mode and 0.056 in low-power mode at
-fast_hot, and 0.080 and 0.030 at slow_cold, against 1/6 (extracted). The
-worst fast-mode signal of a word at fast_hot was 114 to 140 mV for a '1' and
-110 to 128 mV for a '0'. The bias reference settles within 283 ns of a supply
+worse signal of a word is 0.085 in fast mode and 0.082 in low-power mode at
+fast_hot, and 0.067 and 0.058 at slow_cold, against 1/6 (extracted). The
+worst fast-mode signal of a word at fast_hot was 99 to 116 mV for a '1' and
+92 to 103 mV for a '0'. The bias reference settles within 593 ns of a supply
 ramp at every corner (schematic, limit 1 us).
 
 ## Refresh controller
@@ -175,13 +171,13 @@ stalls your port (user_stall) meanwhile. A write of yours restores its row.
 | failed checks in the testbench | 0 | 0 | model, Icarus |
 | outputs unknown after reset | 0 | 0 | Icarus |
 | longest time between restores of a row | 20 us | 19.665 us | model, Icarus |
-| setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.294 ns | routed, OpenROAD |
-| hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.115 ns | routed, OpenROAD |
+| setup slack, slow and fast corners, 5% derate | 0 ns or more | 0.442 ns | routed, OpenROAD |
+| hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.114 ns | routed, OpenROAD |
 | clock period | 5 ns | 5 ns | OpenROAD |
 | violations after detailed routing | 0 | 0 | OpenROAD |
 
-The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
-41,200 um2 at 39% utilization, about five times the array.
+The controller takes about 2,300 cells of sg13g2_stdcell (389 flip-flops) and
+39,200 um2 at 54% utilization, about five times the array.
 
 ## Layout
 
@@ -191,14 +187,12 @@ The controller takes about 2,400 cells of sg13g2_stdcell (389 flip-flops) and
 
 | Figures | Run |
 |---|---|
-| CLK to DOUT, access, sense current and energy | `signoff sim` of the read bench at every corner, commit be92bfb, 2026-12-26, and the whole CI run on commit 0abc113, 2026-12-27, which gave the same figures |
-| model access and retention | the whole CI run on commit 0abc113, 2026-12-27 |
-| function, signal and retention shares, bias start-up | the whole CI run on commit 0abc113, 2026-12-27 |
-| set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, 2026-12-26 |
-| energy split by block | `make read-energy` at tt, commit 587b609, 2026-12-26, extracted |
-| refresh controller | `signoff sim` of refresh_rtl on commit 9095ddd and of refresh_flow on the commit "Constrain DOUT from the read bench's CLK to DOUT…", 2026-12-26 |
-| read waveforms | the read bench at tt, commit 45c8a29, rerun with its waveforms written (`make datasheet-plots`) |
+| CLK to DOUT, access, sense current and energy | the whole CI run on commit c44175d, 2026-12-27 |
+| model access and retention | the same |
+| function, signal and retention shares, bias start-up | the same |
+| refresh controller | the same |
+| set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, commit c44175d, 2026-12-27 |
+| energy split by block | `make read-energy` at tt, `signoff sim` on commit c44175d, 2026-12-27, extracted |
+| read waveforms | the read bench at tt of the same CI run, rerun with its waveforms written (`make datasheet-plots`) |
 
-The whole CI run on the commit "Constrain DOUT from the read bench's CLK to
-DOUT…" (2026-12-26) checked every row again and gave the same figures. The
-README gives its cost.
+The README gives the cost of that run.

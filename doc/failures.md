@@ -244,6 +244,14 @@ mos_draws in its place, a resistor from VSS to VSS whose value takes the same
 24 draws, and tests/meas/cut.test checks that every device of the cut has as
 many draws before it as in the whole macro. VBN then agreed within 0.03%.
 
+**`make datasheet-plots` failed on its default work folder.** Seen when the
+plots were drawn from the whole CI run on commit c44175d (2026-12-27): the
+read rerun stopped with 'No such file or directory', because
+tools/datasheet/plots.py runs ngspice inside the work folder and gave it the
+deck's path relative to the project. Cause: the Makefile's default work
+folder, build/datasheet/work, is relative. Fix: plots.py takes the work
+folder as an absolute path before the rerun.
+
 ## Settled start, extraction and energy
 
 These entries were met while the corners were closed from a settled start,
@@ -643,6 +651,17 @@ is back in the netlists, the margin benches' macro is cut further (an ideal
 data register in each write driver, the coarse ramps, a VBN replay with only
 its bends), the two read faults run at tt only, and the README's cost table
 gives the figures of the last whole run.
+
+**The macro's set-up in the flow's constraints lagged the replica-timed
+control.** Seen in benches/blocks/setup_hold.sp at every corner on commit
+c44175d (2026-12-27), run after the whole CI run on that commit: ADDR and REN
+rising need 484 ps of set-up at fs_hot, and DIN falling holds to -62.5 ps at
+sf_cold, where the flow's constraints and the model still took 469 ps and
+-78 ps from the runs of 2026-12-26. Cause: the deck was not rerun when the
+sixth read-energy attempt changed the control block. Fix: the constraints
+and the model take 484 ps and -62.5 ps, and `signoff sim` of refresh_flow
+and refresh_rtl on them met every refresh row with the same figures (0.442 ns
+of set-up slack, 0.114 ns of hold slack, 19.665 us).
 
 ## Refresh controller flow
 

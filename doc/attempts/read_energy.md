@@ -387,4 +387,8 @@ again (commit bfdefc7). Two retention samples at fast_hot of each circuit,
 run side by side afterwards (`signoff sim`, 2026-12-27), took 288 and 284 s a
 macro run with attempt 6 against 298 and 292 s with the landed circuit, so
 the long run came from the machine's speed on the day and not from the new
-amplifier (doc/failures.md). Attempt 6 is back in the netlists.
+amplifier (doc/failures.md). Attempt 6 is back in the netlists. The whole CI
+run on commit c44175d (2026-12-27, extracted array) met every row with it
+again: the read bench gave the same figures, and the sigmas of offset over
+signal were 0.085 and 0.082 at fast_hot, 0.067 and 0.058 at slow_cold, and
+0.087, 0.081 and 0.088 after the holds.
