@@ -19,8 +19,9 @@ if {$ref_precharge > 40} {
     exit 1
 }
 
-# SB's RC in the margin benches' write driver
-array set write_margin_rc {r 2k c 20f hold 0.4n clock 80p}
+# Stand-in of the margin benches' write driver: WCLK's load, DIN's hold delay,
+# SB's delay from WCLK and its RC
+array set write_standin {load 1.79f hold 0.4n clock 80p r 2k c 20f}
 
 # Estimated wire loads (fF), 0.2 fF/um over the routed length
 # The array's own nets (RBL, WBL, RWLB, WWL, RREF, RTBL, RTWLB) take their wire
@@ -94,8 +95,9 @@ proc write_driver_parts {} {
 # Its data register is an ideal master-slave pair on WCLK, which takes DIN at
 # the rise of WCLK as the register does, and the bitline buffer is the write
 # driver's own. DIN reaches the master through an ideal delay in place of the
-# register's hold delay, because WCLK rises after the next DIN may change. WCLK keeps the register's input load, 1.79 fF at tt and within
-# 6% of it at fast_hot and slow_cold (benches/blocks/write_clock_load.sp). The
+# register's hold delay, because WCLK rises after the next DIN may change.
+# WCLK keeps the register's input load, 1.79 fF at tt and within 6% of it at
+# fast_hot and slow_cold (benches/blocks/write_clock_load.sp). The
 # delay and RC on SB give WBL the register's delay from WCLK at tt, and WBL
 # comes 81 ps early at slow_cold and 34 ps late at fast_hot
 # (benches/blocks/write_standin.sp).
@@ -106,20 +108,20 @@ proc write_driver_margin {out} {
     for {set index 1} {$index <= $register} {incr index} {
         puts $out "XD$index VSS mos_draws"
     }
-    puts $out "CWCLK WCLK VSS 1.79f"
+    puts $out "CWCLK WCLK VSS $::write_standin(load)"
     puts $out "EDIN DINB VSS DIN VSS 1"
-    puts $out "TDIN DINB VSS DIND VSS z0=1k td=$::write_margin_rc(hold)"
+    puts $out "TDIN DINB VSS DIND VSS z0=1k td=$::write_standin(hold)"
     puts $out "RDIN DIND VSS 1k"
     puts $out "BMA MA VSS I={1m*(0.5-0.5*tanh((v(WCLK)-0.5*v(VDD))/0.03))*(v(MA)-v(DIND))}"
     puts $out "CMA MA VSS 10f"
     puts $out "BSA SA VSS I={1m*(0.5+0.5*tanh((v(WCLK)-0.5*v(VDD))/0.03))*(v(SA)-v(MA))}"
     puts $out "CSA SA VSS 10f"
     puts $out "ESB SBI VSS SA VSS 1"
-    puts $out "TSB SBI VSS SBD VSS z0=1k td=$::write_margin_rc(clock)"
+    puts $out "TSB SBI VSS SBD VSS z0=1k td=$::write_standin(clock)"
     puts $out "RSBD SBD VSS 1k"
     puts $out "ESBD SBE VSS SBD VSS 1"
-    puts $out "RSB SBE SB $::write_margin_rc(r)"
-    puts $out "CSB SB VSS $::write_margin_rc(c)"
+    puts $out "RSB SBE SB $::write_standin(r)"
+    puts $out "CSB SB VSS $::write_standin(c)"
     foreach line $buffer { puts $out $line }
     puts $out ".ends write_driver_margin\n"
 }

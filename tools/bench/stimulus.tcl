@@ -122,13 +122,8 @@ proc stimulus::macro {{name mesogc}} {
 # of the floating cells move with them, which matters only where a cell is
 # read before it is written, as in the checkerboard's settled check.
 proc stimulus::supplies {{coarse 0}} {
-    if {$coarse} {
-        set core [stimulus::ramp 0 1 {vdd} 10]
-        set wordline "0 0 [stimulus::ramp 1 2 {vpp} 1]"
-    } else {
-        set core [stimulus::ramp 0 1 {vdd}]
-        set wordline "0 0 [stimulus::ramp 1 2 {vpp}]"
-    }
+    set core [stimulus::ramp 0 1 {vdd} [expr {$coarse ? 10 : 20}]]
+    set wordline "0 0 [stimulus::ramp 1 2 {vpp} [expr {$coarse ? 1 : 20}]]"
     return [list \
         "VDD vdd 0 pwl($core)" \
         "VDDS vdds 0 pwl($core)" \
