@@ -401,6 +401,17 @@ low-power read. Cause: the RTBL capacitor was kept when the array was
 extracted, because RTBL's own wire matched its estimate, while the bitline it
 must track became a quarter lighter. No fix yet; it is on the pending list.
 
+**Two block decks stopped at their operating point on the replica-timed
+read.** Seen in the crossings rerun on 2026-12-27: the control deck stopped
+with 'timestep too small' at slow_cold, ss_cold and ss_passives_bcs, and the
+sense amplifier deck hit a singular matrix in its first operating-point step
+at tt and ss_cold, at the inner nodes of the bias resistors. Cause: the new
+trip latch in the control has no defined state without a shunt, and the bias
+with its leg switch on the drain side starts the solver on a singular
+matrix. Fix: both decks set a 1e12 ohm shunt on every node, as the level
+shifter deck does; the sense amplifier figures moved by 0.2% at most
+(doc/crossings.md).
+
 ## Model bench
 
 **The latch fit gave a time constant of 24 ps and a swing of 1,100 V.** Seen
