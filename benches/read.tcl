@@ -6,10 +6,14 @@ source [file join $here .. tools bench stimulus.tcl]
 
 set period 5.0
 set ones 15
-set zeros 14
+set zeros 0
+set background 14
 
 # Write both words fresh, then alternate them so DOUT flips on every read:
 # fast, fast, low power, low power, fast, each read bounded to its own window
+# Rows 15 and 0 differ in every address bit, and each read's cycle also takes
+# the next operation's address, so every read flips all four address lines
+# twice. r5 is a fast read right after a low-power one.
 set ops {}
 set measured {}
 set time [expr {$stimulus::idle_end + $period}]
@@ -26,6 +30,10 @@ foreach {kind row data lp name} [list \
     }
     set time [expr {$time + $cycles * $period}]
 }
+
+# A read of the zeros word follows r5, so its inputs arrive inside r5's cycle
+# as r2's do in r1's. The run stops at its edge.
+lappend ops [list $time read $zeros {} 0]
 set stop $time
 
 set deck {}
@@ -34,7 +42,7 @@ emit [join [stimulus::deck_head "mesogc read access, current and energy" \
     benches/read.tcl $ops [list $ones $zeros]] \n]
 
 emit "\n* settled start: VBN flat over the end of the idle, background ones in place"
-emit [join [stimulus::idle_measures 0 [lindex $measured 3]] \n]
+emit [join [stimulus::idle_measures $background [lindex $measured 3]] \n]
 foreach {name row data start stop_read lp} $measured {
     emit [stimulus::vbn_at_se $name $start $stop_read]
 }
@@ -66,21 +74,29 @@ emit ".meas tran rref_edge find v(xmac.rref) $edge"
 emit ".meas tran rref_se find v(xmac.rref) $se"
 emit ".meas tran rate_ratio param='(rref_edge-rref_se)/(rbl_edge-rbl_se)'"
 
-# Windows of the first fast read and the first low-power read
-lassign [lrange $measured 0 5] - - - fast_start fast_stop
-lassign [lrange $measured 12 17] - - - lp_start lp_stop
-emit "\n* sense current: VDDS charge over one read, fast over 5 ns and low power over 15 ns"
-emit ".meas tran q_fast integ i(vdds) from=${fast_start}n to=${fast_stop}n"
-emit ".meas tran q_lp integ i(vdds) from=${lp_start}n to=${lp_stop}n"
-emit ".meas tran lp_current_pct param='100*(q_lp/[expr {$lp_stop - $lp_start}])/(q_fast/[expr {$fast_stop - $fast_start}])'"
-emit "\n* energy of the same fast read, every supply"
-emit ".meas tran q_core integ i(vdd) from=${fast_start}n to=${fast_stop}n"
-emit ".meas tran q_wordline integ i(vpp) from=${fast_start}n to=${fast_stop}n"
-emit ".meas tran energy_fast_pj param='-1e12*(vdd*(q_core+q_fast)+vpp*q_wordline)'"
-emit "\n* energy of the first low-power read, for the datasheet"
-emit ".meas tran q_core_lp integ i(vdd) from=${lp_start}n to=${lp_stop}n"
-emit ".meas tran q_wordline_lp integ i(vpp) from=${lp_start}n to=${lp_stop}n"
-emit ".meas tran energy_lp_pj param='-1e12*(vdd*(q_core_lp+q_lp)+vpp*q_wordline_lp)'"
+# Charge and energy of every read, each over its own window
+set fast_reads {}
+set lp_reads {}
+set windows [dict create]
+emit "\n* charge of every supply over each read's window, and its energy"
+foreach {name row data start stop_read lp} $measured {
+    emit [join [stimulus::read_charge $name $start $stop_read] \n]
+    if {$lp} { lappend lp_reads $name } else { lappend fast_reads $name }
+    dict set windows $name [expr {$stop_read - $start}]
+}
+emit "\n* fast-mode read energy: the worst fast read"
+emit [stimulus::worst_energy energy_fast_pj $fast_reads]
+emit "\n* low-power read energy, for the datasheet: the worse low-power read"
+emit [stimulus::worst_energy energy_lp_pj $lp_reads]
+
+# r3 follows a fast read and draws less VDDS than r4, a low-power read after
+# a low-power read, so the share is judged on both pairs
+emit "\n* sense current: VDDS charge over each read's window, low power over fast, worse pair"
+set pairs {}
+foreach {lp fast} {r3 r1 r4 r2} {
+    lappend pairs $lp [dict get $windows $lp] $fast [dict get $windows $fast]
+}
+emit [stimulus::sense_share lp_current_pct $pairs]
 
 emit "\n* The run skips the operating point: every node starts at zero with the"
 emit "* supplies, and the latches, the array and the bias start at their initial"
@@ -95,20 +111,27 @@ close $out
 puts "read.tcl: wrote benches/read.sp"
 
 # The same deck with a supply source for each block, for the energy split
-# A block's charge is its source's over the first fast read's window, the
-# window of energy_fast_pj. Zero-volt meters in series with VDD and VDDS
-# stalled the supply ramp for minutes, so each block has a ramp of its own.
+# A block's charge is its source's over each fast read's window, the windows
+# of energy_fast_pj. Zero-volt meters in series with VDD and VDDS stalled the
+# supply ramp for minutes, so each block has a ramp of its own.
 set blocks {VDD_CONTROL VDD_DECODER VDD_SHIFTER VDD_ARRAY VDDS_PRECHARGE VDDS_SENSE VDD_OUTPUT VDD_WRITE VDDS_BIAS}
 set meters {}
 set measures {}
-set names {}
 foreach block $blocks {
-    set name [string tolower $block]
-    lappend meters "VM_$block $name 0 pwl([stimulus::ramp 0 1 {vdd}])"
-    lappend measures ".meas tran q_$name integ i(vm_$name) from=${fast_start}n to=${fast_stop}n"
-    lappend measures ".meas tran ${name}_pc param='-1e12*q_$name'"
-    lappend names q_$name
+    lappend meters "VM_$block [string tolower $block] 0 pwl([stimulus::ramp 0 1 {vdd}])"
 }
+foreach {read row data start stop_read lp} $measured {
+    if {$lp} { continue }
+    set names {}
+    foreach block $blocks {
+        set name [string tolower $block]
+        lappend measures ".meas tran q_${name}_$read integ i(vm_$name) from=${start}n to=${stop_read}n"
+        lappend measures ".meas tran ${name}_${read}_pc param='-1e12*q_${name}_$read'"
+        lappend names q_${name}_$read
+    }
+    lappend measures ".meas tran energy_${read}_pj param='-1e12*(vdd*([join $names +])+vpp*q_wordline_$read)+0*end_$read'"
+}
+lappend measures [stimulus::worst_energy energy_fast_pj $fast_reads]
 set out [open [file join $here read_energy.sp] w]
 foreach line [split [join $deck \n] \n] {
     if {[string match "* mesogc read access, current and energy" $line]} {
@@ -118,13 +141,12 @@ foreach line [split [join $deck \n] \n] {
     } elseif {[string match "XMAC *" $line]} {
         regsub { mesogc$} $line " [string tolower $blocks] mesogc_meter" line
         set line [join [concat [list $line] $meters] \n]
-    } elseif {[regexp {i\(vdds?\)|^\.meas tran (lp_current_pct|energy_fast_pj|energy_lp_pj) } $line]} {
+    } elseif {[regexp {i\(vdds?\)|^\.meas tran (lp_current_pct|energy_\S+_pj|sense_\S+_pc) } $line]} {
         # VDD and VDDS feed no block here
         continue
     } elseif {[string match ".tran *" $line]} {
-        puts $out "\n* charge of each block's supply over the first fast read, and their energy"
+        puts $out "\n* charge of each block's supply over each fast read, and the reads' energy"
         puts $out [join $measures \n]
-        puts $out ".meas tran energy_fast_pj param='-1e12*(vdd*([join $names +])+vpp*q_wordline)'"
     }
     puts $out $line
 }
@@ -142,7 +164,7 @@ set model_ops [lmap op $ops { if {[lindex $op 0] >= $model_stop} continue; set o
 set lines [stimulus::deck_head "mesogc read access for the model bench" benches/read.tcl \
     $model_ops [list $ones $zeros]]
 lappend lines "\n* settled start: VBN flat over the end of the idle, background ones in place" \
-    {*}[stimulus::idle_measures 0 [lindex $model_reads 3]] \
+    {*}[stimulus::idle_measures $background [lindex $model_reads 3]] \
     "\n* access: read wordline at 50% to DOUT at 50%, both ends of the word" \
     {*}[stimulus::access_measures $model_reads] \
     "\n* The run skips the operating point, as the read deck does." \

@@ -231,6 +231,44 @@ proc stimulus::pulse_past_se {reads} {
     return $lines
 }
 
+# Charge of every supply over a read window, and the read's energy in pJ
+# The sources deliver negative current, so the figures carry a minus sign.
+# integ clips its window to the run without a word, so the find at the
+# window's end, which fails past the run, fails the energy and the VDDS charge.
+proc stimulus::read_charge {name start stop} {
+    set window "from=${start}n to=${stop}n"
+    return [list \
+        ".meas tran end_$name find v(vdd) at=${stop}n" \
+        ".meas tran q_core_$name integ i(vdd) $window" \
+        ".meas tran q_sense_$name integ i(vdds) $window" \
+        ".meas tran q_wordline_$name integ i(vpp) $window" \
+        ".meas tran energy_${name}_pj param='-1e12*(vdd*(q_core_$name+q_sense_$name)+vpp*q_wordline_$name)+0*end_$name'" \
+        ".meas tran sense_${name}_pc param='-1e12*q_sense_$name+0*end_$name'"]
+}
+
+# Largest energy over the named reads, in pJ
+proc stimulus::worst_energy {figure names} {
+    if {[llength $names] == 0} {
+        error "no read to take the energy of"
+    }
+    set terms [lmap name $names { string cat energy_${name}_pj }]
+    return ".meas tran $figure param='[stimulus::worst $terms]'"
+}
+
+# Largest low-power sense current over fast, each averaged over its window, in %
+# Each pair is {lp_name lp_ns fast_name fast_ns}, the reads' names and window
+# lengths; the VDDS charges come from read_charge.
+proc stimulus::sense_share {figure pairs} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 4 != 0} {
+        error "sense share needs pairs of a low-power read and a fast read, not {$pairs}"
+    }
+    set terms {}
+    foreach {lp lp_ns fast fast_ns} $pairs {
+        lappend terms "(sense_${lp}_pc/$lp_ns)/(sense_${fast}_pc/$fast_ns)"
+    }
+    return ".meas tran $figure param='100*[stimulus::worst $terms]'"
+}
+
 # Opening of a macro deck: title, supplies, inputs, the macro, ones in every
 # row but the given ones, and the control and bias started
 proc stimulus::deck_head {title script ops skip} {

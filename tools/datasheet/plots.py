@@ -13,7 +13,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-READ_NODES = ["v(xmac.rwlb15)", "v(xmac.rwlb14)", "v(xmac.rbl0)", "v(xmac.rref)", "v(xmac.se)", "v(dout0)"]
+READ_NODES = ["v(xmac.rwlb15)", "v(xmac.rwlb0)", "v(xmac.rbl0)", "v(xmac.rref)", "v(xmac.se)", "v(dout0)"]
 READS = {"fast": "r1", "lp": "r3"}
 MODES = {"fast": "fast", "lp": "low-power"}
 ACCESS_FIGURES = ["transistor_access_fast_ns", "model_access_fast_ns", "transistor_access_lp_ns", "model_access_lp_ns"]
