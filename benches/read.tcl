@@ -32,9 +32,10 @@ foreach {kind row data lp name} [list \
 }
 
 # A read of the zeros word follows r5, so its inputs arrive inside r5's cycle
-# as r2's do in r1's. The run stops at its edge.
+# as r2's do in r1's. The run stops just past its edge, because each read's
+# energy measure finds its window's end.
 lappend ops [list $time read $zeros {} 0]
-set stop $time
+set stop [expr {$time + 0.1}]
 
 set deck {}
 proc emit {line} { lappend ::deck $line }

@@ -204,7 +204,20 @@ XFR RENH CKG RQ VDD VSS ctl_dff
 XFW WENH CKG WQ VDD VSS ctl_dff
 XFL LPH CKG LQ VDD VSS ctl_dff
 XLPB LQ LQB VDD VSS ctl_inv
-XLPQ LQ LPQ VDD VSS ctl_buf
+
+* low-power hold, from the start of a low-power read to the end of its restore
+* The loads' bypass and the fast precharge legs follow this and not LQ, so
+* they sit in the same state between reads in both modes, and no read pays
+* for the switching of the previous one's mode. RD starts it, two gates after
+* LQ has settled, so a fast read after a low-power one sees no pulse. Four
+* slow-rise stages keep the fast legs off while leg 0 restores the lines.
+XLPN LQ RD LPN VDD VSS ctl_nand2
+XLPD1 LPN LPD1 VDD VSS ctl_dly
+XLPD2 LPD1 LPD2 VDD VSS ctl_dly
+XLPD3 LPD2 LPD3 VDD VSS ctl_dly
+XLPD4 LPD3 LPD VDD VSS ctl_dly
+XLPH LPD LPHOLD VDD VSS ctl_inv
+XLPQ LPHOLD LPQ VDD VSS ctl_buf
 
 * start pulse on the gated clock edge
 XST1 CKG SD VDD VSS ctl_dly
@@ -232,10 +245,10 @@ XTFA RD LQB SEB TFN VDD VSS ctl_nand3
 XTF TFN TAILF VDD VSS ctl_invtailf
 XD1 RD D1 VDD VSS ctl_dlyshort
 XD2 D1 D2 VDD VSS ctl_dlyshort
-XPO RD D2 POFF VDD VSS ctl_and2
+XPON RD D2 POFFB VDD VSS ctl_nand2
+XPO POFFB POFF VDD VSS ctl_inv
 XPB POFF PREB VDD VSS ctl_bufhalf
-XPFN POFF LQ PFN VDD VSS ctl_nor2
-XPFI PFN PFI VDD VSS ctl_inv
+XPFN POFFB LPD PFI VDD VSS ctl_nand2
 XPF PFI PREBF VDD VSS ctl_bufhalf
 
 * read pulse, ended by the timing bitline
