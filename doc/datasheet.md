@@ -41,6 +41,8 @@ take one cycle of 5 ns. A low-power read takes three cycles, with REN high on
 its first edge only, and the two edges that follow must have REN and WEN low.
 An edge with REN and WEN low is ignored, so it leaves a running low-power read
 and the registers alone. DOUT is unknown after power-up until the first read.
+After the supplies reach their levels, keep REN and WEN low for 1.2 us, so
+that the sense bias settles. A read before that can return wrong data.
 
 The set-up and hold times below were measured on the control block and a
 write driver from their schematics (benches/blocks/setup_hold.sp, inputs
@@ -141,8 +143,9 @@ At fs_hot and fast_hot one extracted cell held at 85 C keeps its data for
 Each read of a row lowers its stored ones by a few microvolts at fast_hot (the
 model's cell run gives 6.8 uV), so the refresh controller also refreshes a row
 after 256 reads. Refresh every row at least
-every 20 us at 85 C: the refresh controller does, with the longest interval
-at 19.665 us under full traffic.
+every 20 us at 85 C. The refresh controller does so with a 5 ns clock, with
+the longest interval at 19.665 us under full traffic. It counts cycles, so a
+slower clock lengthens the interval in proportion.
 
 ![Retention against temperature](datasheet_retention.png)
 
