@@ -89,6 +89,51 @@ XNB M1 B M2 VSS sg13_lv_nmos w=2u l=0.13u
 XNC M2 C VSS VSS sg13_lv_nmos w=2u l=0.13u
 .ends ctl_nand3x2
 
+* half-width gates for nodes that only reach a few gate inputs
+.subckt ctl_invs A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends ctl_invs
+
+.subckt ctl_nand2s A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XNA Y A M VSS sg13_lv_nmos w=0.4u l=0.13u
+XNB M B VSS VSS sg13_lv_nmos w=0.4u l=0.13u
+.ends ctl_nand2s
+
+.subckt ctl_nand3s A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XNA Y A M1 VSS sg13_lv_nmos w=0.5u l=0.13u
+XNB M1 B M2 VSS sg13_lv_nmos w=0.5u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends ctl_nand3s
+
+.subckt ctl_nor2s A B Y VDD VSS
+XPA M A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B M VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends ctl_nor2s
+
+* AND with a half-width NAND ahead of a full inverter, for a fanout of several gates
+.subckt ctl_and2f A B Y VDD VSS
+X1 A B N VDD VSS ctl_nand2s
+X2 N Y VDD VSS ctl_inv
+.ends ctl_and2f
+
+.subckt ctl_and2s A B Y VDD VSS
+X1 A B N VDD VSS ctl_nand2s
+X2 N Y VDD VSS ctl_invs
+.ends ctl_and2s
+
+.subckt ctl_and3s A B C Y VDD VSS
+X1 A B C N VDD VSS ctl_nand3s
+X2 N Y VDD VSS ctl_invs
+.ends ctl_and3s
+
 .subckt ctl_and2 A B Y VDD VSS
 X1 A B N VDD VSS ctl_nand2
 X2 N Y VDD VSS ctl_inv
@@ -211,26 +256,26 @@ XLPB LQ LQB VDD VSS ctl_inv
 * for the switching of the previous one's mode. RD starts it, two gates after
 * LQ has settled, so a fast read after a low-power one sees no pulse. Four
 * slow-rise stages keep the fast legs off while leg 0 restores the lines.
-XLPN LQ RD LPN VDD VSS ctl_nand2
+XLPN LQ RD LPN VDD VSS ctl_nand2s
 XLPD1 LPN LPD1 VDD VSS ctl_dly
 XLPD2 LPD1 LPD2 VDD VSS ctl_dly
 XLPD3 LPD2 LPD3 VDD VSS ctl_dly
 XLPD4 LPD3 LPD VDD VSS ctl_dly
-XLPH LPD LPHOLD VDD VSS ctl_inv
+XLPH LPD LPHOLD VDD VSS ctl_invs
 XLPQ LPHOLD LPQ VDD VSS ctl_buf
 
 * start pulse on the gated clock edge
 XST1 CKG SD VDD VSS ctl_dly
-XST2 SD S3 VDD VSS ctl_inv
-XSTA CKG S3 START VDD VSS ctl_and2
+XST2 SD S3 VDD VSS ctl_invs
+XSTA CKG S3 START VDD VSS ctl_and2s
 
 * busy latch, set by the start pulse and cleared when the operation is done
-XBS START BUSY BUSYB VDD VSS ctl_nor2
+XBS START BUSY BUSYB VDD VSS ctl_nor2s
 XBR DONE BUSYB BUSY VDD VSS ctl_nor2
 
 * read and write phases
-XWQB RQ RQB VDD VSS ctl_inv
-XRD BUSY RQ RD VDD VSS ctl_and2
+XWQB RQ RQB VDD VSS ctl_invs
+XRD BUSY RQ RD VDD VSS ctl_and2f
 XWR BUSY WQ RQB WR VDD VSS ctl_and3
 
 * tails first, then the read pulse, and the precharge released as RWLB falls
@@ -257,9 +302,9 @@ XPF PFI PREBF VDD VSS ctl_bufhalf
 * RP directly, two gates ahead of the latch, to keep the loop from RTBL back
 * to RWLB short.
 XT1 RTBL RTLOW VDD VSS ctl_trip
-XRDB RD RDB VDD VSS ctl_inv
-XTRQ RDB TRIPB TRIP VDD VSS ctl_nor2
-XTRQB RTLOW TRIP TRIPB VDD VSS ctl_nor2
+XRDB RD RDB VDD VSS ctl_invs
+XTRQ RDB TRIPB TRIP VDD VSS ctl_nor2s
+XTRQB RTLOW TRIP TRIPB VDD VSS ctl_nor2s
 XRPN RD D1 TRIPB RPN VDD VSS ctl_nand3
 XRP RPN RTLOW RP VDD VSS ctl_rpnor
 
@@ -268,16 +313,18 @@ XRP RPN RTLOW RP VDD VSS ctl_rpnor
 * RTWLB is back high, so SE never fires while a cell still pulls its bitline.
 * Fast reads fire SE there, and low-power reads start their delay there.
 XSMF RTWLB TRIP LQB SMF VDD VSS ctl_nand3x2
-XSLG TRIP RTWLB LQ L0 VDD VSS ctl_and3
+XSLG TRIP RTWLB LQ L0 VDD VSS ctl_and3s
 XSL1 L0 L1 VDD VSS ctl_dly
 XSL2 L1 L2 VDD VSS ctl_dly
 XSL3 L2 L3 VDD VSS ctl_dly
 XSL4 L3 L4 VDD VSS ctl_dly
-XSL5 L4 L5 VDD VSS ctl_dly
-XSML L5 LQ SML VDD VSS ctl_nand2
+XSML L4 LQ SML VDD VSS ctl_nand2
 XSE SMF SML SE VDD VSS ctl_nand2x4
 
 * done: the output latch has taken the data, or the write pulse has ended
+* XRDN, XDONE and XBR keep full width. Half-width gates here ended a fast read
+* 80 ps sooner at fast_hot and cut its sense charge by 2% but not a low-power
+* read's, which took lp_current past its limit.
 XRE1 SE RE1 VDD VSS ctl_dly
 XRDN RD RE1 RDNB VDD VSS ctl_nand2
 * The write pulse is five stages, so that the pulse, the wordline's fall and
