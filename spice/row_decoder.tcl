@@ -27,13 +27,14 @@ XNC M2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * row select NAND of the read driver
 * RP (input C) ends the pulse by pulling N1 up, so its PMOS is the strong one.
+* RP drives sixteen of these and the replica's, so its input is kept small.
 .subckt dec_rwl_nand A B C Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPC Y C VDD VDD sg13_lv_pmos w=2u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=1u l=0.13u
 XNA Y A M1 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNB M1 B M2 VSS sg13_lv_nmos w=1.2u l=0.13u
-XNC M2 C VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends dec_rwl_nand
 
 * read wordline driver
@@ -168,8 +169,8 @@ for {set index 1} {$index <= [transistors dec_nand3]} {incr index} {
 puts $out ".ends dec_nand3_idle"
 puts $out "\n.subckt dec_rwl_nand_idle A B C VSS"
 puts $out "CA A VSS 2.00f"
-puts $out "CB B VSS 2.03f"
-puts $out "CC C VSS 4.83f"
+puts $out "CB B VSS 1.93f"
+puts $out "CC C VSS 2.42f"
 for {set index 1} {$index <= [transistors dec_rwl_nand]} {incr index} {
     puts $out "XD$index VSS mos_draws"
 }
