@@ -317,8 +317,7 @@ XSLG TRIP RTWLB LQ L0 VDD VSS ctl_and3s
 XSL1 L0 L1 VDD VSS ctl_dly
 XSL2 L1 L2 VDD VSS ctl_dly
 XSL3 L2 L3 VDD VSS ctl_dly
-XSL4 L3 L4 VDD VSS ctl_dly
-XSML L4 LQ SML VDD VSS ctl_nand2
+XSML L3 LQ SML VDD VSS ctl_nand2
 XSE SMF SML SE VDD VSS ctl_nand2x4
 
 * done: the output latch has taken the data, or the write pulse has ended
