@@ -45,6 +45,24 @@ XNA Y A M VSS sg13_lv_nmos w=0.8u l=0.13u
 XNB M B VSS VSS sg13_lv_nmos w=0.8u l=0.13u
 .ends ctl_nand2
 
+* clock gate
+* Its output is also the inverted clock of all seven input registers.
+.subckt ctl_nand2clk A B Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A M VSS sg13_lv_nmos w=1.2u l=0.13u
+XNB M B VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+.ends ctl_nand2clk
+
+* gated clock driver
+* The start pulse follows its rise, so the weak PMOS is part of the read
+* timing. The NMOS is the stronger side, so that on the falling edge the
+* registers' slaves close soon after their masters open.
+.subckt ctl_invclk A Y VDD VSS
+XP Y A VDD VDD sg13_lv_pmos w=0.45u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends ctl_invclk
+
 .subckt ctl_nand3 A B C Y VDD VSS
 XPA Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
 XPB Y B VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -127,45 +145,47 @@ XP2 Y N VDD VDD sg13_lv_pmos w=3u l=0.13u
 XN2 Y N VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 .ends ctl_bufhalf
 
-* hold delay of an input, four weak inverters
+* hold delay of an input, two weak inverters
 .subckt ctl_hold A Y VDD VSS
 XN1 N1 A VSS VSS sg13_lv_nmos w=0.15u l=0.3u
 XP1 N1 A VDD VDD sg13_lv_pmos w=0.15u l=0.3u
-XN2 N2 N1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
-XP2 N2 N1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
-XN3 N3 N2 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
-XP3 N3 N2 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
-XN4 Y N3 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
-XP4 Y N3 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
+XN2 Y N1 VSS VSS sg13_lv_nmos w=0.15u l=0.3u
+XP2 Y N1 VDD VDD sg13_lv_pmos w=0.15u l=0.3u
 .ends ctl_hold
 
 * transparent-low latch, inverted output
-.subckt ctl_latchl D CK QB VDD VSS
-XI0 CK CKB VDD VSS ctl_inv
-XTN1 D CKB M VSS sg13_lv_nmos w=0.5u l=0.13u
-XTP1 D CK M VDD sg13_lv_pmos w=0.5u l=0.13u
+.subckt ctl_latchl D CK CKB QB VDD VSS
+XTN1 D CKB M VSS sg13_lv_nmos w=0.3u l=0.13u
+XTP1 D CK M VDD sg13_lv_pmos w=0.3u l=0.13u
 XI1 M QB VDD VSS ctl_inv
+* The keeper is not minimum, because with a minimum one a late REN edge
+* reached EN or WCLK and the REN hold came to -62.5 ps at fast_hot.
 XI2 QB F VDD VSS ctl_inv
 XTN2 F CK M VSS sg13_lv_nmos w=0.3u l=0.13u
 XTP2 F CKB M VDD sg13_lv_pmos w=0.3u l=0.13u
 .ends ctl_latchl
 
 * rising-edge flip-flop
-.subckt ctl_dff D CK Q VDD VSS
-XI0 CK CKB VDD VSS ctl_inv
-XI1 CKB CKI VDD VSS ctl_inv
-XTN1 D CKB M VSS sg13_lv_nmos w=0.5u l=0.13u
-XTP1 D CKI M VDD sg13_lv_pmos w=0.5u l=0.13u
-XIM M MB VDD VSS ctl_inv
-XIMF MB MF VDD VSS ctl_inv
-XTN2 MF CKI M VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP2 MF CKB M VDD sg13_lv_pmos w=0.3u l=0.13u
-XTN3 MB CKI S VSS sg13_lv_nmos w=0.5u l=0.13u
-XTP3 MB CKB S VDD sg13_lv_pmos w=0.5u l=0.13u
-XIS S Q VDD VSS ctl_inv
-XISF Q SF VDD VSS ctl_inv
-XTN4 SF CKB S VSS sg13_lv_nmos w=0.3u l=0.13u
-XTP4 SF CKI S VDD sg13_lv_pmos w=0.3u l=0.13u
+* CK and CKB come from the clock gate that the seven registers share. The
+* transmission gates and keepers are minimum, so that the clock and a changing
+* bit charge little.
+.subckt ctl_dff D CK CKB Q VDD VSS
+XTN1 D CKB M VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP1 D CK M VDD sg13_lv_pmos w=0.15u l=0.13u
+XPM MB M VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XNM MB M VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPMF MF MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNMF MF MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN2 MF CK M VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP2 MF CKB M VDD sg13_lv_pmos w=0.15u l=0.13u
+XTN3 MB CK S VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP3 MB CKB S VDD sg13_lv_pmos w=0.15u l=0.13u
+XPS Q S VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XNS Q S VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XPSF SF Q VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XNSF SF Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XTN4 SF CKB S VSS sg13_lv_nmos w=0.15u l=0.13u
+XTP4 SF CK S VDD sg13_lv_pmos w=0.15u l=0.13u
 .ends ctl_dff
 
 .subckt control CLK REN WEN LP A0 A1 A2 A3 RTBL RTWLB AQ0 AQ1 AQ2 AQ3 RP WP TAILEN TAILF LPQ PREB PREBF SE WCLK VDD VSS
@@ -174,20 +194,21 @@ XTP4 SF CKI S VDD sg13_lv_pmos w=0.3u l=0.13u
 * An edge with REN and WEN low neither starts an operation nor touches the
 * latched inputs, so the later edges of a low-power read leave it running.
 XEN REN WEN ENB VDD VSS ctl_nor2
-XENL ENB CLK EN VDD VSS ctl_latchl
-XCKN CLK EN CKGB VDD VSS ctl_nand2
-XCKG CKGB CKG VDD VSS ctl_inv
+XCKL CLK CLKB VDD VSS ctl_inv
+XENL ENB CLK CLKB EN VDD VSS ctl_latchl
+XCKN CLK EN CKGB VDD VSS ctl_nand2clk
+XCKG CKGB CKG VDD VSS ctl_invclk
 
 * gate the write clock on WEN without REN
 XRENB REN RENB VDD VSS ctl_inv
 XWEN WEN RENB WENB VDD VSS ctl_nand2
-XWENL WENB CLK WENL VDD VSS ctl_latchl
+XWENL WENB CLK CLKB WENL VDD VSS ctl_latchl
 XWCKN CLK WENL WCKB VDD VSS ctl_nand2
 XWCKI WCKB WCKI VDD VSS ctl_inv
 XWCK WCKI WCLK VDD VSS ctl_buf
 
 * input registers
-* The gated clock closes these registers about 0.3 ns after CLK at slow_cold,
+* The gated clock closes these registers about 0.2 ns after CLK at slow_cold,
 * when the inputs may already change, so each input passes a hold delay.
 XHA0 A0 AH0 VDD VSS ctl_hold
 XHA1 A1 AH1 VDD VSS ctl_hold
@@ -196,13 +217,13 @@ XHA3 A3 AH3 VDD VSS ctl_hold
 XHR REN RENH VDD VSS ctl_hold
 XHW WEN WENH VDD VSS ctl_hold
 XHL LP LPH VDD VSS ctl_hold
-XFA0 AH0 CKG AQ0 VDD VSS ctl_dff
-XFA1 AH1 CKG AQ1 VDD VSS ctl_dff
-XFA2 AH2 CKG AQ2 VDD VSS ctl_dff
-XFA3 AH3 CKG AQ3 VDD VSS ctl_dff
-XFR RENH CKG RQ VDD VSS ctl_dff
-XFW WENH CKG WQ VDD VSS ctl_dff
-XFL LPH CKG LQ VDD VSS ctl_dff
+XFA0 AH0 CKG CKGB AQ0 VDD VSS ctl_dff
+XFA1 AH1 CKG CKGB AQ1 VDD VSS ctl_dff
+XFA2 AH2 CKG CKGB AQ2 VDD VSS ctl_dff
+XFA3 AH3 CKG CKGB AQ3 VDD VSS ctl_dff
+XFR RENH CKG CKGB RQ VDD VSS ctl_dff
+XFW WENH CKG CKGB WQ VDD VSS ctl_dff
+XFL LPH CKG CKGB LQ VDD VSS ctl_dff
 XLPB LQ LQB VDD VSS ctl_inv
 XLPQ LQ LPQ VDD VSS ctl_buf
 

@@ -5,20 +5,26 @@ set here [file dirname [info script]]
 set gates {
 * static gates
 .subckt dec_inv A Y VDD VSS
-XP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u
-XN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XP Y A VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends dec_inv
 
+* predecoder NOR
+* The PMOS stack holds a selected line high while RP switches the row gates
+* on it. With 0.6 um pull-ups the line sagged enough to shorten the read pulse
+* by 13 ps at slow_cold.
 .subckt dec_nor2 A B Y VDD VSS
-XPA M A VDD VDD sg13_lv_pmos w=2u l=0.13u
-XPB Y B M VDD sg13_lv_pmos w=2u l=0.13u
-XNA Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XNB Y B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XPA M A VDD VDD sg13_lv_pmos w=1u l=0.13u
+XPB Y B M VDD sg13_lv_pmos w=1u l=0.13u
+XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .ends dec_nor2
 
+* write select NAND
+* The address changes only while WP is low, so the A and B pull-ups are minimum.
 .subckt dec_nand3 A B C Y VDD VSS
-XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XPC Y C VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XNA Y A M1 VSS sg13_lv_nmos w=0.6u l=0.13u
 XNB M1 B M2 VSS sg13_lv_nmos w=0.6u l=0.13u
@@ -27,9 +33,11 @@ XNC M2 C VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
 * row select NAND of the read driver
 * RP (input C) ends the pulse by pulling N1 up, so its PMOS is the strong one.
+* The address changes only while RP is low and that PMOS holds N1 high, so the
+* A and B pull-ups are minimum.
 .subckt dec_rwl_nand A B C Y VDD VSS
-XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XPC Y C VDD VDD sg13_lv_pmos w=2u l=0.13u
 XNA Y A M1 VSS sg13_lv_nmos w=1.2u l=0.13u
 XNB M1 B M2 VSS sg13_lv_nmos w=1.2u l=0.13u
@@ -48,12 +56,24 @@ XP3 RWLB N2 VDD VDD sg13_lv_pmos w=8u l=0.13u
 XN3 RWLB N2 VSS VSS sg13_lv_nmos w=16u l=0.13u
 .ends dec_rwl
 
+* select NAND of the replica driver
+* The replica keeps 0.6 um pull-ups on A and B, where the rows have minimum
+* ones, because its N1 load sets the read pulse.
+.subckt dec_rwl_replica_nand A B C Y VDD VSS
+XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XPC Y C VDD VDD sg13_lv_pmos w=2u l=0.13u
+XNA Y A M1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNB M1 B M2 VSS sg13_lv_nmos w=1.2u l=0.13u
+XNC M2 C VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+.ends dec_rwl_replica_nand
+
 * replica read wordline driver
 * RTWLB carries only the timing devices and its wire, so the driver is about
 * a quarter of a row's. Its fall stays ahead of a data row's, and its return
 * about level with it, so SE, which follows the return, fires once RWLB is back.
 .subckt dec_rwl_replica C RWLB VDD VSS
-X1 VDD VDD C N1 VDD VSS dec_rwl_nand
+X1 VDD VDD C N1 VDD VSS dec_rwl_replica_nand
 XP2 N2 N1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XN2 N2 N1 VSS VSS sg13_lv_nmos w=1u l=0.13u
 XP3 RWLB N2 VDD VDD sg13_lv_pmos w=3u l=0.13u
@@ -110,9 +130,18 @@ proc decoder {out name driven} {
     puts $out "\n* 2-to-4 predecoders"
     foreach {group hi lo} {L 1 0 H 3 2} {
         for {set code 0} {$code < 4} {incr code} {
-            set a [expr {($code & 2) ? "AB$hi" : "A$hi"}]
-            set b [expr {($code & 1) ? "AB$lo" : "A$lo"}]
-            puts $out "XP$group$code $a $b P$group$code VDD VSS dec_nor2"
+            set high [expr {($code & 2) ? "AB$hi" : "A$hi"}]
+            set low [expr {($code & 1) ? "AB$lo" : "A$lo"}]
+
+            # Put a true bit on the supply side of the PMOS stack
+            # Where a true bit falls one gate ahead of the other bit's
+            # complement rising, the output glitches high. The glitch is about
+            # a third as high when the stack's middle node starts low.
+            set pins [list $high $low]
+            if {[string match AB* $high] && ![string match AB* $low]} {
+                set pins [list $low $high]
+            }
+            puts $out "XP$group$code $pins P$group$code VDD VSS dec_nor2"
         }
     }
 
@@ -159,16 +188,16 @@ puts $out {
 * benches/blocks/decoder_load.sp, which lies within 7% of it at fast_hot and
 * slow_cold.}
 puts $out ".subckt dec_nand3_idle A B C VSS"
-puts $out "CA A VSS 1.43f"
-puts $out "CB B VSS 1.45f"
+puts $out "CA A VSS 0.78f"
+puts $out "CB B VSS 0.80f"
 puts $out "CC C VSS 1.84f"
 for {set index 1} {$index <= [transistors dec_nand3]} {incr index} {
     puts $out "XD$index VSS mos_draws"
 }
 puts $out ".ends dec_nand3_idle"
 puts $out "\n.subckt dec_rwl_nand_idle A B C VSS"
-puts $out "CA A VSS 2.00f"
-puts $out "CB B VSS 2.03f"
+puts $out "CA A VSS 1.35f"
+puts $out "CB B VSS 1.39f"
 puts $out "CC C VSS 4.83f"
 for {set index 1} {$index <= [transistors dec_rwl_nand]} {incr index} {
     puts $out "XD$index VSS mos_draws"

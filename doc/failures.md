@@ -702,3 +702,39 @@ at 50% utilization and 0.55 placement density with the old layer adjustment:
 Metal2 and 50% of Metal3 for global routing, gave 549 and still had 2
 violations after the 4th iteration, so it was stopped. Cause: the crowding is
 at the pins, not in the placement density. Fix: the layer adjustment above.
+
+## Address path charge
+
+These failures were met while the charge of the address path and the input
+registers was cut. The figures come from a copy of the control deck with
+measures of RWLB and the read pulse added.
+
+**The read pulse started 28 ps early at tt.** Seen once the seven registers
+took their clock from the clock gate instead of two inverters each: RWLB fell
+1.19 ns after CLK instead of 1.22 ns at tt (42 ps early at slow_cold), and the
+pulse ended as much earlier. Cause: the gated clock lost about a third of its
+gate load, so CKG rose faster, and the start pulse follows CKG. Fix: a weaker
+gated-clock driver (ctl_invclk, 0.45 um PMOS) and minimum transmission gates
+in the registers, which leave RWLB's fall within 8 ps and the pulse's end
+within 5 ps of where they were at every corner.
+
+**Smaller predecoder pull-ups shortened the read pulse by 13 ps at
+slow_cold.** Seen with 0.6 um PMOS in the predecoder NORs: RWLB fell 11 ps
+later while the pulse's end stayed. Cause: the selected predecode line sagged
+as RP switched the row gates on it, and the NAND discharged N1 more slowly.
+Fix: the pull-ups stay 1 um, and only the NMOS and the complement inverters
+are small.
+
+**Narrower pull-downs in the row NAND shortened the read pulse by 18 ps at
+tt.** Seen with the A and B NMOS of dec_rwl_nand at 0.8 um instead of 1.2 um:
+RWLB fell 14 ps later. Cause: the longer discharge of N1 through the series
+stack. Fix: those NMOS stay 1.2 um, and only the pull-ups on A and B are
+minimum.
+
+**Minimum keepers in the enable latches brought REN's hold to the limit.**
+Seen in setup_hold at fast_hot and tt with 0.15 um keepers in the EN and WEN
+latches: REN's falling hold was -62.5 ps at fast_hot, exactly the limit, and
+its rising hold -78 ps at tt. Cause: a REN edge just before CLK starts to move
+the latch node, and a minimum keeper does not pull it back before EN or WENL
+follows. Fix: the latches keep a ctl_inv keeper and 0.3 um feedback gates,
+which gives -78 ps falling at fast_hot and -94 ps rising at tt.
