@@ -821,6 +821,47 @@ proc transistor_read_stop {read} {
     catch {close [dict get $read channel]}
 }
 
+# The parameter files kept in the project, by the corner of their block runs:
+# the refresh bench and the model's users read these, not the bench's fresh
+# file, so each is judged against the transistors at its corner as well
+set kept_params {fast_hot model/fast_hot.params}
+
+# Check that a kept parameter file is for the corner being run: its
+# temperature and supply must be the corner's
+proc kept_params_check {path temperature vdd} {
+    if {![file readable $path]} {
+        error "no kept parameter file at $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "kept parameter file $path: unparsed line '$line'"
+        }
+        dict set found {*}$line
+    }
+    foreach {name want} [list temperature_c $temperature vdd_v $vdd] {
+        if {![dict exists $found $name]} {
+            error "kept parameter file $path has no $name"
+        }
+        if {abs([dict get $found $name] - $want) > 1e-6 * max(1.0, abs($want))} {
+            error "kept parameter file $path has $name [dict get $found $name], the corner $want"
+        }
+    }
+}
+
+# Model access error against the transistors, in percent of the transistors
+proc access_error_pct {modelled simulated} {
+    if {![string is double -strict $modelled] || ![string is double -strict $simulated] || $simulated <= 0} {
+        error "access error: no positive transistor access time ($modelled, $simulated)"
+    }
+    return [expr {100.0 * abs($modelled - $simulated) / $simulated}]
+}
+
 proc main {argv} {
     set dir $::env(SIGNOFF_DIR)
     puts stderr "model.tcl: transistor read, beside the block runs"
@@ -850,7 +891,22 @@ proc main {argv} {
         set simulated [figure $transistor access_${mode}_ns]
         puts "model_access_${mode}_ns = [format %.4g $modelled]"
         puts "transistor_access_${mode}_ns = [format %.4g $simulated]"
-        puts "access_error_${mode}_pct = [format %.3g [expr {100.0 * abs($modelled - $simulated) / $simulated}]]"
+        puts "access_error_${mode}_pct = [format %.3g [access_error_pct $modelled $simulated]]"
+    }
+
+    # The kept parameter file of this corner, run in the model against the
+    # same transistor read
+    if {[dict exists $::kept_params $::env(SIGNOFF_CORNER)]} {
+        set kept [file join $::root [dict get $::kept_params $::env(SIGNOFF_CORNER)]]
+        kept_params_check $kept $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)
+        puts stderr "model.tcl: model run with the kept parameters"
+        set model_kept [model_run $kept [file join $dir icarus_kept]]
+        foreach mode {fast lp} {
+            set modelled [figure $model_kept access_${mode}_ns]
+            set simulated [figure $transistor access_${mode}_ns]
+            puts "kept_model_access_${mode}_ns = [format %.4g $modelled]"
+            puts "kept_access_error_${mode}_pct = [format %.3g [access_error_pct $modelled $simulated]]"
+        }
     }
     foreach temperature {0 27 85} {
         puts "retention_${temperature}c_us = [format %.4g [figure $model retention_${temperature}c_us]]"
