@@ -738,3 +738,57 @@ its rising hold -78 ps at tt. Cause: a REN edge just before CLK starts to move
 the latch node, and a minimum keeper does not pull it back before EN or WENL
 follows. Fix: the latches keep a ctl_inv keeper and 0.3 um feedback gates,
 which gives -78 ps falling at fast_hot and -94 ps rising at tt.
+
+## Worst fast read
+
+**The last read's energy failed at the end of the run.** Seen in the first
+read bench run with an energy figure for every read (tt, 2026-12-28):
+energy_fast_pj failed, because end_r5, the find at the end of r5's window,
+lay at 1265 ns, where the run stopped, and ngspice put it out of the
+interval. Cause: integ clips a window to the run without a word, so each
+read's energy fails on purpose where the find at its window's end does, and
+the last window ended exactly at the stop time. Fix: the read decks run
+0.1 ns past the last window.
+
+**The bypass of the loads, switched back on as a low-power read ended, took
+lp_current past its limit.** Seen in copies of the first attempt's circuit
+at fast_hot (`signoff sim signoff/mesogc.toml read --corner fast_hot`,
+2026-12-28): 30.93% with the bypass off from BUSY and on again from DONE,
+and 30.54% with only its return moved to DONE, against 29.97% with both
+edges on the low-power hold. Cause: the low-power read's VDDS charge rose by
+0.03 to 0.04 pC when the bypass came back on as the latch reset and the
+preamp's outputs recovered; the path of that charge was not traced further.
+Fix: the bypass follows the low-power hold, which falls four slow stages
+after the read ends.
+
+**Half-width gates in the done path took lp_current past its limit.** Seen
+in the second attempt's first cut at fast_hot (2026-12-28): lp_current
+30.04%, against 29.58% without them. Cause: with lighter loads on the slow
+stage after SE, DONE came 80 ps sooner, the fast read's restore started
+sooner, and its sense charge fell by 0.026 pC, while the low-power read's
+did not move. Fix: XRDN, XDONE and XBR keep full width.
+
+**Read pulse lines for each group of four rows started the pulse at a
+different point across the corners.** Seen with a NOR driver of three
+PMOS in series for each group (2026-12-28): the pulse started 0.14 ns late
+at tt with 2.4 um devices, and with the start matched at tt it started
+earlier at fast_hot, where the fast read's sense charge fell by 0.03 pC and
+lp_current rose to 30.53%. Cause: the tails turn on at RD and the pulse
+starts one delay stage later, and the series stack tracked the corners
+differently from the NOR it replaced. Fix: none. The single RP line stays,
+with a lighter row-gate input (doc/attempts/read_energy.md).
+
+## Kept model parameters
+
+**The kept fast_hot parameters gave a low-power access 26% off the
+transistors.** Seen on commit 9ebf20d: the model with model/fast_hot.params
+gave 2.219 ns in low-power mode at fast_hot against the transistors' 1.755 ns,
+and 0.956 against 0.965 ns in fast mode (`signoff sim signoff/mesogc.toml
+model --corner fast_hot`, 2026-12-28). Cause: the file was kept from the
+model bench on commit 9eae380 (se_delay_lp_ns 1.768), and the low-power SE
+delay then lost two of its five stages; only `make model-params` rewrites the
+file, and the model bench judged only the fresh file that it writes at each
+corner. Fix: the model bench also runs the kept file of its corner against
+the same transistor read (rows model_kept_fast and model_kept_lp), and the
+file was kept again from the current circuit (se_delay_lp_ns 1.304; 1.85%
+and 0.21%).

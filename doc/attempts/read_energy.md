@@ -1,10 +1,14 @@
 # Read energy: attempts
 
 The specification allows 4 pJ for a fast read of one word at tt and 1.2 V.
-The read bench measures the charge drawn from VDD, VDDS and VPP over the 5 ns
-window of the first fast read of the ones word, which flips all 16 outputs
-from 0 to 1 into their 20 fF loads. Every figure below comes from that bench
-at tt, started from the settled bias, with the array named in each line.
+The read bench measures the charge drawn from VDD, VDDS and VPP over each
+read's cycle, CLK edge to the next edge, times its voltage. Attempts 1 to 6
+were judged on the first fast read of the ones word alone (rows 15 and 14,
+which differ in A0 only, after a fast read), which flips all 16 outputs from
+0 to 1 into their 20 fF loads. From attempt 7 on, the row takes the worst of
+the bench's three fast reads (section "The worst fast read" below). Every
+figure comes from that bench at tt, started from the settled bias, with the
+array named in each line.
 
 ## Where the charge went
 
@@ -392,3 +396,178 @@ run on commit c44175d (2026-12-27, extracted array) met every row with it
 again: the read bench gave the same figures, and the sigmas of offset over
 signal were 0.085 and 0.082 at fast_hot, 0.067 and 0.058 at slow_cold, and
 0.087, 0.081 and 0.088 after the holds.
+
+## The worst fast read
+
+The energy row was met at 3.94 pJ on one read, the fast read of the ones word
+at row 15 after a fast read of the zeros word at row 14. Other ordinary fast
+reads of the same word drew more, so the read bench now reads rows 15 and 0,
+which differ in every address bit, and takes the worst of its three fast
+reads (commit da058f8). Each read's cycle holds the back half of its own
+address change (register slave, AQ, complements, predecoders and the row
+gates' inputs) and the front half of the next operation's (hold delays and
+register master), so every read now flips all four address lines twice. r5
+follows a low-power read. With the circuit of attempt 6 (`signoff sim
+signoff/mesogc.toml read --corner tt` and `make read-energy`, extracted array,
+settled bias, 2026-12-28):
+
+| Read | Energy | Control | Decoder | Outputs | Sense amplifiers | Bias | Precharge |
+|---|---|---|---|---|---|---|---|
+| r1, ones after fast zeros | 4.14 pJ | 1.183 pC | 0.302 pC | 0.565 pC | 1.079 pC | 0.064 pC | 0.256 pC |
+| r2, zeros after fast ones | 3.55 pJ | 1.089 | 0.369 | 0.175 | 1.091 | 0.064 | 0.169 |
+| r5, ones after low-power zeros | 4.36 pJ | 1.247 | 0.298 | 0.565 | 1.180 | 0.064 | 0.283 |
+
+lp_current was 28.97% at tt, from the steady pair (r4 against r2).
+
+A split of the control block into groups of gates, each on a supply of its
+own, in a copy of the energy deck (2026-12-28) put the mode change's 0.064 pC
+of control charge in r5 on PREBF, which dropped low for 0.4 ns between LQ's
+fall and the precharge release, and the 0.10 pC of sense charge on the
+bypass devices of the loads, whose gates LPQ pulled down at the read's start.
+
+## Attempt 7: mode-independent idle state
+
+The loads' bypass (LPQ) and the fast precharge legs (PREBF) now follow a
+low-power hold that rises with RD in a low-power read and falls four slow
+stages after the read ends, once leg 0 has restored the lines. Between reads
+both sit in the same state in either mode, so the read after a mode change
+pays nothing for it. The hold starts from RD rather than BUSY, because BUSY
+rose as LQ fell at a low-power to fast change and the hold's NAND had no
+margin against a pulse there.
+
+| Corner | r1 | r5 | lp_current | Worse pair |
+|---|---|---|---|---|
+| tt | 4.13 pJ | 4.16 pJ | 29.20% | r3 against r1 |
+| slow_cold | 3.63 pJ | 3.69 pJ | 27.03% | r3 against r1 |
+| fast_hot | 4.89 pJ | 4.93 pJ | 29.97% | r3 against r1 |
+| sf_cold | 3.51 pJ | 3.54 pJ | 28.41% | r3 against r1 |
+| fs_hot | 3.39 pJ | 3.43 pJ | 28.57% | r3 against r1 |
+
+(`signoff sim signoff/mesogc.toml read`, extracted array, settled bias,
+2026-12-28.) r3 no longer gets the 0.12 pC that the old bypass returned to
+VDDS in the first low-power read after a fast one, so it now binds. A
+low-power read draws 0.2 to 0.36 pJ more than before, for the hold's gates
+and the bypass and fast-leg lines that it now switches twice.
+
+The timing of the bypass's two edges moved lp_current at fast_hot by a
+point, in copies of the circuit (`signoff sim ... read --corner fast_hot`,
+2026-12-28):
+
+| Bypass off at | Bypass back on at | lp_current at fast_hot |
+|---|---|---|
+| the hold (RD and four gates) | the hold's end | 29.97% |
+| BUSY and four gates | DONE and four gates | 30.93% |
+| BUSY and four gates | the hold's end | 29.89% (r5 0.015 pJ more) |
+| the hold | DONE and four gates | 30.54% |
+| the hold, six stages | the hold's end, six stages | 30.12% |
+| the hold, eight stages | the hold's end, eight stages | 30.06% |
+
+Turning the bypass back on as the read ends costs VDDS in the low-power read,
+so the hold keeps it off for the restore. Result: r5 4.16 pJ, r1 4.13 pJ at
+tt. The row is still missed.
+
+## Attempt 8: half-width gates where the control block reaches few inputs
+
+A split of attempt 7's control block by group of gates gave, for r5 at tt:
+registers with AQ 254 fC, RP 132 fC, SE 111 fC, start pulse and busy latch
+102 fC, trip latch and RPN 74 fC, PREBF 74 fC, TAILF 74 fC, PREB 62 fC,
+TAILEN 53 fC, SEB and the tail NANDs 49 fC, the tails-first delays and the
+precharge gates 45 fC, clock gating 45 fC, the SE gating 35 fC, the trip
+detector 32 fC, done 26 fC, the low-power hold 17 fC and the hold delays
+16 fC. The gates that only reach a few gate inputs (the start pulse's
+inverter and AND, the busy latch's set gate, RD's NAND, the read and trip
+latches, the low-power gating and RQB) are now half width. The gates that
+drive lines, the delays and the write path keep their sizes.
+
+The done path at half width as well gave r5 4.06 pJ at tt, but it ended a fast
+read 80 ps sooner at fast_hot (RD fell at 1.82 ns against 1.89 ns after CLK),
+which cut the fast read's sense charge by 0.026 pC there and left the
+low-power read's, and lp_current rose to 30.04% even with the shorter
+low-power delay below. So XRDN, XDONE and XBR keep full width.
+
+lp_current's margin at fast_hot was 0.03 points after attempt 7, so the
+low-power SE delay lost one of its five stages: lp_current 29.46% at
+fast_hot on attempt 7's circuit, with the low-power access at 1.98 ns
+against 2.23 ns. Two sense_margin samples at fast_hot with it (`signoff sim
+signoff/mesogc.toml sense_margin --corner fast_hot --samples 2`, 2026-12-28)
+gave low-power offset sigmas of 6.7 and 9.2 mV, against 6.5 and 8.7 mV with
+five stages, and sigmas of offset over signal of 0.037 (fast) and 0.022
+(low-power) over the two.
+
+| Corner | r1 | r2 | r5 | lp_current | Low-power access |
+|---|---|---|---|---|---|
+| tt | 4.07 pJ | 3.49 pJ | 4.10 pJ | 28.36% | 2.45 ns |
+| slow_cold | 3.58 pJ | 3.12 pJ | 3.64 pJ | 26.27% | 3.76 ns |
+| fast_hot | 4.79 pJ | 4.16 pJ | 4.83 pJ | 29.58% | 2.01 ns |
+| sf_cold | 3.46 pJ | 3.00 pJ | 3.49 pJ | 27.54% | |
+| fs_hot | 3.35 pJ | 2.89 pJ | 3.37 pJ | 27.58% | |
+
+Result: r5 4.10 pJ at tt (control 1.152 pC, decoder 0.296, outputs 0.564,
+sense amplifiers 1.087, bias 0.064, precharge 0.253). The row is still missed.
+
+Not taken: a read pulse line for each group of four rows and one for the
+replica, each driven by a NOR of RPN, the group's select from AQ3 and AQ2 and
+RTLOW, so that the twelve rows of the other groups see no pulse. The control
+block drew 0.06 pC less, but the group driver's three-high PMOS stack started
+the pulse at a different point from the delay stage that times the tails
+across the corners. With the start matched at tt (r5 4.08 pJ), the pulse
+started earlier at fast_hot, the fast read's sense charge fell by 0.03 pC
+there, and lp_current rose to 30.53%.
+
+## Attempt 9: a lighter read pulse line
+
+RP drives the C input of all sixteen row gates and the replica's, and 131 fC
+of a read's control charge was RP's. That input is now half its width (1 um
+PMOS, 0.6 um NMOS). The lighter line switches faster and the smaller devices
+slower, and on balance RWLB falls 30 ps sooner at tt, 1.23 ns after CLK, so
+the tails run 30 ps less before the pulse and the sense charge falls by
+0.012 pC.
+
+| Corner | r1 | r5 | lp_current |
+|---|---|---|---|
+| tt | 3.99 pJ | 4.02 pJ | 28.41% |
+| fast_hot | 4.70 pJ | 4.73 pJ | 29.75% |
+
+Result: r5 4.02 pJ at tt (control 1.098 pC, decoder 0.292, outputs 0.568,
+sense amplifiers 1.075, bias 0.064, precharge 0.251). The row is still
+missed.
+
+The low-power SE delay then lost a second stage, to three, which put
+lp_current 0.9 points inside its limit at fast_hot (29.14%), with the
+low-power access at 1.76 ns there (commit 760bb25). Two sense_margin samples
+with it (2026-12-28) gave low-power offset sigmas of 6.9 and 10.3 mV at
+fast_hot and 4.0 and 5.7 mV at slow_cold.
+
+## Attempt 10: the address path
+
+A split of attempt 9's r5 gave the seven input registers and the address
+lines about half of the control block's charge. The registers now share one
+gated clock and its complement with minimum transmission gates and keepers,
+each hold delay is two weak inverters, the enable latches share one clock
+inverter, the address complements and the predecoders' NMOS are small, and
+the row gates' A and B pull-ups are minimum, with the true bits on the supply
+side of the predecoders' PMOS stacks. The replica keeps a select NAND of its
+own with the rows' C input, and the margin decoder's stand-ins were retaken
+from decoder_load.sp.
+
+(`signoff sim signoff/mesogc.toml read`, extracted array, settled bias, and
+`make read-energy` at tt, commit 9ebf20d, 2026-12-28.)
+
+| Corner | r1 | r5 | lp_current | Fast access | Low-power access |
+|---|---|---|---|---|---|
+| tt | 3.75 pJ | 3.77 pJ | 27.88% | 1.27 ns | 2.21 ns |
+| slow_cold | | 3.39 pJ | 25.59% | 1.97 ns | 3.41 ns |
+| fast_hot | | 4.40 pJ | 29.13% | 0.97 ns | 1.76 ns |
+| sf_cold | | | 26.81% | 1.55 ns | 2.64 ns |
+| fs_hot | | | 27.12% | 1.63 ns | 2.90 ns |
+
+r5 at tt by block: control 0.922 pC, decoder 0.267, outputs 0.567, sense
+amplifiers 1.069, bias 0.064, precharge 0.252. r2, the zeros word after the
+fast ones, drew 3.14 pJ, and the low-power reads 3.70 pJ (r3) and 3.08 pJ
+(r4).
+
+## State
+
+The row is met: 3.77 pJ on the worst fast read at tt (r5, the ones word at
+row 15 after a low-power read of the zeros word at row 0), against 4 pJ.
+lp_current binds at fast_hot, 0.9 points inside its limit.
