@@ -255,7 +255,7 @@ on the pending list.
      - major
      - The controller takes DOUT into its DIN register on the edge after the
        read and writes it back on the edge after that. The flow constrains
-       DOUT with a 3.97 ns input delay, from the 3.960 ns that the read
+       DOUT with a 3.97 ns input delay, over the 3.942 ns that the read
        bench measures at slow_cold.
      - refresh_reset (0 unknown outputs), refresh_bench, refresh_setup and
        refresh_hold.
@@ -288,10 +288,9 @@ on the pending list.
        from the replica path. The VBN kick is answered in the circuit, with
        one leg finger switched at its source for every one to four at its
        drain, and the lines are held on the precharge through the
-       tails-first wait. The fourth attempt reached 3.96 pJ at tt but cost
-       signal at fast_hot. The sixth, in the netlists, restores it with
-       longer preamp loads, a weak latch tail and 18 reference fingers a row,
-       at 3.94 pJ.
+       tails-first wait. The read bench judges the worst of its fast reads,
+       the ones word after a low-power read with every address bit changed;
+       the circuit in the netlists draws 3.77 pJ on it at tt.
      - read_energy at tt; VBN at SE in every checkerboard read (vbn_se_mv)
        and in every read of the read bench; the 40-sample signal and
        retention rows.
@@ -312,10 +311,17 @@ on the pending list.
      - No new mismatch run goes on the macro. The model bench's new
        transistor hold runs one extracted cell at the corner without
        mismatch, and each new analog configuration will run three corners.
-     - The README's cost table from the whole CI run on commit c44175d
-       (930 CPU minutes in 6,933 s, on a machine a third slower than in the
-       run before); the model bench's hold costs seconds a corner. The
-       budget itself is not met and stands in signoff/pending.
+     - The README's cost table from the whole CI run on commit 943eb1c
+       (about 580 CPU minutes in 4,318 s); the model bench's hold costs
+       seconds a corner. The project's CI took 6,262 s on an earlier landing,
+       so the budget stands in signoff/pending.
+   * - R26
+     - The kept fast_hot model parameters predated a shorter low-power SE
+       delay: the model's low-power access was 26% off the transistors.
+     - minor
+     - The model bench also runs the kept file against its transistor read.
+       The file was kept again.
+     - model_kept_fast, model_kept_lp.
 
 Minor points taken into the plan without a row: the preamp headroom is
 checked at fast_hot and slow_cold (block deck of the sense amplifier), the
@@ -332,7 +338,7 @@ lp_current at tt (the project's row lp_current_typical, which runs one read
 where lp_current runs five), and the model's low-power access is recorded
 beside it in the README. Retention against temperature comes from a sweep of the storage cell
 at 0, 27, 45, 65 and 85 C inside the model bench. The flow's constraints take
-the macro's measured set-up (484 ps), hold (-62.5 ps) and CLK to DOUT (3.960 ns at slow_cold).
+the macro's measured set-up (484 ps), hold (-62.5 ps) and CLK to DOUT (3.97 ns, over the 3.942 ns at slow_cold).
 
 Lesser points on the read-energy redesign. With SE fired shortly after the
 trip, RWLB still returned 0.4 to 0.6 ns later. The read bench's read_pulse row

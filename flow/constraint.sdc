@@ -24,8 +24,8 @@ set_output_delay {*}$outside -max 0.484 $macro_inputs
 set_output_delay {*}$outside -min 0.0625 $macro_inputs
 
 # Macro read data
-# CLK to DOUT of a fast read is at most 3.97 ns (3.960 ns at slow_cold in the read bench, extracted array).
-# The minimum is an estimate under the fastest corner's 1.85 ns (fast_hot, read bench).
+# CLK to DOUT of a fast read is at most 3.97 ns, a bound over the read bench's 3.942 ns at slow_cold (extracted array).
+# The minimum is an estimate under the fastest corner's 1.84 ns (fast_hot, read bench).
 # A low-power read's DOUT, later than one cycle, is sampled only on its third edge, so the fast read's single-cycle bound binds and no multicycle path is set.
 set dout_min_ns 1.0
 set_input_delay {*}$outside -max 3.97 [get_ports {DOUT[*]}]

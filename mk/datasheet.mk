@@ -20,7 +20,7 @@ datasheet-venv:
 # The read run is signoff sim's read bench at one corner, and the model run is
 # its model bench at one corner or all five. The read deck is rerun with wrdata,
 # which takes a few minutes, and the model is run every 5 C from 0 to 85 C.
-# The committed plots came from the whole CI run on commit c44175d: its read
+# The committed plots came from the whole CI run on commit 943eb1c: its read
 # bench at tt, its model bench at every corner, and model/fast_hot.params.
 datasheet-plots:
 	$(DATASHEET_PYTHON) tools/datasheet/plots.py \

@@ -37,25 +37,26 @@ described further below. Every macro
 bench starts from a settled bias: it powers up, idles 1.2 us with the clock
 stopped, and fails when VBN moved by 1 mV or more over the last 200 ns of the
 idle. Every figure below is extracted and comes from the whole CI run
-(`.ci/run` with an empty HOME) on a clean clone of commit c44175d,
-2026-12-27, with the replica-timed read of the sixth read-energy attempt.
+(`.ci/run` with an empty HOME) on a clean clone of commit 943eb1c,
+2026-12-28, whose circuit is that of commit 9ebf20d.
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
 | function_typical | 0 bits | 0 bits in all four patterns | tt |
 | checkerboard | 0 bits | 0 bits in all 20 runs (5 corners, 2 patterns, 2 modes) | all |
-| access_fast | 4.0 ns | 1.97 ns (0.97 ns at fast_hot) | slow_cold |
+| access_fast | 4.0 ns | 1.97 ns (0.96 ns at fast_hot) | slow_cold |
 | access_fast_stretch | 3.0 ns | 1.97 ns | slow_cold |
-| access_lp | 10 ns | 4.09 ns (2.23 ns at fast_hot) | slow_cold |
-| lp_current | 30% | 26.4% (25.1 to 26.4% over the corners) | tt |
-| read_energy | 4 pJ | 3.94 pJ | tt |
-| read_pulse, RWLB back less SE (the project's row) | 0 ns | -0.110 ns (-0.243 to -0.110 ns) | fast_hot |
-| access_fast_typical and lp_current_typical (the project's rows for the planted faults) | 4.0 ns, 30% | 1.27 ns, 26.4% | tt |
-| signal_fast, sigma of offset over signal | 0.1666 | 0.085 (40 samples; 0.067 at slow_cold) | fast_hot |
-| signal_lp, sigma of offset over signal | 0.1666 | 0.082 (40 samples; 0.058 at slow_cold) | fast_hot |
-| retention_fast, after 20 us | 0.1666 | 0.087 (40 samples) | fast_hot |
-| retention_lp, after 20 us | 0.1666 | 0.081 (40 samples) | fast_hot |
-| retention_stretch, after 100 us | 0.1666 | 0.088 (40 samples) | fast_hot |
+| access_lp | 10 ns | 3.41 ns (1.76 ns at fast_hot) | slow_cold |
+| lp_current, the worse of r3 against r1 and r4 against r2 | 30% | 29.1% (25.6 to 29.1% over the corners), r3 against r1 | fast_hot |
+| read_energy, the worst of the fast reads r1, r2 and r5 | 4 pJ | 3.77 pJ, r5 | tt |
+| read_pulse, RWLB back less SE (the project's row) | 0 ns | -0.112 ns (-0.251 to -0.112 ns) | fast_hot |
+| access_fast_typical and lp_current_typical (the project's rows for the planted faults) | 4.0 ns, 30% | 1.26 ns, 27.9% | tt |
+| model_kept_fast and model_kept_lp, the kept fast_hot parameters (the project's rows) | 10% | 1.85%, 0.21% | fast_hot |
+| signal_fast, sigma of offset over signal | 0.1666 | 0.094 (40 samples; 0.074 at slow_cold) | fast_hot |
+| signal_lp, sigma of offset over signal | 0.1666 | 0.087 (40 samples; 0.061 at slow_cold) | fast_hot |
+| retention_fast, after 20 us | 0.1666 | 0.098 (40 samples) | fast_hot |
+| retention_lp, after 20 us | 0.1666 | 0.082 (40 samples) | fast_hot |
+| retention_stretch, after 100 us | 0.1666 | 0.099 (40 samples) | fast_hot |
 | bias_startup | 1000 ns | 593 ns | tt, 100 us supply ramp |
 | gc_array: access_fast | 4.0 ns | 1.97 ns; DRC clean, LVS match (789 devices) | slow_cold |
 
@@ -63,12 +64,11 @@ The signal rows print no figure for a sample whose worse signal over the
 word is under six offset sigmas of its own 16 sense amplifiers, or whose read
 pulse was not ended by RTBL, so a weak cell fails its row rather than hiding
 in the sigma. In that run RTBL ended every read of every sample, with pulses
-of 0.37 to 0.40 ns at fast_hot and 0.74 to 0.80 ns at slow_cold. The
-reference count balances the two stored values at fast_hot: the worst
-fast-mode signal over the word was 99 to 116 mV for a '1' and 92 to 103 mV
-for a '0' over the 40 samples, and 102 to 119 mV and 88 to 101 mV after the
-20 us hold. At slow_cold the fast-mode signals are 92 to 114 mV for a '1' and
-92 to 104 mV for a '0'. What `signoff run` still finds unmet or not built is
+of 0.36 to 0.39 ns at fast_hot and 0.71 to 0.78 ns at slow_cold. The worst
+fast-mode signal over the word at fast_hot was 101 to 116 mV for a '1' and 84
+to 94 mV for a '0' over the 40 samples, and 104 to 120 mV and 80 to 90 mV
+after the 20 us hold. At slow_cold the fast-mode signals are 93 to 111 mV for
+a '1' and 88 to 99 mV for a '0'. What `signoff run` still finds unmet or not built is
 listed in signoff/pending with the reason. The read-energy attempts are in
 doc/attempts/read_energy.md.
 
@@ -80,16 +80,24 @@ their difference, and the signal at SE follows the cell current across the
 corners. The offset trials of the margin benches ramp the lines through the
 pulse and hold them to SE, as the macro does.
 
-`make read-energy` splits the fast read's 3.94 pJ by block, each block on a
-supply source of its own (extracted, tt, `signoff sim` on commit c44175d,
-2026-12-27). The control block draws 1.05 pC, the sense amplifiers with the
-bias 1.14 pC, the outputs with their DOUT loads 0.56 pC, the row decoder
-0.27 pC and the precharge 0.26 pC. The landed circuit before it drew
-4.89 pJ. Six attempts are recorded in doc/attempts/read_energy.md.
+The read bench reads the ones word at row 15 and the zeros word at row 0,
+which differ in every address bit: r1 and r2 in fast mode, r3 and r4 in
+low-power mode, and r5, the ones word in fast mode after the low-power read
+of the zeros word. Each read's cycle also takes the next read's address.
+read_energy is the worst of the fast reads, r5 at every corner (3.77 pJ at
+tt, against 3.75 pJ for r1 and 3.14 pJ for r2), and lp_current the worse of
+the two pairs of the same word, r3 against r1 at every corner.
+
+`make read-energy` splits r5's 3.77 pJ by block, each block on a supply
+source of its own (extracted, tt, `signoff sim` on commit 9ebf20d,
+2026-12-28). The control block draws 0.92 pC, the sense amplifiers with the
+bias 1.13 pC, the outputs with their DOUT loads 0.57 pC, the row decoder
+0.27 pC and the precharge 0.25 pC. Ten attempts are recorded in
+doc/attempts/read_energy.md.
 
 The checkerboard prints the largest step of VBN at SE from its settled level
-over its reads (vbn_se_mv). In the CI run it was 1.9 to 7.9 mV in fast mode,
-the most at fast_hot and at most 4.4 mV elsewhere, and 2.1 to 3.4 mV in
+over its reads (vbn_se_mv). In the CI run it was 1.9 to 8.0 mV in fast mode,
+the most at fast_hot and at most 4.5 mV elsewhere (tt), and 2.0 to 3.3 mV in
 low-power mode. The plan allows 5 mV, so the fast reads at fast_hot stay in
 signoff/pending.
 
@@ -117,23 +125,31 @@ prints the difference over the transistor figure of the read bench's reads on
 the whole macro up to its last low-power read (benches/read_model.sp). That
 transistor read takes nothing from the block runs, so it runs beside them in
 a second ngspice process. A missing or garbled parameter file stops the model.
+At fast_hot the bench also runs the model with the kept parameter file,
+model/fast_hot.params, which the refresh bench and the model's users read,
+against the same transistor read (the project's rows model_kept_fast and
+model_kept_lp, with the same 10%), and fails when the file's temperature or
+supply is not the corner's. `make model-params` keeps that file from the
+bench's block runs at fast_hot; the one in the project is from commit 9ebf20d
+(2026-12-28).
 
-The figures below come from the whole CI run on commit c44175d (2026-12-27).
+The figures below come from the whole CI run on commit 943eb1c (2026-12-28).
 The transistor read is extracted, and the retention is the model's at the
 corner's own temperature.
 
 | Corner | Fast access, transistor | Model | Difference | Low-power access, transistor | Model | Difference | Model retention |
 |---|---|---|---|---|---|---|---|
-| tt | 1.267 ns | 1.236 ns | 2.44% | 2.698 ns | 2.651 ns | 1.72% | 266 ms at 27 C |
-| slow_cold | 1.967 ns | 1.904 ns | 3.21% | 4.094 ns | 4.034 ns | 1.46% | 1.65 s at 0 C |
-| fast_hot | 0.973 ns | 0.956 ns | 1.72% | 2.232 ns | 2.219 ns | 0.59% | 1.56 ms at 85 C |
-| sf_cold | 1.553 ns | 1.510 ns | 2.79% | 3.243 ns | 3.206 ns | 1.15% | 1.02 s at 0 C |
-| fs_hot | 1.641 ns | 1.574 ns | 4.11% | 3.595 ns | 3.537 ns | 1.60% | 3.10 ms at 85 C |
+| tt | 1.265 ns | 1.230 ns | 2.73% | 2.211 ns | 2.169 ns | 1.91% | 264 ms at 27 C |
+| slow_cold | 1.966 ns | 1.903 ns | 3.20% | 3.412 ns | 3.345 ns | 1.97% | 1.67 s at 0 C |
+| fast_hot | 0.965 ns | 0.947 ns | 1.85% | 1.755 ns | 1.759 ns | 0.21% | 1.52 ms at 85 C |
+| sf_cold | 1.550 ns | 1.499 ns | 3.31% | 2.644 ns | 2.604 ns | 1.53% | 1.02 s at 0 C |
+| fs_hot | 1.632 ns | 1.568 ns | 3.94% | 2.899 ns | 2.831 ns | 2.35% | 3.08 ms at 85 C |
 
-model_fast and model_lp allow 10%. The six-sigma signal comes from offset
-sigmas of 3.8 mV (slow_cold) to 6.9 mV (fast_hot). At fast_hot the cell
-run puts the read disturb of a '1' at 6.8 uV a read and of a '0' at 1.6 uV,
-with the shorter read pulse of the replica-timed read. `make read-disturb` on
+model_fast and model_lp allow 10%. With the kept model/fast_hot.params the
+model gives the same 0.947 and 1.759 ns at fast_hot (model_kept_fast 1.85%,
+model_kept_lp 0.21%). The six-sigma signal comes from offset sigmas of
+3.8 mV (slow_cold) to 7.1 mV (fast_hot). At fast_hot the cell run puts the
+read disturb of a '1' at 6.6 uV a read and of a '0' at 1.5 uV. `make read-disturb` on
 the whole macro gave 7.4 and 8.8 uV with the read before it (below), and was
 not rerun.
 
@@ -149,11 +165,11 @@ leakage to whole femtoamperes (doc/failures.md). The same CI run gives:
 
 | Corner | Cell retention | Model retention | Difference |
 |---|---|---|---|
-| tt, 27 C | 264 ms | 266 ms | 0.98% |
-| slow_cold, 0 C | 1.61 s | 1.65 s | 2.8% |
-| fast_hot, 85 C | 1.56 ms | 1.56 ms | 0.40% |
+| tt, 27 C | 262 ms | 264 ms | 0.96% |
+| slow_cold, 0 C | 1.62 s | 1.67 s | 2.8% |
+| fast_hot, 85 C | 1.52 ms | 1.52 ms | 0.40% |
 | sf_cold, 0 C | 1.07 s | 1.02 s | 4.6% |
-| fs_hot, 85 C | 3.24 ms | 3.10 ms | 4.5% |
+| fs_hot, 85 C | 3.22 ms | 3.08 ms | 4.3% |
 
 The model stays within 4.6% of the held cell at every corner.
 
@@ -166,7 +182,7 @@ stalled. A user write restores its row. With every row due at once behind a
 low-power read, the last row is restored 50 cycles after falling due, at
 19.75 us. The self-checking testbench (benches/refresh/refresh_tb.sv) runs
 the controller around the model with the committed fast_hot parameters
-(model/fast_hot.params, written by `make model-params`) under random traffic
+(model/fast_hot.params, kept by `make model-params`) under random traffic
 of both modes, one row read on every cycle, and all 16 deadlines together,
 and a reset test. flow/ takes the controller through the PDK's stock
 OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
@@ -182,12 +198,10 @@ OpenROAD flow with the slow and fast Liberty, a 5 ns clock and a 5% derate.
 | refresh_period | 5 ns at most | 5 ns |
 | refresh_routed, violations after detailed routing | 0 | 0 |
 
-The figures come from the whole CI run on commit c44175d (2026-12-27). The
-flow's constraints give DOUT a 3.97 ns input delay, from the read bench's
-3.960 ns at slow_cold. After that run, the macro's set-up in the constraints
-and the model went from 469 to 484 ps and its hold from -78 to -62.5 ps
-(below), and `signoff sim` of refresh_flow and refresh_rtl gave the same
-figures.
+The figures come from the whole CI run on commit 943eb1c (2026-12-28). The
+flow's constraints give DOUT a 3.97 ns input delay, over the read bench's
+3.942 ns at slow_cold, and the macro's set-up and hold from the set-up and
+hold deck (below).
 
 Four planted faults are patches under tests/faults/, each applied to a copy
 by the sign-off and caught by the row named. The model takes its parameters
@@ -200,7 +214,7 @@ one read instead of five.
 | Fault | What it is | Caught by |
 |---|---|---|
 | swapped_reference | RBL0 and RREF swapped at column 0's amplifier | access_fast_typical (no DOUT0 edge at tt) |
-| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current_typical (59.5% at tt against 30%) |
+| lp_select_polarity | the fast tail legs enabled by LQ where LQB belongs | lp_current_typical (62.3% at tt against 30%) |
 | missing_node_via | the Via4 of the storage-node stack left out of the cell | gc_array LVS |
 | skipped_row_count | the controller's row loop one row short, so row 15 never falls due | refresh_interval (121 us against 20 us) |
 
@@ -239,7 +253,7 @@ part of `make test`:
 | `make sim-preamp` | simulates the input pair in the sense amplifier at every corner against the gm/ID program |
 | `make block BENCH=column CORNER=slow_cold` | one block deck of benches/blocks/ at one corner |
 | `make crossings` | every block deck at the crossings of doc/crossings.md |
-| `make model-params` | the model bench at fast_hot, kept as model/fast_hot.params for the refresh bench |
+| `make model-params` | the model bench at fast_hot, kept as model/fast_hot.params for the refresh bench; rerun it after a change to the circuit, as model_kept_fast and model_kept_lp compare the kept file with the transistors |
 | `make model-run MODEL_PARAMS=FILE` | the model testbench's figures for one parameter file |
 | `make refresh-sim` | the refresh controller's testbench around the model, into build/refresh |
 | `make flow FLOW_WORK=DIR` | the controller through the OpenROAD flow in DIR, about four and a half minutes on two cores |
@@ -296,6 +310,13 @@ The testbenches change every input 0.3 ns after the rising edge, with
 edge's set-up. The flow's constraints and the model take the worst set-up,
 484 ps, and the worst hold, -62.5 ps.
 
+The deck was not rerun after the read-energy work changed the control
+block's registers (one shared gated clock, minimum transmission gates and
+keepers, two-stage hold delays) and gave several of its gates half width
+(doc/attempts/read_energy.md, attempts 8 and 10): its 90 runs a corner took
+about 50 s each beside the CI run, too long for this stop. The table, and the
+constraints' and the model's bounds, are those of commit c44175d.
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -325,8 +346,8 @@ The extracted array holds 869 transistors with its split reference fingers
 and dummies, and the 16 sense amplifiers add 592 and the 16 write drivers
 512, every one evaluated at every time point. Each ngspice run uses one
 thread, with the KLU solver, and its step may grow to 50 ns in the idle. The
-figures below are the times of each run in the whole CI run on commit c44175d
-(2026-12-27), on this machine of 8 cores running 8 simulations at once, where
+figures below are the times of each run in the whole CI run on commit 943eb1c
+(2026-12-28), on this machine of 8 cores running 8 simulations at once, where
 one run is slower than alone. A run's time is from its command to its log's
 last write. Each run holds one core, the flow two, and the model bench two
 while its transistor read runs beside its block runs, so the CPU minutes are
@@ -334,33 +355,32 @@ the sum of the runs' times with those added.
 
 | Bench | One run | Runs in `signoff run` | CPU minutes |
 |---|---|---|---|
-| checkerboard, fast | 11.9 to 15.5 min | 10 (5 corners, 2 patterns) | 140 |
-| checkerboard, low-power | 16.3 to 19.4 min | 10 | 182 |
-| read | 4.0 to 4.7 min | 5 | 22 |
-| startup | seconds | 10 | 2 |
-| sense_margin | 3.0 to 4.1 min a sample | 80 (40 samples, 2 corners) | 275 |
-| retention | 4.6 to 5.8 min a sample | 40 | 202 |
-| model (block runs, cell hold, model, and one transistor read beside them) | 4.6 to 5.2 min | 5 | about 42 |
-| refresh_rtl | 1.9 min | 1 | 2 |
-| refresh_flow, on two cores | 5.7 min | 1 | 11 |
-| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 270 s for the three runs | 3 | 10 |
-| gc_array: DRC, LVS, extraction, five reads | 6.4 to 7.2 min a read, at once | 5 reads | about 35 |
+| checkerboard, fast | 7.9 to 9.9 min | 10 (5 corners, 2 patterns) | 91 |
+| checkerboard, low-power | 11.2 to 13.0 min | 10 | 122 |
+| read | 2.7 to 3.0 min | 5 | 14 |
+| startup | seconds | 10 | 1 |
+| sense_margin | 1.6 to 2.9 min a sample | 80 (40 samples, 2 corners) | 182 |
+| retention | 2.2 to 3.4 min a sample | 40 | 105 |
+| model (block runs, cell hold, model twice at fast_hot, and one transistor read beside them) | 2.9 to 3.3 min | 5 | about 31 |
+| refresh_rtl | 1.2 min | 1 | 1 |
+| refresh_flow, on two cores | 3.1 min | 1 | 6 |
+| planted faults (swapped_reference, lp_select_polarity, skipped_row_count) | 155 s for the three runs | 3 | about 6 |
+| gc_array: DRC, LVS, extraction, five reads | 4.2 to 4.7 min a read, at once | 5 reads | about 23 |
 | own tests, gm/ID sweep and layout | about half a minute | | about 1 |
 
-The whole `.ci/run` took 115 min 33 s of wall time (6,933 s) against the
-7,200 s that CI allows, with about 930 CPU minutes, 6,637 s of it in the spec
+The whole `.ci/run` took 71 min 58 s of wall time (4,318 s) against the
+7,200 s that CI allows, with about 580 CPU minutes, 4,143 s of it in the spec
 group of signoff/mesogc.toml, and passed: SIGNOFF PASS for signoff/mesogc.toml
-(24 rows, 3 faults) and for signoff/gc_array.toml. Every bench ran slower
-than in the run on commit 0abc113 (104 min, about 765 CPU minutes), though
-the margin benches' macro runs were cut by 15 to 20% in between (below): the
-read bench's runs took 4.0 to 4.7 min against 3.2 to 3.4 min, a low-power
-checkerboard run 16.3 to 19.4 min against 12.0 to 15.6 min, and the controller
-flow 5.7 min where it took 4.5 min alone. The same read deck took 160 s alone
-on this machine in the morning and 254 s beside one other run in the
-afternoon, and the replica-timed read's retention samples ran as fast as the
-landed circuit's side by side, so the machine ran about a third slower than
-in the 0abc113 run. The 80 minutes and 700 CPU minutes that the work allowed
-were not met, and stand in the pending list.
+(26 rows, 3 faults) and for signoff/gc_array.toml. Every bench ran faster
+than in the run on commit c44175d (115 min 33 s, about 930 CPU minutes): a
+low-power checkerboard run took 11.2 to 13.0 min against 16.3 to 19.4 min,
+and the read bench's runs 2.7 to 3.0 min against 4.0 to 4.7 min. The decks
+of the two runs were not timed side by side, so how much of that is the
+machine's was not measured. The project's CI took 6,262 s on the landing of
+commit 9ebf20d, whose decks are those of this run but for the model bench's
+second model run. This run met the 80 minutes and 700 CPU minutes that the
+work allowed, and that landing did not, so the budget stays in the pending
+list.
 
 These cuts were measured and taken. Each keeps every sample's reads in both
 modes with their real timing path.

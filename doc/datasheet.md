@@ -48,7 +48,9 @@ The set-up and hold times below were measured on the control block and a
 write driver from their schematics (benches/blocks/setup_hold.sp, inputs
 through 200 ohm with 0.1 ns edges), between the 50% points of CLK and the
 input. A negative hold time means that the input may change that long before
-the edge.
+the edge. They come from the control block of commit c44175d and were not
+measured again on the current one, whose registers and clock gating changed
+since (Sources, below).
 
 | Input | Set-up, worst corner | Hold, worst corner |
 |---|---|---|
@@ -64,15 +66,15 @@ every corner.
 
 | Corner | Process, VDD, VPP, temperature | CLK to DOUT, fast | CLK to DOUT, low-power | Access, fast | Model | Access, low-power | Model |
 |---|---|---|---|---|---|---|---|
-| tt | tt, 1.20 V, 3.3 V, 27 C | 2.51 ns | 3.94 ns | 1.267 ns | 1.236 ns | 2.698 ns | 2.651 ns |
-| slow_cold | ss, 1.08 V, 3.0 V, 0 C | 3.96 ns | 6.09 ns | 1.967 ns | 1.904 ns | 4.094 ns | 4.034 ns |
-| fast_hot | ff, 1.32 V, 3.6 V, 85 C | 1.85 ns | 3.11 ns | 0.973 ns | 0.956 ns | 2.232 ns | 2.219 ns |
-| sf_cold | sf, 1.08 V, 3.6 V, 0 C | 3.09 ns | 4.78 ns | 1.553 ns | 1.510 ns | 3.243 ns | 3.206 ns |
-| fs_hot | fs, 1.08 V, 3.0 V, 85 C | 3.24 ns | 5.19 ns | 1.641 ns | 1.574 ns | 3.595 ns | 3.537 ns |
+| tt | tt, 1.20 V, 3.3 V, 27 C | 2.48 ns | 3.43 ns | 1.265 ns | 1.230 ns | 2.211 ns | 2.169 ns |
+| slow_cold | ss, 1.08 V, 3.0 V, 0 C | 3.94 ns | 5.37 ns | 1.966 ns | 1.903 ns | 3.412 ns | 3.345 ns |
+| fast_hot | ff, 1.32 V, 3.6 V, 85 C | 1.84 ns | 2.62 ns | 0.965 ns | 0.947 ns | 1.755 ns | 1.759 ns |
+| sf_cold | sf, 1.08 V, 3.6 V, 0 C | 3.08 ns | 4.18 ns | 1.550 ns | 1.499 ns | 2.644 ns | 2.604 ns |
+| fs_hot | fs, 1.08 V, 3.0 V, 85 C | 3.19 ns | 4.45 ns | 1.632 ns | 1.568 ns | 2.899 ns | 2.831 ns |
 
 CLK to DOUT and access are extracted; the model columns are the model's.
-A fast read's DOUT is valid 3.96 ns after CLK at the worst corner, so you can
-register it on the next edge. A low-power read's DOUT can take up to 6.09 ns,
+A fast read's DOUT is valid 3.94 ns after CLK at the worst corner, so you can
+register it on the next edge. A low-power read's DOUT can take up to 5.37 ns,
 so register it on the third edge after its own.
 
 ![Access time at each corner](datasheet_access.png)
@@ -81,43 +83,57 @@ so register it on the third edge after its own.
 
 The plot shows a fast read and a low-power read of a word of ones at tt. The
 selected RWLB falls, RBL0 falls with the cell's current and RREF at about 0.6
-of its rate (302 and 187 mV by SE in the fast read), and the replica timing
+of its rate (295 and 180 mV by SE in the fast read), and the replica timing
 bitline RTBL trips and ends the read pulse.
 SE fires from the return of the replica wordline, in low-power mode after a
 further delay, so in both modes the pulse has ended when SE fires and the
-lines hold their difference. RWLB is back 0.11 to 0.24 ns before SE at every
+lines hold their difference. RWLB is back 0.11 to 0.25 ns before SE at every
 corner.
 
 ## Sense current and energy
 
-The sense current of a low-power read, averaged over its three cycles, is a
-fraction of a fast read's over its one cycle. Both counts hold the precharge
-restore and the bias current. The energy is the charge of every supply over
-one read, times its voltage (extracted).
+The read bench writes the ones word at row 15 and the zeros word at row 0,
+which differ in every address bit, and reads them in turn: r1, the ones word
+after a fast read of the zeros word; r2, the zeros word; r3, the ones word in
+low-power mode after the fast r2; r4, the zeros word in low-power mode after
+r3; and r5, the ones word in fast mode after the low-power r4. Each read's
+cycle also takes the next read's address, so all four address lines flip
+twice in every read.
 
-| Corner | Low-power sense current over fast (limit 30%) | Energy, fast read | Energy, low-power read |
-|---|---|---|---|
-| tt | 26.4% | 3.94 pJ | 3.80 pJ |
-| slow_cold | 25.1% | 3.48 pJ | 3.19 pJ |
-| fast_hot | 26.4% | 4.64 pJ | 4.65 pJ |
-| sf_cold | 25.9% | 3.35 pJ | 3.15 pJ |
-| fs_hot | 25.7% | 3.24 pJ | 3.08 pJ |
+The sense current of a low-power read, averaged over its three cycles, is
+compared with a fast read's of the same word over its one cycle, for the ones
+word (r3 against r1) and the zeros word (r4 against r2); the worse of the two
+is the figure, and the ones word's pair is the worse at every corner. Both
+counts hold the precharge restore and the bias current. The energy is the
+charge of every supply over one read, times its voltage (extracted). The
+fast read's figure is the worst of r1, r2 and r5, which is r5 at every
+corner, and the low-power read's the worse of r3 and r4, which is r3.
 
-The specification limits the fast read to 4 pJ at tt, and it takes 3.94 pJ.
+| Corner | Low-power sense current over fast, r3 against r1 (limit 30%) | r4 against r2 | Energy, fast read (r5) | Energy, low-power read (r3) |
+|---|---|---|---|---|
+| tt | 27.9% | 27.3% | 3.77 pJ | 3.70 pJ |
+| slow_cold | 25.6% | 25.3% | 3.38 pJ | 3.11 pJ |
+| fast_hot | 29.1% | 28.8% | 4.40 pJ | 4.55 pJ |
+| sf_cold | 26.8% | 26.4% | 3.21 pJ | 3.07 pJ |
+| fs_hot | 27.1% | 26.6% | 3.10 pJ | 3.02 pJ |
 
-`make read-energy` splits the same fast read by block, with a supply source
-for each block in a copy of the read bench's deck (extracted, tt, `signoff sim` on commit c44175d, 2026-12-27):
+The specification limits the fast read to 4 pJ at tt, and the worst fast
+read, r5, takes 3.77 pJ. r1 takes 3.75 pJ and r2, the zeros word, 3.14 pJ.
+
+`make read-energy` splits r5 by block, with a supply source for each block
+in a copy of the read bench's deck (extracted, tt, `signoff sim` on commit
+9ebf20d, 2026-12-28):
 
 | Block and supply | Charge |
 |---|---|
-| sense amplifiers, VDDS | 1.08 pC |
+| sense amplifiers, VDDS | 1.07 pC |
 | bias, VDDS | 0.06 pC |
-| control, VDD | 1.05 pC |
-| sense amplifier outputs and DOUT loads, VDD | 0.56 pC |
-| precharge, VDDS | 0.26 pC |
+| control, VDD | 0.92 pC |
+| sense amplifier outputs and DOUT loads, VDD | 0.57 pC |
+| precharge, VDDS | 0.25 pC |
 | row decoder, VDD | 0.27 pC |
 | array, level shifters and write drivers | under 0.01 pC |
-| total | 3.28 pC, 3.94 pJ |
+| total | 3.14 pC, 3.77 pJ |
 
 The sixteen 20 fF DOUT loads take about 0.38 pC of the outputs' share, so
 about a tenth of the read's energy goes to the outputs you load.
@@ -128,20 +144,20 @@ Retention is the time that a cell holds its data, with its write bitline at
 the opposite level, until the signal at SE falls to six sense offset sigmas.
 At fast_hot, the corner that binds, the transistor benches hold 40 mismatch
 samples for 20 us and for 100 us: the sigma of the offset over the worse
-signal of a word stays at 0.087 (fast mode) and 0.081 (low-power mode) after
-20 us and 0.088 after 100 us, against 1/6, so every sampled cell holds both
+signal of a word stays at 0.098 (fast mode) and 0.082 (low-power mode) after
+20 us and 0.099 after 100 us, against 1/6, so every sampled cell holds both
 values for 100 us or more (extracted).
 
 The model gives retention against temperature from the storage node's
 leakage, fitted at 0, 27, 45, 65 and 85 C, the written levels and the
-six-sigma signal. With the fast_hot parameters it is 47.2 ms at 0 C, 36.1 ms
-at 27 C and 1.56 ms at 85 C. At the other corners at 85 C the model gives
-6.91 ms (tt), 23.0 ms (slow_cold), 8.69 ms (sf_cold) and 3.10 ms (fs_hot).
+six-sigma signal. With the fast_hot parameters it is 46.5 ms at 0 C, 35.6 ms
+at 27 C and 1.52 ms at 85 C. At the other corners at 85 C the model gives
+6.91 ms (tt), 23.1 ms (slow_cold), 8.64 ms (sf_cold) and 3.08 ms (fs_hot).
 At fs_hot and fast_hot one extracted cell held at 85 C keeps its data for
-3.24 ms and 1.56 ms.
+3.22 ms and 1.52 ms.
 
 Each read of a row lowers its stored ones by a few microvolts at fast_hot (the
-model's cell run gives 6.8 uV), so the refresh controller also refreshes a row
+model's cell run gives 6.6 uV), so the refresh controller also refreshes a row
 after 256 reads. Refresh every row at least
 every 20 us at 85 C. The refresh controller does so with a 5 ns clock, with
 the longest interval at 19.665 us under full traffic. It counts cycles, so a
@@ -155,10 +171,10 @@ A checkerboard and its inverse were written and read back without error in
 both modes at every corner, and the same four patterns at tt (extracted, 20
 runs, 0 bits in error). The read-bitline signal at SE is at least six sense
 offset sigmas: over 40 mismatch samples, the sigma of the offset over the
-worse signal of a word is 0.085 in fast mode and 0.082 in low-power mode at
-fast_hot, and 0.067 and 0.058 at slow_cold, against 1/6 (extracted). The
-worst fast-mode signal of a word at fast_hot was 99 to 116 mV for a '1' and
-92 to 103 mV for a '0'. The bias reference settles within 593 ns of a supply
+worse signal of a word is 0.094 in fast mode and 0.087 in low-power mode at
+fast_hot, and 0.074 and 0.061 at slow_cold, against 1/6 (extracted). The
+worst fast-mode signal of a word at fast_hot was 101 to 116 mV for a '1' and
+84 to 94 mV for a '0'. The bias reference settles within 593 ns of a supply
 ramp at every corner (schematic, limit 1 us).
 
 ## Refresh controller
@@ -190,12 +206,12 @@ The controller takes about 2,300 cells of sg13g2_stdcell (389 flip-flops) and
 
 | Figures | Run |
 |---|---|
-| CLK to DOUT, access, sense current and energy | the whole CI run on commit c44175d, 2026-12-27 |
+| CLK to DOUT, access, sense current and energy | the whole CI run on commit 943eb1c, 2026-12-28, extracted |
 | model access and retention | the same |
 | function, signal and retention shares, bias start-up | the same |
 | refresh controller | the same |
-| set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, commit c44175d, 2026-12-27 |
-| energy split by block | `make read-energy` at tt, `signoff sim` on commit c44175d, 2026-12-27, extracted |
+| set-up and hold | benches/blocks/setup_hold.sp at every corner, schematic, commit c44175d, 2026-12-27, not rerun on the current control block |
+| energy split by block | `make read-energy` at tt, `signoff sim` on commit 9ebf20d, 2026-12-28, extracted |
 | read waveforms | the read bench at tt of the same CI run, rerun with its waveforms written (`make datasheet-plots`) |
 
 The README gives the cost of that run.

@@ -550,16 +550,17 @@ side of the predecoders' PMOS stacks. The replica keeps a select NAND of its
 own with the rows' C input, and the margin decoder's stand-ins were retaken
 from decoder_load.sp.
 
-(`signoff sim signoff/mesogc.toml read`, extracted array, settled bias, and
-`make read-energy` at tt, commit 9ebf20d, 2026-12-28.)
+(The read bench in the whole CI run on commit 943eb1c, whose circuit is
+9ebf20d's, and `make read-energy` at tt on commit 9ebf20d, extracted array,
+settled bias, 2026-12-28.)
 
 | Corner | r1 | r5 | lp_current | Fast access | Low-power access |
 |---|---|---|---|---|---|
-| tt | 3.75 pJ | 3.77 pJ | 27.88% | 1.27 ns | 2.21 ns |
-| slow_cold | | 3.39 pJ | 25.59% | 1.97 ns | 3.41 ns |
-| fast_hot | | 4.40 pJ | 29.13% | 0.97 ns | 1.76 ns |
-| sf_cold | | | 26.81% | 1.55 ns | 2.64 ns |
-| fs_hot | | | 27.12% | 1.63 ns | 2.90 ns |
+| tt | 3.75 pJ | 3.77 pJ | 27.88% | 1.26 ns | 2.21 ns |
+| slow_cold | 3.32 pJ | 3.38 pJ | 25.59% | 1.97 ns | 3.41 ns |
+| fast_hot | 4.37 pJ | 4.40 pJ | 29.13% | 0.96 ns | 1.76 ns |
+| sf_cold | 3.18 pJ | 3.21 pJ | 26.81% | 1.55 ns | 2.64 ns |
+| fs_hot | 3.08 pJ | 3.10 pJ | 27.12% | 1.63 ns | 2.90 ns |
 
 r5 at tt by block: control 0.922 pC, decoder 0.267, outputs 0.567, sense
 amplifiers 1.069, bias 0.064, precharge 0.252. r2, the zeros word after the
