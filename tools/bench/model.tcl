@@ -862,6 +862,17 @@ proc access_error_pct {modelled simulated} {
     return [expr {100.0 * abs($modelled - $simulated) / $simulated}]
 }
 
+# Print the model's access in each mode and its error against the
+# transistors, each name under the prefix
+proc print_access_errors {prefix model transistor} {
+    foreach mode {fast lp} {
+        set modelled [figure $model access_${mode}_ns]
+        set simulated [figure $transistor access_${mode}_ns]
+        puts "${prefix}model_access_${mode}_ns = [format %.4g $modelled]"
+        puts "${prefix}access_error_${mode}_pct = [format %.3g [access_error_pct $modelled $simulated]]"
+    }
+}
+
 proc main {argv} {
     set dir $::env(SIGNOFF_DIR)
     puts stderr "model.tcl: transistor read, beside the block runs"
@@ -887,12 +898,9 @@ proc main {argv} {
     set transistor [transistor_read_finish $read]
 
     foreach mode {fast lp} {
-        set modelled [figure $model access_${mode}_ns]
-        set simulated [figure $transistor access_${mode}_ns]
-        puts "model_access_${mode}_ns = [format %.4g $modelled]"
-        puts "transistor_access_${mode}_ns = [format %.4g $simulated]"
-        puts "access_error_${mode}_pct = [format %.3g [access_error_pct $modelled $simulated]]"
+        puts "transistor_access_${mode}_ns = [format %.4g [figure $transistor access_${mode}_ns]]"
     }
+    print_access_errors "" $model $transistor
 
     # The kept parameter file of this corner, run in the model against the
     # same transistor read
@@ -900,13 +908,7 @@ proc main {argv} {
         set kept [file join $::root [dict get $::kept_params $::env(SIGNOFF_CORNER)]]
         kept_params_check $kept $::env(SIGNOFF_TEMP) $::env(SIGNOFF_VDD)
         puts stderr "model.tcl: model run with the kept parameters"
-        set model_kept [model_run $kept [file join $dir icarus_kept]]
-        foreach mode {fast lp} {
-            set modelled [figure $model_kept access_${mode}_ns]
-            set simulated [figure $transistor access_${mode}_ns]
-            puts "kept_model_access_${mode}_ns = [format %.4g $modelled]"
-            puts "kept_access_error_${mode}_pct = [format %.3g [access_error_pct $modelled $simulated]]"
-        }
+        print_access_errors kept_ [model_run $kept [file join $dir icarus_kept]] $transistor
     }
     foreach temperature {0 27 85} {
         puts "retention_${temperature}c_us = [format %.4g [figure $model retention_${temperature}c_us]]"
